@@ -1,0 +1,47 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup cells test converter clean
+
+all: setup cells cosim gates
+
+# SET-UP
+# The simulators come with the PDK tool set; only Python packages are installed here.
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@for tool in ngspice xschem verilator yosys signoff; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; \
+	done
+	test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT has no ihp-sg13g2" >&2; exit 1; }
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p build $(HOME)/.xschem
+	touch $@
+
+# CELLS
+cells: $(CELL_NETLISTS)
+
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/cells -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || (echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1)
+
+# LOGIC
+include rtl/rtl.mk
+
+# CHECKS
+test: all
+	python3 -m pytest -q tests
+	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+converter: all
+	signoff sim signoff/hipsar.toml converter_sine --corner tt
+
+clean:
+	rm -rf build

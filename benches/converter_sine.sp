@@ -1,0 +1,32 @@
+Hipsar converter, 16 codes of a -1 dBFS 8.75 MHz sine at 20 MS/s
+.include spice/hipsar_cdac.spice
+.include spice/hipsar_core.spice
+.include spice/hipsar.spice
+.include benches/hipsar_sar_cosim.spice
+.include benches/converter_fixture.spice
+
+.param vrefp_value=0.6
+.param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
+.options method=gear reltol=1e-4
+
+* INPUT
+* 8.75 MHz is 7 cycles in 16 conversions. Amplitude 0.891 of the 0.5 V differential peak.
+.param amplitude=0.2228
+vinp_source vinp_source 0 sin(1.25 {amplitude} 8.75meg 0 0 0)
+vinn_source vinn_source 0 sin(1.25 {-amplitude} 8.75meg 0 0 0)
+rinp vinp_source vinp 100
+rinn vinn_source vinn 100
+
+* LOGIC
+xlogic clk rst_n decp decn sample up_p[6] up_p[5] up_p[4] up_p[3] up_p[2] up_p[1] up_p[0]
++ up_n[6] up_n[5] up_n[4] up_n[3] up_n[2] up_n[1] up_n[0]
++ data[7] data[6] data[5] data[4] data[3] data[2] data[1] data[0] valid vddd 0 hipsar_sar_cosim
+
+.save v(valid) v(data[7]) v(data[6]) v(data[5]) v(data[4]) v(data[3]) v(data[2]) v(data[1]) v(data[0])
+.tran 20p 0.87u
+.control
+run
+linearize
+wrdata codes.txt v(valid) v(data[7]) v(data[6]) v(data[5]) v(data[4]) v(data[3]) v(data[2]) v(data[1]) v(data[0])
+.endc
+.end

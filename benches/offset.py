@@ -1,0 +1,45 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'model'))
+
+import corebench  # noqa: E402
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+import trim  # noqa: E402
+
+SEARCH_TEMP = 27.0
+SEARCH_VDD = 1.8
+SEARCH_VDDD = 1.2
+COMMON_MODES = (1.25, 1.5)  # first and last decision of a conversion
+
+
+def main():
+    try:
+        corner = spicerun.Corner()
+        directory = corner.directory
+
+        # Production search on the same die at 27 C and nominal supplies
+        search = corebench.Conditions(corner.header_at(SEARCH_TEMP, SEARCH_VDD, SEARCH_VDDD), corner.netlist,
+                                      SEARCH_VDD, SEARCH_VDDD)
+        result = trim.search(corebench.trim_measure(directory, search, COMMON_MODES[0]))
+        print(result.report())
+
+        # Offset at the corner
+        here = corebench.Conditions(corner.header, corner.netlist, corner.vdd, corner.vddd)
+        before = corebench.find_trip(directory, 'before', here, COMMON_MODES[0], trim.MID_CODE)
+        after = [corebench.find_trip(directory, 'after%d' % index, here, common_mode, result.code)
+                 for index, common_mode in enumerate(COMMON_MODES)]
+    except (spicerun.RunError, measure.MeasureError, trim.TrimError) as problem:
+        print('offset: %s' % problem, file=sys.stderr)
+        return 1
+
+    print('before_trim_mv = %.3f' % (abs(before) * 1e3))
+    for common_mode, trip in zip(COMMON_MODES, after):
+        print('# offset after trim at %.2f V common mode: %.3f mV' % (common_mode, -trip * 1e3))
+    print('after_trim_mv = %.3f' % (max(abs(trip) for trip in after) * 1e3))
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

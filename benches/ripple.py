@@ -1,0 +1,58 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'model'))
+
+import corebench  # noqa: E402
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+import trim  # noqa: E402
+
+SEARCH_TEMP = 27.0
+SEARCH_VDD = 1.8
+SEARCH_VDDD = 1.2
+COMMON_MODE = 1.25
+PERIODS = 120
+SPAN = 3e-3  # staircase half-width around zero, covers the trimmed offset
+
+
+def staircase():
+    return corebench.scrambled([SPAN * (2 * index / (PERIODS - 1.0) - 1) for index in range(PERIODS)])
+
+
+def main():
+    try:
+        corner = spicerun.Corner()
+        directory = corner.directory
+
+        # Production trim on the same die
+        search = corebench.Conditions(corner.header_at(SEARCH_TEMP, SEARCH_VDD, SEARCH_VDDD), corner.netlist,
+                                      SEARCH_VDD, SEARCH_VDDD)
+        code = trim.search(corebench.trim_measure(directory, search, COMMON_MODE)).code
+        print('trim_code = %d' % code)
+
+        here = corebench.Conditions(corner.header, corner.netlist, corner.vdd, corner.vddd)
+        levels = staircase()
+
+        # Clean and rippled offsets
+        clean, _ = corebench.run(directory, 'clean', here, levels, COMMON_MODE, code)
+        clean_trip = measure.trip_point(levels, clean)
+        rippled, supply = corebench.run(directory, 'ripple', here, levels, COMMON_MODE, code, ripple=True)
+        low, high = measure.bin_by_level(supply, corner.vdd - corebench.RIPPLE_VPP / 2,
+                                         corner.vdd + corebench.RIPPLE_VPP / 2)
+        trips = []
+        for name, members in (('low', low), ('high', high)):
+            trip = measure.trip_point([levels[i] for i in members], [rippled[i] for i in members])
+            print('# ripple %s: %d decisions, offset %.3f mV' % (name, len(members), -trip * 1e3))
+            trips.append(trip)
+    except (spicerun.RunError, measure.MeasureError, trim.TrimError) as problem:
+        print('ripple: %s' % problem, file=sys.stderr)
+        return 1
+
+    print('clean_offset_mv = %.3f' % (-clean_trip * 1e3))
+    print('shift_mv = %.3f' % (measure.largest_shift(clean_trip, trips) * 1e3))
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

@@ -1,0 +1,109 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'benches'))
+import corebench  # noqa: E402
+import converterbench  # noqa: E402
+import spicerun  # noqa: E402
+
+HEADER = """* tt
+.lib /kit/cornerMOShv.lib mos_tt
+.option seed=3
+.temp -40
+.param vdd=1.7
+.param vddd=1.08
+"""
+
+
+def environment(tmp_path, header=HEADER):
+    (tmp_path / 'header.spice').write_text(header)
+    (tmp_path / 'cells.spice').write_text('.subckt a x\n.ends a\n')
+    return {'SIGNOFF_CORNER': 'slow', 'SIGNOFF_DIR': str(tmp_path), 'SIGNOFF_VDD': '1.7',
+            'SIGNOFF_VDDD': '1.08', 'SIGNOFF_TEMP': '-40',
+            'SIGNOFF_HEADER': str(tmp_path / 'header.spice'), 'SIGNOFF_NETLIST': str(tmp_path / 'cells.spice')}
+
+
+# CORNER
+def test_header_moves_to_search_conditions_on_the_same_die(tmp_path):
+    corner = spicerun.Corner(environment(tmp_path))
+    text = corner.header_at(27, 1.8, 1.2)
+    assert '.temp 27\n' in text
+    assert '.param vdd=1.8\n' in text
+    assert '.param vddd=1.2\n' in text
+    assert '.option seed=3' in text and 'mos_tt' in text
+    assert '-40' not in text
+
+
+def test_header_without_temperature_fails(tmp_path):
+    corner = spicerun.Corner(environment(tmp_path, HEADER.replace('.temp -40\n', '')))
+    with pytest.raises(spicerun.RunError):
+        corner.header_at(27, 1.8, 1.2)
+
+
+def test_missing_environment_fails(tmp_path):
+    env = environment(tmp_path)
+    del env['SIGNOFF_HEADER']
+    with pytest.raises(spicerun.RunError):
+        spicerun.Corner(env)
+
+
+def test_failed_deck_raises(tmp_path):
+    with pytest.raises(spicerun.RunError):
+        spicerun.run(str(tmp_path), 'broken', 'broken\nr1 a 0 1k\nxnone a nosuchcell\n.op\n.end\n')
+
+
+def test_deck_figures_are_read(tmp_path):
+    figures = spicerun.run(str(tmp_path), 'divider', 'divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.op\n'
+                           '.control\nrun\nlet half = v(b)\necho "half = $&half"\n.endc\n.end\n')
+    assert figures['half'] == pytest.approx(1.5)
+
+
+# CORE DECK
+def test_trim_bits_msb_first():
+    assert corebench.trim_bits(16) == [1, 0, 0, 0, 0]
+    assert corebench.trim_bits(5) == [0, 0, 1, 0, 1]
+    with pytest.raises(spicerun.RunError):
+        corebench.trim_bits(32)
+
+
+def test_staircase_is_differential_and_steps_in_reset():
+    text = corebench.input_pwl([0.002, -0.004], +1, 1.25)
+    points = list(zip(text.split()[::2], text.split()[1::2]))
+    assert points[0] == ('0', '1.251000')
+    assert ('10.1500n', '1.248000') in points
+    negative = corebench.input_pwl([0.002, -0.004], -1, 1.25)
+    assert negative.split()[1] == '1.249000'
+
+
+def test_scrambled_keeps_every_level():
+    levels = list(range(17))
+    order = corebench.scrambled(levels)
+    assert sorted(order) == levels
+    assert order[:4] != levels[:4]
+
+
+def test_decisions_read_both_outputs():
+    figures = {'decp0': 1.2, 'decn0': 0.0, 'level0': 1.8, 'decp1': 0.01, 'decn1': 1.19, 'level1': 1.78}
+    result, levels = corebench.decisions(figures, 2, 1.2)
+    assert result == [1, 0]
+    assert levels == [1.8, 1.78]
+
+
+@pytest.mark.parametrize('figures', [
+    {'decp0': 1.2, 'decn0': 1.2, 'level0': 1.8},
+    {'decp0': 0.0, 'decn0': 0.0, 'level0': 1.8},
+    {'decp0': 1.2, 'level0': 1.8},
+])
+def test_decisions_without_a_winner_fail(figures):
+    with pytest.raises(spicerun.RunError):
+        corebench.decisions(figures, 1, 1.2)
+
+
+# CONVERTER DECK
+def test_converter_inputs_change_before_sampling():
+    text = converterbench.input_pwl([0.1, -0.2], +1)
+    values = text.split()
+    assert values[:2] == ['0', '1.300000']
+    assert values[-2:] == ['55.100n', '1.150000']
