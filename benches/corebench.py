@@ -105,15 +105,19 @@ def run(directory, name, conditions, levels, common_mode, code, ripple=False):
     return decisions(figures, len(levels), conditions.vddd)
 
 
-def trim_measure(directory, conditions, common_mode=1.25, repeats=3):
-    """Output codes for the trim search: the core's decision read as the MSB of a code."""
+def trim_measure(directory, conditions, common_mode=1.25, repeats=2):
+    """Output codes for the trim search: the core's decision read as the MSB of a code.
+
+    The first decision after the clock starts is dropped, because the core waits in regeneration
+    while the clock is stopped.
+    """
     count = [0]
 
     def measure_codes(code, input_mv):
         count[0] += 1
         result, _ = run(directory, 'search%d' % count[0], conditions, [input_mv * 1e-3] * repeats,
                         common_mode, code)
-        return [128 if value else 127 for value in result]
+        return [128 if value else 127 for value in result[1:]]
     return measure_codes
 
 
@@ -124,20 +128,29 @@ def scrambled(levels):
     return [levels[index] for index in order]
 
 
-def find_trip(directory, name, conditions, common_mode, code, span=8e-3, fine_points=17):
-    """Trip point of the decisions: a coarse staircase, then a fine one around its estimate."""
+def staircase(centre, half_width, points):
+    return scrambled([centre + half_width * (2 * index / (points - 1.0) - 1) for index in range(points)])
+
+
+def find_trip(directory, name, conditions, common_mode, code, span=4e-3, points=9, fine=True):
+    """Trip point of the decisions: a coarse staircase, widened if it misses, then a fine one.
+
+    The first decision of each run is a dummy at the centre, because the core waits in
+    regeneration while the clock is stopped.
+    """
     for attempt, width in enumerate((span, 4 * span)):
-        coarse = [width * (2 * index / 16.0 - 1) for index in range(17)]
-        coarse = scrambled(coarse)
-        result, _ = run(directory, '%s_coarse%d' % (name, attempt), conditions, coarse, common_mode, code)
+        coarse = staircase(0.0, width, points)
+        result, _ = run(directory, '%s_coarse%d' % (name, attempt), conditions, [0.0] + coarse, common_mode, code)
         try:
-            estimate = measure.trip_point(coarse, result)
+            estimate = measure.trip_point(coarse, result[1:])
             break
         except measure.MeasureError:
             if attempt:
                 raise
-    step = width / 8.0
-    fine = [estimate + step * (2 * index / (fine_points - 1.0) - 1) for index in range(fine_points)]
-    fine = scrambled(fine)
-    result, _ = run(directory, '%s_fine' % name, conditions, fine, common_mode, code)
-    return measure.trip_point(fine, result)
+    if not fine:
+        return estimate
+
+    step = 2 * width / (points - 1.0)
+    levels = staircase(estimate, step, points)
+    result, _ = run(directory, '%s_fine' % name, conditions, [estimate] + levels, common_mode, code)
+    return measure.trip_point(levels, result[1:])

@@ -27,7 +27,8 @@ def main():
 
         # Offset at the corner
         here = corebench.Conditions(corner.header, corner.netlist, corner.vdd, corner.vddd)
-        before = corebench.find_trip(directory, 'before', here, COMMON_MODES[0], trim.MID_CODE)
+        before = corebench.find_trip(directory, 'before', here, COMMON_MODES[0], trim.MID_CODE,
+                                     span=8e-3, points=17, fine=False)
         after = [corebench.find_trip(directory, 'after%d' % index, here, common_mode, result.code)
                  for index, common_mode in enumerate(COMMON_MODES)]
     except (spicerun.RunError, measure.MeasureError, trim.TrimError) as problem:

@@ -7,7 +7,7 @@ Hipsar converter power with the SAR logic as kit cells
 
 .param vrefp_value=0.6
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e10
 
 * INPUT
 .param amplitude=0.2228

@@ -12,12 +12,8 @@ SEARCH_TEMP = 27.0
 SEARCH_VDD = 1.8
 SEARCH_VDDD = 1.2
 COMMON_MODE = 1.25
-PERIODS = 120
-SPAN = 3e-3  # staircase half-width around zero, covers the trimmed offset
-
-
-def staircase():
-    return corebench.scrambled([SPAN * (2 * index / (PERIODS - 1.0) - 1) for index in range(PERIODS)])
+PERIODS = 60
+SPAN = 2.5e-3  # staircase half-width around zero, covers the trimmed offset
 
 
 def main():
@@ -32,12 +28,13 @@ def main():
         print('trim_code = %d' % code)
 
         here = corebench.Conditions(corner.header, corner.netlist, corner.vdd, corner.vddd)
-        levels = staircase()
+        levels = corebench.staircase(0.0, SPAN, PERIODS)
 
         # Clean and rippled offsets
-        clean, _ = corebench.run(directory, 'clean', here, levels, COMMON_MODE, code)
-        clean_trip = measure.trip_point(levels, clean)
-        rippled, supply = corebench.run(directory, 'ripple', here, levels, COMMON_MODE, code, ripple=True)
+        clean, _ = corebench.run(directory, 'clean', here, [0.0] + levels, COMMON_MODE, code)
+        clean_trip = measure.trip_point(levels, clean[1:])
+        rippled, supply = corebench.run(directory, 'ripple', here, [0.0] + levels, COMMON_MODE, code, ripple=True)
+        rippled, supply = rippled[1:], supply[1:]
         low, high = measure.bin_by_level(supply, corner.vdd - corebench.RIPPLE_VPP / 2,
                                          corner.vdd + corebench.RIPPLE_VPP / 2)
         trips = []
