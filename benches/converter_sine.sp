@@ -20,13 +20,13 @@ rinn vinn_source vinn 100
 * LOGIC
 xlogic clk rst_n decp decn sample up_p[6] up_p[5] up_p[4] up_p[3] up_p[2] up_p[1] up_p[0]
 + up_n[6] up_n[5] up_n[4] up_n[3] up_n[2] up_n[1] up_n[0]
-+ data[7] data[6] data[5] data[4] data[3] data[2] data[1] data[0] valid vddd 0 hipsar_sar_cosim
++ data7 data6 data5 data4 data3 data2 data1 data0 valid vddd 0 hipsar_sar_cosim
 
-.save v(valid) v(data[7]) v(data[6]) v(data[5]) v(data[4]) v(data[3]) v(data[2]) v(data[1]) v(data[0])
+.save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 .tran 20p 0.87u
 .control
 run
 linearize
-wrdata codes.txt v(valid) v(data[7]) v(data[6]) v(data[5]) v(data[4]) v(data[3]) v(data[2]) v(data[1]) v(data[0])
+wrdata codes.txt v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 .endc
 .end

@@ -9,7 +9,7 @@ VREFP = 0.6
 COMMON_MODE = 1.25
 INCLUDES = ['spice/hipsar_cdac.spice', 'spice/hipsar_core.spice', 'spice/hipsar.spice',
             'benches/hipsar_sar_cosim.spice', 'benches/converter_fixture.spice']
-DATA = ['v(valid)'] + ['v(data[%d])' % bit for bit in range(7, -1, -1)]
+DATA = ['v(valid)'] + ['v(data%d)' % bit for bit in range(7, -1, -1)]
 
 
 def input_pwl(inputs, sign):
@@ -30,18 +30,20 @@ def deck(header, netlist, inputs, code, vrefp=VREFP):
     stop = FIRST_VALID_NS + CONVERSION_NS * (len(inputs) - 1) + 5.5
     bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     lines = ['Hipsar converter, %d conversions' % len(inputs), header, netlist, '.include %s' % STDCELLS]
-    lines += ['.include %s' % os.path.join(spicerun.ROOT, path) for path in INCLUDES]
+    for path in INCLUDES:
+        with open(os.path.join(spicerun.ROOT, path)) as handle:
+            lines.append(handle.read().replace('$ROOT', spicerun.ROOT))
     lines += [
         '.param vrefp_value=%g' % vrefp,
         '.param trim4=%d trim3=%d trim2=%d trim1=%d trim0=%d' % tuple(bits),
-        '.options method=gear reltol=1e-4',
+        '.options method=gear reltol=1e-4 rshunt=1e10',
         'vinp_source vinp_source 0 pwl(%s)' % input_pwl(inputs, +1),
         'vinn_source vinn_source 0 pwl(%s)' % input_pwl(inputs, -1),
         'rinp vinp_source vinp 100',
         'rinn vinn_source vinn 100',
         'xlogic clk rst_n decp decn sample up_p[6] up_p[5] up_p[4] up_p[3] up_p[2] up_p[1] up_p[0]',
         '+ up_n[6] up_n[5] up_n[4] up_n[3] up_n[2] up_n[1] up_n[0]',
-        '+ data[7] data[6] data[5] data[4] data[3] data[2] data[1] data[0] valid vddd 0 hipsar_sar_cosim',
+        '+ data7 data6 data5 data4 data3 data2 data1 data0 valid vddd 0 hipsar_sar_cosim',
         '.save %s' % ' '.join(DATA),
         '.tran 20p %.2fn' % stop,
         '.control',
@@ -57,7 +59,7 @@ def deck(header, netlist, inputs, code, vrefp=VREFP):
 def convert(directory, name, header, netlist, vddd, inputs, code):
     """Output codes of the converter for one input a conversion, in order."""
     folder = os.path.join(directory, name)
-    spicerun.run(folder, name, deck(header, netlist, inputs, code).replace('$ROOT', spicerun.ROOT))
+    spicerun.run(folder, name, deck(header, netlist, inputs, code))
     time, values = measure.read_wrdata(os.path.join(folder, 'codes.txt'), len(DATA))
     codes = measure.sample_codes(time, values[:, 0], values[:, 1:], vddd / 2)
     if len(codes) < len(inputs):

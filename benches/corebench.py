@@ -45,7 +45,7 @@ def deck(conditions, levels, common_mode, code, ripple=False):
 
     lines = ['Hipsar comparator core, %d decisions' % len(levels), conditions.header, conditions.netlist]
     lines.append('.include %s' % os.path.join(spicerun.ROOT, 'spice', 'hipsar_core.spice'))
-    lines.append('.options method=gear reltol=1e-4')
+    lines.append('.options method=gear reltol=1e-4 rshunt=1e10')
     lines += [
         '* SUPPLIES AND BIAS',
         'vdda vdda 0 %s' % supply,

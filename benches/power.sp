@@ -19,7 +19,7 @@ rinn vinn_source vinn 100
 * LOGIC
 xlogic clk rst_n decp decn sample up_p[6] up_p[5] up_p[4] up_p[3] up_p[2] up_p[1] up_p[0]
 + up_n[6] up_n[5] up_n[4] up_n[3] up_n[2] up_n[1] up_n[0]
-+ data[7] data[6] data[5] data[4] data[3] data[2] data[1] data[0] valid vddd 0 hipsar_sar_gates
++ data7 data6 data5 data4 data3 data2 data1 data0 valid vddd 0 hipsar_sar_gates
 
 * Five whole conversions after the first, on every supply and reference.
 .save i(vdda) i(vddd) i(vrefp_source) i(vrefn_source) v(vdda) v(vddd) v(vrefp_source) v(vrefn_source)

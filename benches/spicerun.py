@@ -5,6 +5,7 @@ import subprocess
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = ['mosvar.osdi', 'psp103.osdi', 'psp103_nqs.osdi', 'r3_cmc.osdi']
 FIGURE = re.compile(r'^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)')
+PROBLEM = re.compile(r'\berror\b|failed!|timestep too small|cannot open|failed to load', re.I)
 
 
 class RunError(Exception):
@@ -68,8 +69,7 @@ def run(directory, name, deck, timeout=1200):
     log = result.stdout + result.stderr
     with open(os.path.join(directory, name + '.log'), 'w') as handle:
         handle.write(log)
-    errors = [line for line in log.splitlines() if re.search(r'\berror\b', line, re.I)
-              or 'failed!' in line or 'timestep too small' in line]
+    errors = [line for line in log.splitlines() if PROBLEM.search(line)]
     if result.returncode != 0 or errors:
         raise RunError('%s failed: %s' % (name, '; '.join(errors[:3]) or 'exit %d' % result.returncode))
 

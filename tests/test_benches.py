@@ -107,3 +107,19 @@ def test_converter_inputs_change_before_sampling():
     values = text.split()
     assert values[:2] == ['0', '1.300000']
     assert values[-2:] == ['55.100n', '1.150000']
+
+
+@pytest.mark.parametrize('line', [
+    'Cannot open shared library /x/hipsar_sar_cosim.so: no such file',
+    'Instance: a.xlogic.alogic   Message: d_cosim failed to load simulation binary /x.so.',
+    'Error: Transient op failed, timestep too small',
+    ' meas tran tr trig v(in) val=vexprint1 rise=2 failed!',
+])
+def test_problem_lines_are_caught(line):
+    assert spicerun.PROBLEM.search(line)
+
+
+def test_ordinary_lines_pass():
+    for line in ['Note: Dynamic gmin stepping completed', 'Warning: redefinition of .subckt a, ignored',
+                 'half = 1.5']:
+        assert not spicerun.PROBLEM.search(line)
