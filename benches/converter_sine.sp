@@ -5,7 +5,7 @@ Hipsar converter, 16 codes of a -1 dBFS 8.75 MHz sine at 20 MS/s
 .include benches/hipsar_sar_cosim.spice
 .include benches/converter_fixture.spice
 
-.param vrefp_value=0.6
+.param vrefp_value=0.59
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 .options method=gear reltol=1e-4 rshunt=1e10
 

@@ -5,7 +5,7 @@ import spicerun
 
 CONVERSION_NS = 50.0
 FIRST_VALID_NS = 65.0
-VREFP = 0.6
+VREFP = 0.59
 COMMON_MODE = 1.25
 INCLUDES = ['spice/hipsar_cdac.spice', 'spice/hipsar_core.spice', 'spice/hipsar.spice',
             'benches/hipsar_sar_cosim.spice', 'benches/converter_fixture.spice']
@@ -67,7 +67,7 @@ def convert(directory, name, header, netlist, vddd, inputs, code):
     return codes[:len(inputs)]
 
 
-def trim_measure(directory, header, netlist, vddd, conversions=3):
+def trim_measure(directory, header, netlist, vddd, conversions=1):
     count = [0]
 
     def measure_codes(code, input_mv):

@@ -84,10 +84,10 @@ def deck(conditions, levels, common_mode, code, ripple=False):
     return '\n'.join(lines) + '\n'
 
 
-def decisions(figures, count, vddd):
+def decisions(figures, count, vddd, first=0):
     """Decision of each period from decp and decn just before the next edge; both equal is an error."""
     result, levels = [], []
-    for index in range(count):
+    for index in range(first, count):
         try:
             high_p = figures['decp%d' % index] > vddd / 2
             high_n = figures['decn%d' % index] > vddd / 2
@@ -101,23 +101,25 @@ def decisions(figures, count, vddd):
 
 
 def run(directory, name, conditions, levels, common_mode, code, ripple=False):
-    figures = spicerun.run(directory, name, deck(conditions, levels, common_mode, code, ripple))
-    return decisions(figures, len(levels), conditions.vddd)
+    """Decisions on a staircase of inputs, after one dummy period.
 
-
-def trim_measure(directory, conditions, common_mode=1.25, repeats=2):
-    """Output codes for the trim search: the core's decision read as the MSB of a code.
-
-    The first decision after the clock starts is dropped, because the core waits in regeneration
-    while the clock is stopped.
+    The core waits in regeneration while the clock is stopped, so the first period after the
+    clock starts gives no valid decision and is not read.
     """
+    levels = [levels[0]] + list(levels)
+    figures = spicerun.run(directory, name, deck(conditions, levels, common_mode, code, ripple))
+    return decisions(figures, len(levels), conditions.vddd, first=1)
+
+
+def trim_measure(directory, conditions, common_mode=1.25, repeats=1):
+    """Output codes for the trim search: the core's decision read as the MSB of a code."""
     count = [0]
 
     def measure_codes(code, input_mv):
         count[0] += 1
         result, _ = run(directory, 'search%d' % count[0], conditions, [input_mv * 1e-3] * repeats,
                         common_mode, code)
-        return [128 if value else 127 for value in result[1:]]
+        return [128 if value else 127 for value in result]
     return measure_codes
 
 
@@ -133,16 +135,12 @@ def staircase(centre, half_width, points):
 
 
 def find_trip(directory, name, conditions, common_mode, code, span=4e-3, points=9, fine=True):
-    """Trip point of the decisions: a coarse staircase, widened if it misses, then a fine one.
-
-    The first decision of each run is a dummy at the centre, because the core waits in
-    regeneration while the clock is stopped.
-    """
+    """Trip point of the decisions: a coarse staircase, widened if it misses, then a fine one."""
     for attempt, width in enumerate((span, 4 * span)):
         coarse = staircase(0.0, width, points)
-        result, _ = run(directory, '%s_coarse%d' % (name, attempt), conditions, [0.0] + coarse, common_mode, code)
+        result, _ = run(directory, '%s_coarse%d' % (name, attempt), conditions, coarse, common_mode, code)
         try:
-            estimate = measure.trip_point(coarse, result[1:])
+            estimate = measure.trip_point(coarse, result)
             break
         except measure.MeasureError:
             if attempt:
@@ -152,5 +150,5 @@ def find_trip(directory, name, conditions, common_mode, code, span=4e-3, points=
 
     step = 2 * width / (points - 1.0)
     levels = staircase(estimate, step, points)
-    result, _ = run(directory, '%s_fine' % name, conditions, [estimate] + levels, common_mode, code)
-    return measure.trip_point(levels, result[1:])
+    result, _ = run(directory, '%s_fine' % name, conditions, levels, common_mode, code)
+    return measure.trip_point(levels, result)

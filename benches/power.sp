@@ -5,7 +5,7 @@ Hipsar converter power with the SAR logic as kit cells
 .include build/rtl/hipsar_sar_gates.spice
 .include benches/converter_fixture.spice
 
-.param vrefp_value=0.6
+.param vrefp_value=0.59
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 .options method=gear reltol=1e-4 rshunt=1e10
 

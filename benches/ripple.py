@@ -31,10 +31,9 @@ def main():
         levels = corebench.staircase(0.0, SPAN, PERIODS)
 
         # Clean and rippled offsets
-        clean, _ = corebench.run(directory, 'clean', here, [0.0] + levels, COMMON_MODE, code)
-        clean_trip = measure.trip_point(levels, clean[1:])
-        rippled, supply = corebench.run(directory, 'ripple', here, [0.0] + levels, COMMON_MODE, code, ripple=True)
-        rippled, supply = rippled[1:], supply[1:]
+        clean, _ = corebench.run(directory, 'clean', here, levels, COMMON_MODE, code)
+        clean_trip = measure.trip_point(levels, clean)
+        rippled, supply = corebench.run(directory, 'ripple', here, levels, COMMON_MODE, code, ripple=True)
         low, high = measure.bin_by_level(supply, corner.vdd - corebench.RIPPLE_VPP / 2,
                                          corner.vdd + corebench.RIPPLE_VPP / 2)
         trips = []

@@ -123,3 +123,9 @@ def test_ordinary_lines_pass():
     for line in ['Note: Dynamic gmin stepping completed', 'Warning: redefinition of .subckt a, ignored',
                  'half = 1.5']:
         assert not spicerun.PROBLEM.search(line)
+
+
+def test_decisions_skip_the_dummy_period():
+    figures = {'decp0': 0.0, 'decn0': 0.0, 'level0': 1.8, 'decp1': 1.2, 'decn1': 0.0, 'level1': 1.8}
+    result, _ = corebench.decisions(figures, 2, 1.2, first=1)
+    assert result == [1]
