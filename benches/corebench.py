@@ -85,7 +85,11 @@ def deck(conditions, levels, common_mode, code, ripple=False):
 
 
 def decisions(figures, count, vddd, first=0):
-    """Decision of each period from decp and decn just before the next edge; both equal is an error."""
+    """Decision of each period as the SAR logic reads it: decp above vddd/2 just before the next edge.
+
+    An unresolved period (both outputs low) therefore counts as a low decision, as it would in the
+    converter. Both outputs high is no state of the flip-flops and fails.
+    """
     result, levels = [], []
     for index in range(first, count):
         try:
@@ -94,8 +98,8 @@ def decisions(figures, count, vddd, first=0):
             levels.append(figures['level%d' % index])
         except KeyError:
             raise spicerun.RunError('decision %d was not measured' % index) from None
-        if high_p == high_n:
-            raise spicerun.RunError('decp and decn agree in period %d: no decision' % index)
+        if high_p and high_n:
+            raise spicerun.RunError('decp and decn both high in period %d' % index)
         result.append(1 if high_p else 0)
     return result, levels
 

@@ -34,3 +34,72 @@ DAC and sampling switches
   while the other groups recover. It is read on the switched group's bottom plate.
 - .meas results in the netlist part are not visible to .control arithmetic, and DC sweep vectors
   are lost after reset. Every measure is in .control and echoed right after its analysis.
+
+Comparator core
+---------------
+
+- Loads of 12 um by 0.45 um sat near saturation in track, with a small-signal load of about
+  22 kOhm and a 1 ns time constant, so the gain was set by timing. They went to 4 um by 0.45 um
+  with V_tr set lower.
+- Loads of 3 um by 0.6 um reset too slowly (about 0.3 ns), and the half-LSB decision after an
+  overdrive came out wrong. The wider load fixed it.
+- With V_reg near the load threshold (I_L close to zero) both outputs collapsed in regeneration.
+  The V_reg replica now sets I_L to about half the tail current.
+- The level shifter's slow rising edge (about 1 ns loaded) made trk and the reset late. The clk
+  edges now reach vdda as pulses through two shifters that set and reset trk and rgn, with a weak
+  keeper.
+- A NAND latch on vdda took about 0.4 ns an edge with loaded hv gates and was replaced by direct
+  pulse drivers.
+- With its body on vdda, the pMOS of the V_reg switch could not pass V_reg, and cl stayed near
+  V_tr in regeneration. The switches are transmission gates with the pMOS body on their own level.
+- The reset pull-down overlapped the V_reg switch and pulled V_reg from 0.95 to 0.78 V. The
+  pull-down now waits for the switch's gate through a series device.
+- The starved delay line gave slow ramps and charge bursts into lv gates. It is starved on the
+  nMOS side only, with small devices, which still leaves about 42 uA of crowbar current on vddd.
+- At code 0 with trk low the trim DAC's buses floated and there was no operating point. A trkb
+  nMOS holds them at 0 V.
+- The first trim step was 0.93 mV. The unit length went from 2 to 2.4 um (0.86 mV at tt).
+- ff_sense with a 20 to 60 uA tail took 0.7 ns to resolve. Its tail is about 100 uA now, which
+  costs power.
+- At slow the operating point of the parked input pair has no solution without
+  ``.options rshunt=1e10``, so every deck of the core and the converter sets it.
+- ngspice's control language rejects ``!=`` and ``v(data[7])``. Benches use ``<>`` and bus-free
+  node names in the deck.
+
+The core fails at slow (1.7 V, -40 C, ss, vddd 1.08 V). The hv nMOS of the clock level shifter
+gives 29 uA/um with a 1.08 V gate, against 157 uA/um with 1.8 V, so clk reaches trk and rgn about
+1.1 ns late. The track window shrinks to 0.35 to 0.6 ns, the strobe comes 1.41 ns after clk
+falls, and decp crosses at 4.79 ns against the 4.6 ns needed.
+
+- Attempt 1 gated the clock pulse with park in a 3-input NOR and cleared rgn from the vddd pulse
+  with a 6 um hv nMOS. Everything got later, because three series lv pMOS drove an hv gate and the
+  larger gates loaded the starved taps.
+- Attempt 2 used a 2-input NAND for park and 8 uA of starving. Slow timing improved (decp at
+  4.54 ns), but recovery failed at every corner (12, 6 and 3 errors at slow, tt and fast), most
+  likely because the strobe came within 0.2 to 0.3 ns of the start of regeneration and cl floated
+  between reset and track. Both attempts were reverted.
+
+SAR logic
+---------
+
+- A clock gate for each DAC group put 0.47 ns between clk and the DAC controls at tt. The DAC
+  registers run on the free clock with an enable, and only the output register is gated.
+- A buf_4 clock root added 0.11 ns at tt and 0.16 ns at slow. It was removed.
+- One always block a bit of a vector output gave Verilator MULTIDRIVEN errors. The registers are
+  grouped and assigned to the vector bits.
+- ``ngspice vlnggen`` names its library ``.so`` for a SystemVerilog source and exits 0 when
+  Verilator fails. The make rule checks for the file and renames it.
+- ngspice does not expand ``$ROOT`` in an included file, the cosimulation library then fails to
+  load, and ngspice still exits 0. Benches that run ngspice themselves inline the wrapper with the
+  path filled in and treat "failed to load" as an error.
+- With rst_n low from time zero and no clock edge, the gated output register stayed unknown in
+  Icarus. The clock gate's enable is ``last || !rst_n``.
+
+Converter
+---------
+
+- The first converter run lost 28 minutes of simulation to ``wrdata v(data[7])``, which the
+  control language reads as an index. The data nodes in the decks have no brackets.
+- The converter's operating point failed without ``rshunt`` (see the core).
+- The array's top-plate attenuation came out at 0.85 in the converter, not the 0.94 of the DAC
+  bench, because of the comparator's input capacitance. vrefp is 0.59 V for a 1 V full scale.

@@ -91,12 +91,16 @@ def test_decisions_read_both_outputs():
     assert levels == [1.8, 1.78]
 
 
+def test_unresolved_period_reads_low():
+    figures = {'decp0': 0.02, 'decn0': 0.58, 'level0': 1.8}
+    assert corebench.decisions(figures, 1, 1.2)[0] == [0]
+
+
 @pytest.mark.parametrize('figures', [
     {'decp0': 1.2, 'decn0': 1.2, 'level0': 1.8},
-    {'decp0': 0.0, 'decn0': 0.0, 'level0': 1.8},
     {'decp0': 1.2, 'level0': 1.8},
 ])
-def test_decisions_without_a_winner_fail(figures):
+def test_impossible_or_missing_decisions_fail(figures):
     with pytest.raises(spicerun.RunError):
         corebench.decisions(figures, 1, 1.2)
 
