@@ -152,7 +152,14 @@ def find_trip(directory, name, conditions, common_mode, code, span=4e-3, points=
     if not fine:
         return estimate
 
+    # A late decision near the trip point can move the coarse estimate by one step, so a fine
+    # staircase that misses is repeated three times as wide.
     step = 2 * width / (points - 1.0)
-    levels = staircase(estimate, step, points)
-    result, _ = run(directory, '%s_fine' % name, conditions, levels, common_mode, code)
-    return measure.trip_point(levels, result)
+    for attempt, (half_width, count) in enumerate(((step, points), (3 * step, 3 * points - 2))):
+        levels = staircase(estimate, half_width, count)
+        result, _ = run(directory, '%s_fine%d' % (name, attempt), conditions, levels, common_mode, code)
+        try:
+            return measure.trip_point(levels, result)
+        except measure.MeasureError:
+            if attempt:
+                raise
