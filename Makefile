@@ -32,13 +32,17 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 include rtl/rtl.mk
 
 # CHECKS
+# The unit tests run beside the sign-off, because the gate-level logic tests take minutes.
 test: all
-	python3 -m pytest -q tests
-	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build
+	@python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	cat signoff/pending; \
+	status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	wait $$tests || status=1; \
+	echo "== pytest"; cat build/pytest.log; exit $$status
 
 converter: all
 	signoff sim signoff/hipsar.toml converter_sine --corner tt
