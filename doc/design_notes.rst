@@ -78,6 +78,34 @@ falls, and decp crosses at 4.79 ns against the 4.6 ns needed.
   4.54 ns), but recovery failed at every corner (12, 6 and 3 errors at slow, tt and fast), most
   likely because the strobe came within 0.2 to 0.3 ns of the start of regeneration and cl floated
   between reset and track. Both attempts were reverted.
+- Attempt 3 passed at every corner. The three clock-path shifters inside the waveform generator
+  are cascoded (a 3 um thin-oxide nMOS under a 12 um hv nMOS whose gate sits at vddd), so their
+  input load is small and the wide cascode pulls down in 0.20 to 0.25 ns at slow. The delay line
+  has ten stages with one small gate a tap. Track is the NAND of the last tap and not-park, and
+  the same signal ends the reset, so cl never floats. The strobe follows rgn through one starved
+  node and an inverter. ff_level became three static inverters a side. The slow setup margin is
+  418 ps against 400 ps, and the core draws 203 uA from vdda at tt instead of 161 uA.
+
+Failures met on the way to attempt 3:
+
+- A cascode under the shared level shifter gave no more drive per um than the old pull-down,
+  because the cascode's gate is also at vddd. The gain came from the small input and the wide
+  cascode, but the cell's slower rising edge cost the sampling switch settling (0.0026 to
+  0.0033 LSB), so the cascoded shifter stays inside the waveform generator only.
+- With lightly loaded taps the set pulse lasted 0.2 ns and did not flip trk and rgn. It ends on
+  the fourth tap now.
+- The reset pulse ended on a starved falling tap and lasted 1.5 ns at slow, fighting the next
+  set. It ends on the rising fifth tap.
+- A 6 uA starved strobe delay followed by three hv inverters took 1.1 ns at tt, because hv
+  inverters respond late to a slow ramp. It is 24 uA with one inverter.
+- The longer track window raised the trim step to about 1.0 mV and moved the end-code trip points
+  outside the recovery staircase. The unit length went to 3 um (0.83 mV).
+- A 0.3 ns reset left about 1 mV of hysteresis with the sign of the previous decision. The reset
+  now ends on the tenth tap.
+- ff_level's first inverter trips near 0.45 V at slow whatever its sizing, because the hv pMOS is
+  weak there, so sizing gave little. The stronger clock shifters brought the margin to 418 ps.
+- The flip-flop precharge now ends 55 ps before track at tt and about 20 ps after track starts at
+  fast, so the margin that DR4 asks for is thin. The recovery bench still passes at both.
 
 SAR logic
 ---------
