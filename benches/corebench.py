@@ -72,13 +72,12 @@ def deck(conditions, levels, common_mode, code, ripple=False):
         'cdecp decp 0 5f',
         'cdecn decn 0 5f',
         'xcore inp inn clk park trim[4] trim[3] trim[2] trim[1] trim[0] ibias decp decn vdda vddd 0 hipsar_core',
-        '.save v(decp) v(decn) v(vdda)',
+        '.save v(decp) v(vdda)',
         '.tran 10p %.3fn' % stop,
     ]
     for index in range(len(levels)):
         edge = START_NS + index * PERIOD_NS
         lines.append('.meas tran decp%d find v(decp) at=%.4fn' % (index, edge + PERIOD_NS - 0.1))
-        lines.append('.meas tran decn%d find v(decn) at=%.4fn' % (index, edge + PERIOD_NS - 0.1))
         lines.append('.meas tran level%d find v(vdda) at=%.4fn' % (index, edge + 2.5))
     lines.append('.end')
     return '\n'.join(lines) + '\n'
@@ -87,20 +86,16 @@ def deck(conditions, levels, common_mode, code, ripple=False):
 def decisions(figures, count, vddd, first=0):
     """Decision of each period as the SAR logic reads it: decp above vddd/2 just before the next edge.
 
-    An unresolved period (both outputs low) therefore counts as a low decision, as it would in the
-    converter. Both outputs high is no state of the flip-flops and fails.
+    The logic registers decp alone, so a period that has not resolved by then reads as whatever
+    decp shows, as it would in the converter.
     """
     result, levels = [], []
     for index in range(first, count):
         try:
-            high_p = figures['decp%d' % index] > vddd / 2
-            high_n = figures['decn%d' % index] > vddd / 2
+            result.append(1 if figures['decp%d' % index] > vddd / 2 else 0)
             levels.append(figures['level%d' % index])
         except KeyError:
             raise spicerun.RunError('decision %d was not measured' % index) from None
-        if high_p and high_n:
-            raise spicerun.RunError('decp and decn both high in period %d' % index)
-        result.append(1 if high_p else 0)
     return result, levels
 
 

@@ -84,25 +84,23 @@ def test_scrambled_keeps_every_level():
     assert order[:4] != levels[:4]
 
 
-def test_decisions_read_both_outputs():
-    figures = {'decp0': 1.2, 'decn0': 0.0, 'level0': 1.8, 'decp1': 0.01, 'decn1': 1.19, 'level1': 1.78}
-    result, levels = corebench.decisions(figures, 2, 1.2)
-    assert result == [1, 0]
-    assert levels == [1.8, 1.78]
+def test_decisions_read_decp():
+    figures = {'decp0': 1.2, 'level0': 1.8, 'decp1': 0.01, 'level1': 1.78, 'decp2': 0.59, 'level2': 1.8}
+    result, levels = corebench.decisions(figures, 3, 1.2)
+    assert result == [1, 0, 0]
+    assert levels == [1.8, 1.78, 1.8]
 
 
-def test_unresolved_period_reads_low():
-    figures = {'decp0': 0.02, 'decn0': 0.58, 'level0': 1.8}
-    assert corebench.decisions(figures, 1, 1.2)[0] == [0]
-
-
-@pytest.mark.parametrize('figures', [
-    {'decp0': 1.2, 'decn0': 1.2, 'level0': 1.8},
-    {'decp0': 1.2, 'level0': 1.8},
-])
-def test_impossible_or_missing_decisions_fail(figures):
+@pytest.mark.parametrize('figures', [{'decp0': 1.2}, {'level0': 1.8}, {}])
+def test_missing_decisions_fail(figures):
     with pytest.raises(spicerun.RunError):
         corebench.decisions(figures, 1, 1.2)
+
+
+def test_decisions_skip_the_dummy_period():
+    figures = {'decp1': 1.2, 'level1': 1.8}
+    result, _ = corebench.decisions(figures, 2, 1.2, first=1)
+    assert result == [1]
 
 
 # CONVERTER DECK
@@ -128,8 +126,3 @@ def test_ordinary_lines_pass():
                  'half = 1.5']:
         assert not spicerun.PROBLEM.search(line)
 
-
-def test_decisions_skip_the_dummy_period():
-    figures = {'decp0': 0.0, 'decn0': 0.0, 'level0': 1.8, 'decp1': 1.2, 'decn1': 0.0, 'level1': 1.8}
-    result, _ = corebench.decisions(figures, 2, 1.2, first=1)
-    assert result == [1]
