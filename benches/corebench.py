@@ -1,12 +1,19 @@
 import os
+import sys
 
 import measure
 import spicerun
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'model'))
+import trim  # noqa: E402
 
 PERIOD_NS = 5.0
 START_NS = 5.0  # first rising clk edge
 RIPPLE_HZ = 37e6
 RIPPLE_VPP = 0.05
+SEARCH_TEMP = 27.0
+SEARCH_VDD = 1.8
+SEARCH_VDDD = 1.2
 
 
 class Conditions:
@@ -15,6 +22,17 @@ class Conditions:
         self.netlist = netlist
         self.vdd = vdd
         self.vddd = vddd
+
+
+def at_corner(corner):
+    return Conditions(corner.header, corner.netlist, corner.vdd, corner.vddd)
+
+
+def production_trim(corner, common_mode):
+    """The production search on the same die, at 27 C and nominal supplies."""
+    search = Conditions(corner.header_at(SEARCH_TEMP, SEARCH_VDD, SEARCH_VDDD), corner.netlist,
+                        SEARCH_VDD, SEARCH_VDDD)
+    return trim.search(trim_measure(corner.directory, search, common_mode))
 
 
 def trim_bits(code):

@@ -1,16 +1,10 @@
-import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'model'))
+import corebench
+import measure
+import spicerun
+from corebench import trim
 
-import corebench  # noqa: E402
-import measure  # noqa: E402
-import spicerun  # noqa: E402
-import trim  # noqa: E402
-
-SEARCH_TEMP = 27.0
-SEARCH_VDD = 1.8
-SEARCH_VDDD = 1.2
 COMMON_MODES = (1.25, 1.5)  # first and last decision of a conversion
 
 
@@ -19,14 +13,11 @@ def main():
         corner = spicerun.Corner()
         directory = corner.directory
 
-        # Production search on the same die at 27 C and nominal supplies
-        search = corebench.Conditions(corner.header_at(SEARCH_TEMP, SEARCH_VDD, SEARCH_VDDD), corner.netlist,
-                                      SEARCH_VDD, SEARCH_VDDD)
-        result = trim.search(corebench.trim_measure(directory, search, COMMON_MODES[0]))
+        result = corebench.production_trim(corner, COMMON_MODES[0])
         print(result.report())
 
         # Offset at the corner
-        here = corebench.Conditions(corner.header, corner.netlist, corner.vdd, corner.vddd)
+        here = corebench.at_corner(corner)
         before = corebench.find_trip(directory, 'before', here, COMMON_MODES[0], trim.MID_CODE,
                                      span=8e-3, points=17, fine=False)
         after = [corebench.find_trip(directory, 'after%d' % index, here, common_mode, result.code)

@@ -1,16 +1,10 @@
-import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'model'))
+import corebench
+import measure
+import spicerun
+from corebench import trim
 
-import corebench  # noqa: E402
-import measure  # noqa: E402
-import spicerun  # noqa: E402
-import trim  # noqa: E402
-
-SEARCH_TEMP = 27.0
-SEARCH_VDD = 1.8
-SEARCH_VDDD = 1.2
 COMMON_MODE = 1.25
 PERIODS = 60
 SPAN = 2.5e-3  # staircase half-width around zero, covers the trimmed offset
@@ -21,13 +15,10 @@ def main():
         corner = spicerun.Corner()
         directory = corner.directory
 
-        # Production trim on the same die
-        search = corebench.Conditions(corner.header_at(SEARCH_TEMP, SEARCH_VDD, SEARCH_VDDD), corner.netlist,
-                                      SEARCH_VDD, SEARCH_VDDD)
-        code = trim.search(corebench.trim_measure(directory, search, COMMON_MODE)).code
+        code = corebench.production_trim(corner, COMMON_MODE).code
         print('trim_code = %d' % code)
 
-        here = corebench.Conditions(corner.header, corner.netlist, corner.vdd, corner.vddd)
+        here = corebench.at_corner(corner)
         levels = corebench.staircase(0.0, SPAN, PERIODS)
 
         # Clean and rippled offsets
