@@ -67,10 +67,12 @@ def convert(directory, name, header, netlist, vddd, inputs, code):
     return codes[:len(inputs)]
 
 
-def trim_measure(directory, header, netlist, vddd, conversions=1):
+def trim_measure(directory, header, netlist, vddd, conversions=2):
+    """Output codes for the trim search; the first conversion after reset is not read, as on a tester."""
     count = [0]
 
     def measure_codes(code, input_mv):
         count[0] += 1
-        return convert(directory, 'search%d' % count[0], header, netlist, vddd, [input_mv * 1e-3] * conversions, code)
+        codes = convert(directory, 'search%d' % count[0], header, netlist, vddd, [input_mv * 1e-3] * conversions, code)
+        return codes[1:]
     return measure_codes

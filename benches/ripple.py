@@ -7,7 +7,7 @@ from corebench import trim
 
 COMMON_MODE = 1.25
 PERIODS = 60
-SPAN = 2.5e-3  # staircase half-width around zero, covers the trimmed offset
+SPAN = 1.5e-3  # staircase half-width around the coarse clean offset
 
 
 def main():
@@ -19,7 +19,8 @@ def main():
         print('trim_code = %d' % code)
 
         here = corebench.at_corner(corner)
-        levels = corebench.staircase(0.0, SPAN, PERIODS)
+        centre = corebench.find_trip(directory, 'coarse', here, COMMON_MODE, code, fine=False)
+        levels = corebench.staircase(centre, SPAN, PERIODS)
 
         # Clean and rippled offsets
         clean, _ = corebench.run(directory, 'clean', here, levels, COMMON_MODE, code)
