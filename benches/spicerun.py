@@ -51,8 +51,27 @@ def spiceinit(directory):
         handle.write('\n'.join(lines) + '\n')
 
 
-def run(directory, name, deck, timeout=1200):
-    """Runs one deck in its own folder; returns the figures it printed as name = value."""
+def run(directory, name, deck, timeout=2400):
+    """Runs one deck in its own folder; returns the figures it printed as name = value.
+
+    A deck whose operating point fails is run once more with gmin raised to 1e-10 S. A few
+    mismatch samples leave the latch's npn13G2 without an initial solution otherwise; 0.1 nA at
+    1 V across each junction moves no figure.
+    """
+    try:
+        return _run(directory, name, deck, timeout)
+    except OperatingPointError:
+        aided = deck.replace('\n.end\n', '\n.options gmin=1e-10\n.end\n')
+        if aided == deck:
+            raise
+        return _run(directory, name + '_gmin', aided, timeout)
+
+
+class OperatingPointError(RunError):
+    pass
+
+
+def _run(directory, name, deck, timeout):
     os.makedirs(directory, exist_ok=True)
     spiceinit(directory)
     path = os.path.join(directory, name + '.sp')
@@ -71,7 +90,10 @@ def run(directory, name, deck, timeout=1200):
         handle.write(log)
     errors = [line for line in log.splitlines() if PROBLEM.search(line)]
     if result.returncode != 0 or errors:
-        raise RunError('%s failed: %s' % (name, '; '.join(errors[:3]) or 'exit %d' % result.returncode))
+        problem = RunError
+        if any('operating point could not be simulated' in line for line in errors):
+            problem = OperatingPointError
+        raise problem('%s failed: %s' % (name, '; '.join(errors[:3]) or 'exit %d' % result.returncode))
 
     figures = {}
     for line in log.splitlines():

@@ -126,3 +126,30 @@ def test_ordinary_lines_pass():
                  'half = 1.5']:
         assert not spicerun.PROBLEM.search(line)
 
+
+
+def test_failed_operating_point_is_retried_with_gmin(tmp_path, monkeypatch):
+    decks = []
+
+    def fake(directory, name, deck, timeout):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise spicerun.OperatingPointError('op failed')
+        return {'x': 1.0}
+
+    monkeypatch.setattr(spicerun, '_run', fake)
+    assert spicerun.run(str(tmp_path), 'deck', 'title\nr1 a 0 1\n.end\n') == {'x': 1.0}
+    assert '.options gmin=1e-10' in decks[1] and '.options gmin' not in decks[0]
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(directory, name, deck, timeout):
+        calls.append(name)
+        raise spicerun.RunError('syntax')
+
+    monkeypatch.setattr(spicerun, '_run', fake)
+    with pytest.raises(spicerun.RunError):
+        spicerun.run(str(tmp_path), 'deck', 'title\n.end\n')
+    assert calls == ['deck']
