@@ -131,3 +131,19 @@ Converter
 - The converter's operating point failed without ``rshunt`` (see the core).
 - The array's top-plate attenuation came out at 0.85 in the converter, not the 0.94 of the DAC
   bench, because of the comparator's input capacitance. vrefp is 0.59 V for a 1 V full scale.
+
+Offset and trim
+---------------
+
+- Over 20 mismatch samples at tt the trimmed offset reached 4.1 mV against the 1.95 mV limit, and
+  several samples at slow passed 2.6 mV. Two effects add up. The offset moves by up to 1 mV between
+  the 1.25 V and 1.5 V common mode of a conversion, and the sign-only search lands up to two codes
+  away from the code that a staircase measurement would choose, which points at decision memory
+  from one period to the next. The row stays open.
+- A few mismatch samples had no initial operating point in the latch's npn13G2. Core and
+  converter decks that fail so are run once more with gmin raised to 1e-10 S.
+- Near its trip point the comparator can leave decp and decn both high, or both low, at the next
+  edge, because ff_sense lets both outputs fall when its input is small. The benches read decp
+  alone, as the SAR logic does.
+- A single conversion after reset read up to 5 mV wrong at mid-scale and sent the converter's trim
+  search to code 8 on a die that needed 16. Each trial now converts twice and reads the second code.
