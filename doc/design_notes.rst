@@ -145,5 +145,7 @@ Offset and trim
 - Near its trip point the comparator can leave decp and decn both high, or both low, at the next
   edge, because ff_sense lets both outputs fall when its input is small. The benches read decp
   alone, as the SAR logic does.
-- A single conversion after reset read up to 5 mV wrong at mid-scale and sent the converter's trim
-  search to code 8 on a die that needed 16. Each trial now converts twice and reads the second code.
+- With one conversion a trial, the converter's trim search ended at code 8 on the nominal die,
+  which needs about 16, and the codes read at trim codes 10 and 12 disagree with the trim step by
+  about 5 mV. Each trial now converts twice and reads the second code only, as a tester would after
+  a change of trim. That the first conversion after reset is the cause is likely but not confirmed.
