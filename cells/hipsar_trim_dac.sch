@@ -36,12 +36,12 @@ C {lab_pin.sym} 1280 -30 0 1 {name=l13 sig_type=std_logic lab=busn}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=tb0}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 sig_type=std_logic lab=u0}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=MU0 w=0.4u l=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=MU0 w=0.4u l=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 1 {name=l17 sig_type=std_logic lab=u0}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1700 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {unit 0.13 uA, sized from the measured step} 1720 45 0 0 0.15 0.15 {}
+T {unit 0.17 uA, sized from the measured step} 1720 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MI1P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 1 {name=l21 sig_type=std_logic lab=tb1}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 sig_type=std_logic lab=trim[1]}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 860 270 0 1 {name=l33 sig_type=std_logic lab=busn}
 C {lab_pin.sym} 820 300 0 0 {name=l34 sig_type=std_logic lab=tb1}
 C {lab_pin.sym} 860 330 0 1 {name=l35 sig_type=std_logic lab=u1}
 C {lab_pin.sym} 860 300 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 300 0 0 {name=MU1 w=0.4u l=3u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 300 0 0 {name=MU1 w=0.4u l=2.4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 270 0 1 {name=l37 sig_type=std_logic lab=u1}
 C {lab_pin.sym} 1240 300 0 0 {name=l38 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1280 330 0 1 {name=l39 sig_type=std_logic lab=vss}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 440 570 0 1 {name=l53 sig_type=std_logic lab=busn}
 C {lab_pin.sym} 400 600 0 0 {name=l54 sig_type=std_logic lab=tb2}
 C {lab_pin.sym} 440 630 0 1 {name=l55 sig_type=std_logic lab=u2}
 C {lab_pin.sym} 440 600 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MU2 w=0.4u l=3u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MU2 w=0.4u l=2.4u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 570 0 1 {name=l57 sig_type=std_logic lab=u2}
 C {lab_pin.sym} 820 600 0 0 {name=l58 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 860 630 0 1 {name=l59 sig_type=std_logic lab=vss}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 20 870 0 1 {name=l73 sig_type=std_logic lab=busn}
 C {lab_pin.sym} -20 900 0 0 {name=l74 sig_type=std_logic lab=tb3}
 C {lab_pin.sym} 20 930 0 1 {name=l75 sig_type=std_logic lab=u3}
 C {lab_pin.sym} 20 900 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 900 0 0 {name=MU3 w=0.4u l=3u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 900 0 0 {name=MU3 w=0.4u l=2.4u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 870 0 1 {name=l77 sig_type=std_logic lab=u3}
 C {lab_pin.sym} 400 900 0 0 {name=l78 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 440 930 0 1 {name=l79 sig_type=std_logic lab=vss}
@@ -137,12 +137,12 @@ C {lab_pin.sym} 2120 870 0 1 {name=l93 sig_type=std_logic lab=busn}
 C {lab_pin.sym} 2080 900 0 0 {name=l94 sig_type=std_logic lab=tb4}
 C {lab_pin.sym} 2120 930 0 1 {name=l95 sig_type=std_logic lab=u4}
 C {lab_pin.sym} 2120 900 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MU4 w=0.4u l=3u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MU4 w=0.4u l=2.4u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l97 sig_type=std_logic lab=u4}
 C {lab_pin.sym} -20 1200 0 0 {name=l98 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 1230 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1200 0 0 {name=MU5 w=0.4u l=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1200 0 0 {name=MU5 w=0.4u l=2.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1170 0 1 {name=l101 sig_type=std_logic lab=u5}
 C {lab_pin.sym} 400 1200 0 0 {name=l102 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 440 1230 0 1 {name=l103 sig_type=std_logic lab=vss}

@@ -78,13 +78,21 @@ falls, and decp crosses at 4.79 ns against the 4.6 ns needed.
   4.54 ns), but recovery failed at every corner (12, 6 and 3 errors at slow, tt and fast), most
   likely because the strobe came within 0.2 to 0.3 ns of the start of regeneration and cl floated
   between reset and track. Both attempts were reverted.
-- Attempt 3 passed at every corner. The three clock-path shifters inside the waveform generator
-  are cascoded (a 3 um thin-oxide nMOS under a 12 um hv nMOS whose gate sits at vddd), so their
-  input load is small and the wide cascode pulls down in 0.20 to 0.25 ns at slow. The delay line
-  has ten stages with one small gate a tap. Track is the NAND of the last tap and not-park, and
-  the same signal ends the reset, so cl never floats. The strobe follows rgn through one starved
-  node and an inverter. ff_level became three static inverters a side. The slow setup margin is
-  418 ps against 400 ps, and the core draws 203 uA from vdda at tt instead of 161 uA.
+- Attempt 3 passed the recovery bench at every corner but broke the converter, and was reverted
+  (details below).
+- Attempt 3 in detail: the three clock-path shifters inside the waveform generator
+  were cascoded (a 3 um thin-oxide nMOS under a 12 um hv nMOS whose gate sits at vddd), so their
+  input load was small and the wide cascode pulled down in 0.20 to 0.25 ns at slow. The delay line
+  had ten stages with one small gate a tap, track was the NAND of the last tap and not-park, and
+  the strobe followed rgn. The recovery bench passed at all corners (418 ps of setup margin at
+  slow), but in the whole converter the sine bench gave 34.7 LSB of error and linearity about
+  90 LSB at every corner. The cause: while park is high rgn stays high, so the strobe stays high
+  and ff_sense keeps the last decision. Park falls 0.3 ns after the edge that starts period 2, too
+  late for the set pulse of that edge, so the first period after park has no reset of the
+  flip-flops and b7 is the stale decision of the previous conversion. The recovery bench never
+  parks the core, so it could not see this. The core went back to the first cut, which converts
+  correctly at typical and fails recovery at slow. A fourth attempt must let the edge that ends
+  park reset the flip-flops, and the recovery bench should park the core as the converter does.
 
 Failures met on the way to attempt 3:
 
@@ -135,15 +143,15 @@ Converter
 Offset and trim
 ---------------
 
-- Over 20 mismatch samples at tt the trimmed offset reached 4.1 mV against the 1.95 mV limit, and
-  several samples at slow passed 2.6 mV. Two effects add up. The offset moves by up to 1 mV between
+- On the first-cut core the trimmed offset reached 5.9 mV at tt and 3.6 mV at fast over 20
+  samples, against the 1.95 mV limit (the reverted third attempt gave 4.1 to 4.5 mV). Two effects add up. The offset moves by up to 1 mV between
   the 1.25 V and 1.5 V common mode of a conversion, and the sign-only search lands up to two codes
   away from the code that a staircase measurement would choose, which points at decision memory
   from one period to the next. The row stays open.
 - A few mismatch samples had no initial operating point in the latch's npn13G2. Core and
   converter decks that fail so are run once more with gmin raised to 1e-10 S.
-- Near its trip point the comparator can leave decp and decn both high, or both low, at the next
-  edge, because ff_sense lets both outputs fall when its input is small. The benches read decp
+- Near its trip point the third attempt's core could leave decp and decn both high, or both low,
+  at the next edge, because ff_sense let both outputs fall when its input was small. The benches read decp
   alone, as the SAR logic does.
 - With one conversion a trial, the converter's trim search ended at code 8 on the nominal die,
   which needs about 16, and the codes read at trim codes 10 and 12 disagree with the trim step by

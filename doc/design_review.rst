@@ -6,7 +6,8 @@ They worked concrete cases through it and reported the faults below, each with a
 A second reading of the plan and the specification added R1 to R4.
 The table gives the fix that was taken and the test or run that now covers each case.
 "Open" means that the covering run exists but the row is not met yet, and "not built" means that
-the part that carries the fix does not exist yet and stands in ``signoff/pending``.
+the part that carries the fix does not exist yet. Both stand in ``signoff/pending``. Every status
+comes from the schematic run of ``signoff/hipsar.toml`` listed in the README.
 
 .. list-table::
    :header-rows: 1
@@ -25,21 +26,21 @@ the part that carries the fix does not exist yet and stands in ``signoff/pending
      - The comparator is parked while sample is high (cl at 0 V, tail off the input pair), and the
        switches open from that state.
      - linearity (codes at +-0.5 and +-1.5 LSB about mid-scale, every corner), conversion_typical
-     - see README
+     - conversion_typical met at tt (0.18 LSB); linearity open
    * - DR2
      - Both flip-flops took one strobe, so ff_level resolved on its own offset or gave decp one
        strobe late.
      - serious
      - ff_level follows the monotonic outputs of ff_sense and does not regenerate on its own.
      - recovery (errors, setup_margin_ps), every corner
-     - see README
+     - met at tt and fast, open at slow (18 errors)
    * - DR3
      - A strobe at clk falling plus T/4 left 0.74 ns for both flip-flops at slow, less than the kit
        flip-flop's setup with a slow data edge.
      - serious
      - The strobe is clk falling plus t1, and decp must be valid 400 ps before the edge.
      - recovery.setup_margin_ps >= 400 ps, every corner
-     - see README
+     - met at tt and fast (607 and 846 ps), open at slow (0 ps)
    * - DR4
      - The strobe ended in the next track phase, and ff_sense's precharge kicked a tracking output
        by up to 1.1 mV input-referred, with the sign of the previous decision.
@@ -47,7 +48,7 @@ the part that carries the fix does not exist yet and stands in ``signoff/pending
      - The flip-flops precharge at clk rising plus t1, inside the reset that ends at t2, both taps
        from one delay line.
      - recovery errors after 128-LSB decisions, every corner
-     - see README
+     - met at tt and fast, open at slow
    * - DR5
      - The trim current flowed in every phase, so its weight and temperature law changed in
        regeneration, and at end codes it took more than I_Lmin from one output.
@@ -55,7 +56,7 @@ the part that carries the fix does not exist yet and stands in ``signoff/pending
      - The trim current flows only while trk is high. I_L is set above I_Lmin plus the largest
        trim current. The step is sized from its measured weight.
      - offset with 20 samples at every corner; recovery at trim codes 0, 16 and 31
-     - see README
+     - recovery met at codes 0 and 31 at tt and fast; offset open
    * - DR6
      - With two npn13G2 a side the latch gave 1.75 mV of offset, and its drift over temperature
        broke the 1.95 mV budget.
@@ -63,7 +64,7 @@ the part that carries the fix does not exist yet and stands in ``signoff/pending
      - Four or more repeated npn13G2 a side. The search applies half a step of known input, so
        its residual is half a step. The budget carries the drift of the offset and of the trim.
      - offset.after_trim_mv over 20 samples at tt, slow and fast, offset.before_trim_mv recorded
-     - see README
+     - open: up to 5.9 mV after trim at tt
    * - DR7
      - Averaged over a square ripple, a symmetric offset response cancels, so an averaged figure
        does not bound the error.
@@ -71,7 +72,7 @@ the part that carries the fix does not exist yet and stands in ``signoff/pending
      - Decisions are binned by ripple level and the figure is the larger distance of either bin
        from the clean offset.
      - ripple.shift_mv over 5 samples at every corner
-     - see README
+     - met at tt and fast (0.25 mV at most), no figure at slow (open)
    * - DR8
      - At cap bcs the full scale fell to about 0.98 V, so a 0 dBFS sine clipped and +-0.5 V inputs
        saturated.
@@ -79,13 +80,13 @@ the part that carries the fix does not exist yet and stands in ``signoff/pending
      - The model sine is -0.5 dBFS and the transistor sine -1 dBFS. DC inputs lie inside the
        smallest full scale (+-115.5 LSB at most).
      - linearity at fast; model.sndr_db
-     - see README
+     - linearity not yet run on the shipped core (open)
    * - DR9
      - The SAR logic at 150 uW was below what the kit's flip-flops draw at 200 MHz.
      - minor
      - The logic is budgeted at 250 uW with the output and DAC-control registers clock-gated.
      - power.total_mw with the logic as kit cells
-     - see README
+     - met, 0.58 mW at tt
    * - DR10
      - The comparator energy held only at 1.8 V, and the waveform generator's budget did not
        cover its switched nodes.
@@ -93,7 +94,7 @@ the part that carries the fix does not exist yet and stands in ``signoff/pending
      - The energy figure counts every supply into the comparator, the waveform generator and the
        trim DAC, and the phase logic runs on vddd.
      - recovery.energy_pj, every corner (stretch row)
-     - see README
+     - unmet stretch row (1.52 to 2.13 pJ for the whole core)
    * - DR11
      - The first code appears one conversion after reset, so 0.8 us gave 15 codes instead of 16.
      - minor

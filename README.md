@@ -21,7 +21,41 @@ d_cosim with Verilator.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (xschem netlists with the kit's pre-layout junction estimates
+and estimated wire loads); nothing is drawn or extracted yet. They come from `signoff sim` runs of
+`signoff/hipsar.toml` on the first-cut comparator core: recovery at each corner, converter_sine and
+power at tt, and offset and ripple with all their samples at every corner. The whole
+`signoff run` ends SIGNOFF OPEN: every miss stands in `signoff/pending`. Offset rows are the worst
+of 20 mismatch samples a corner, ripple rows the worst of 5. At slow the offset and ripple
+benches give no figure, because the core misses recovery there.
+
+| row | limit | tt | slow | fast | status |
+| --- | --- | --- | --- | --- | --- |
+| recovery.errors | 0 | 0 | 18 | 0 | open at slow |
+| recovery.setup_margin_ps | >= 400 | 607 | 0 | 846 | open at slow |
+| recovery.vce_max_v | <= 1.5 | 0.85 | 0.90 | 0.80 | met |
+| recovery.energy_pj (stretch, whole core) | <= 0.6 | 1.71 | 1.52 | 2.13 | unmet, stretch |
+| offset.after_trim_mv | <= 1.95 | 5.88 | no figure | 3.63 | open |
+| offset.before_trim_mv (reported) | | 7.5 |  | 7.5 | |
+| ripple.shift_mv | <= 1.0 | 0.25 | no figure | 0.25 | open at slow |
+| converter_sine.max_error_lsb (16 of 17 codes) | <= 1.0 | 0.18 | | | met |
+| linearity.max_error_lsb | <= 1.0 | | | | open, see pending |
+| power.total_mw | <= 0.8 | 0.58 | | | met |
+| model, logic bench and flow rows | | | | | not built |
+
+At tt the sine bench read 17 codes with a fitted amplitude of 113.8 LSB (-1 dBFS is 114.1 LSB),
+so vrefp = 0.59 V gives the 1 V full scale. Power splits into 348 uW from vdda (the 10 uA bias
+current is drawn from vdda in the bench), 230 uW from vddd and 3 uW from the references; the clock
+source's own 8 uW into the logic's clock pins is not counted. The energy figure counts the whole
+core, because the core has one pair of supply pins, so it overstates the comparator's own share.
+
+A third version of the waveform generator passed recovery at every corner but left the first
+decision after park stale, which broke the converter (34.7 LSB on the sine). It was reverted; the
+design notes give the details.
+
+A whole `.ci/run` took 73 minutes on 8 cores with that third version, most of it in the converter
+benches (30 to 45 minutes each) and the 60 offset runs; the unit tests (107, 22 minutes of
+gate-level logic simulation) run beside the sign-off.
 
 ## Blocks
 
@@ -47,7 +81,7 @@ RESULTS_TABLE
 | vddd | 1.2 V (1.08 to 1.32) | logic, ff_level outputs, level shifter inputs |
 | vss | 0 V | one ground for both domains |
 | vinp, vinn | common mode 1.25 V | 1 V differential full scale, 3.9 mV LSB |
-| vrefp, vrefn | VREFP_VALUE V and 0 V | vrefp sets the full scale at typical |
+| vrefp, vrefn | 0.59 V and 0 V | vrefp sets a 1 V differential full scale at typical (top-plate attenuation 0.85) |
 | ibias | 10 uA into the pin | every bias of the macro is a copy of it |
 | clk | vddd, 200 MHz | feeds the waveform generator and the logic |
 | rst_n | vddd, active low | |
