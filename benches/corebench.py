@@ -11,9 +11,6 @@ PERIOD_NS = 5.0
 START_NS = 5.0  # first rising clk edge
 RIPPLE_HZ = 37e6
 RIPPLE_VPP = 0.05
-SEARCH_TEMP = 27.0
-SEARCH_VDD = 1.8
-SEARCH_VDDD = 1.2
 
 
 class Conditions:
@@ -30,8 +27,7 @@ def at_corner(corner):
 
 def production_trim(corner, common_mode):
     """The production search on the same die, at 27 C and nominal supplies."""
-    search = Conditions(corner.header_at(SEARCH_TEMP, SEARCH_VDD, SEARCH_VDDD), corner.netlist,
-                        SEARCH_VDD, SEARCH_VDDD)
+    search = Conditions(corner.search_header(), corner.netlist, spicerun.SEARCH_VDD, spicerun.SEARCH_VDDD)
     return trim.search(trim_measure(corner.directory, search, common_mode))
 
 

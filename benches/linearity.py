@@ -18,8 +18,8 @@ INPUTS = [k * LSB for k in (-115.5, -65.5, -62.5, -32.5, -1.5, -0.5, 0.5, 1.5, 3
 def main():
     try:
         corner = spicerun.Corner()
-        search_header = corner.header_at(27.0, 1.8, 1.2)
-        result = trim.search(converterbench.trim_measure(corner.directory, search_header, corner.netlist, 1.2))
+        result = trim.search(converterbench.trim_measure(corner.directory, corner.search_header(), corner.netlist,
+                                                         spicerun.SEARCH_VDDD))
         print(result.report())
 
         codes = converterbench.convert(corner.directory, 'inputs', corner.header, corner.netlist, corner.vddd,

@@ -5,6 +5,9 @@ import subprocess
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = ['mosvar.osdi', 'psp103.osdi', 'psp103_nqs.osdi', 'r3_cmc.osdi']
 FIGURE = re.compile(r'^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)')
+SEARCH_TEMP = 27.0  # production trim conditions
+SEARCH_VDD = 1.8
+SEARCH_VDDD = 1.2
 PROBLEM = re.compile(r'\berror\b|failed!|timestep too small|cannot open|failed to load', re.I)
 
 
@@ -28,6 +31,9 @@ class Corner:
                 self.netlist = handle.read()
         except (KeyError, ValueError, OSError) as error:
             raise RunError('signoff environment incomplete: %s' % error) from None
+
+    def search_header(self):
+        return self.header_at(SEARCH_TEMP, SEARCH_VDD, SEARCH_VDDD)
 
     def header_at(self, temp, vdd, vddd):
         """The same die (models, seed) at other conditions, as for a trim search at 27 C and nominal supplies."""

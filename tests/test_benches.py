@@ -153,3 +153,8 @@ def test_other_failures_are_not_retried(tmp_path, monkeypatch):
     with pytest.raises(spicerun.RunError):
         spicerun.run(str(tmp_path), 'deck', 'title\n.end\n')
     assert calls == ['deck']
+
+
+def test_search_header_is_nominal(tmp_path):
+    corner = spicerun.Corner(environment(tmp_path))
+    assert corner.search_header() == corner.header_at(27, 1.8, 1.2)
