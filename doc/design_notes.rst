@@ -69,7 +69,9 @@ Comparator core
 The core fails at slow (1.7 V, -40 C, ss, vddd 1.08 V). The hv nMOS of the clock level shifter
 gives 29 uA/um with a 1.08 V gate, against 157 uA/um with 1.8 V, so clk reaches trk and rgn about
 1.1 ns late. The track window shrinks to 0.35 to 0.6 ns, the strobe comes 1.41 ns after clk
-falls, and decp crosses at 4.79 ns against the 4.6 ns needed.
+falls, and decp crosses at 4.79 ns against the 4.6 ns needed. In the whole CI run the converter
+read code 0 at all twelve linearity inputs at slow, and the offset and ripple benches saw no
+change of sign, so those rows have no figure there.
 
 - Attempt 1 gated the clock pulse with park in a 3-input NOR and cleared rgn from the vddd pulse
   with a 6 um hv nMOS. Everything got later, because three series lv pMOS drove an hv gate and the

@@ -80,7 +80,8 @@ comes from the schematic run of ``signoff/hipsar.toml`` listed in the README.
      - The model sine is -0.5 dBFS and the transistor sine -1 dBFS. DC inputs lie inside the
        smallest full scale (+-115.5 LSB at most).
      - linearity at fast; model.sndr_db
-     - linearity not yet run on the shipped core (open)
+     - linearity 0.62 LSB at fast and 0.00 LSB at tt on the schematic (whole CI run); no figure
+       at slow, where the core misses recovery (open)
    * - DR9
      - The SAR logic at 150 uW was below what the kit's flip-flops draw at 200 MHz.
      - minor

@@ -22,12 +22,13 @@ d_cosim with Verilator.
 ## Results
 
 All figures are from the schematic (xschem netlists with the kit's pre-layout junction estimates
-and estimated wire loads); nothing is drawn or extracted yet. They come from `signoff sim` runs of
-`signoff/hipsar.toml` on the first-cut comparator core: recovery at each corner, converter_sine and
-power at tt, and offset and ripple with all their samples at every corner. The whole
-`signoff run` ends SIGNOFF OPEN: every miss stands in `signoff/pending`. Offset rows are the worst
-of 20 mismatch samples a corner, ripple rows the worst of 5. At slow the offset and ripple
-benches give no figure, because the core misses recovery there.
+and estimated wire loads); nothing is drawn or extracted yet. They come from one whole `.ci/run`
+on a clean clone with an empty HOME, which ran `signoff run signoff/hipsar.toml` on the first-cut
+comparator core and ended SIGNOFF OPEN: every miss stands in `signoff/pending`. Offset rows are
+the worst of 20 mismatch samples a corner, ripple rows the worst of 5. At slow the offset, ripple
+and linearity benches give no figure, because the core misses recovery there: its decisions do
+not change sign over the offset and ripple inputs, and the converter reads code 0 at every
+linearity input.
 
 | row | limit | tt | slow | fast | status |
 | --- | --- | --- | --- | --- | --- |
@@ -39,7 +40,7 @@ benches give no figure, because the core misses recovery there.
 | offset.before_trim_mv (reported) | | 7.5 |  | 7.5 | |
 | ripple.shift_mv | <= 1.0 | 0.25 | no figure | 0.25 | open at slow |
 | converter_sine.max_error_lsb (16 of 17 codes) | <= 1.0 | 0.18 | | | met |
-| linearity.max_error_lsb | <= 1.0 | | | | open, see pending |
+| linearity.max_error_lsb | <= 1.0 | 0.00 | no figure | 0.62 | open at slow |
 | power.total_mw | <= 0.8 | 0.58 | | | met |
 | model, logic bench and flow rows | | | | | not built |
 
@@ -53,9 +54,9 @@ A third version of the waveform generator passed recovery at every corner but le
 decision after park stale, which broke the converter (34.7 LSB on the sine). It was reverted; the
 design notes give the details.
 
-A whole `.ci/run` took 73 minutes on 8 cores with that third version, most of it in the converter
-benches (30 to 45 minutes each) and the 60 offset runs; the unit tests (107, 22 minutes of
-gate-level logic simulation) run beside the sign-off.
+The whole `.ci/run` took 72 minutes (4318 s) on 8 cores, most of it in the linearity and
+converter benches and the 60 offset runs; the unit tests (108, 23 minutes of gate-level logic
+simulation) run beside the sign-off.
 
 ## Blocks
 
