@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix that was taken.
-Figures are from the schematic unless stated.
+Figures are from the schematic unless stated. Each comes from a ``signoff sim`` run of the bench
+that measures it (recovery, offset, ripple, converter_sine, linearity or power) at the corner
+given, or from the whole CI run where the note says so.
 
 Level shifter
 -------------

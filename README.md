@@ -51,8 +51,8 @@ source's own 8 uW into the logic's clock pins is not counted. The energy figure 
 core, because the core has one pair of supply pins, so it overstates the comparator's own share.
 
 A third version of the waveform generator passed recovery at every corner but left the first
-decision after park stale, which broke the converter (34.7 LSB on the sine). It was reverted; the
-design notes give the details.
+decision after park stale, which broke the converter (34.7 LSB on the sine at tt, schematic, in
+the whole CI run made with it). It was reverted; the design notes give the details.
 
 The whole `.ci/run` took 72 minutes (4318 s) on 8 cores, most of it in the linearity and
 converter benches and the 60 offset runs; the unit tests (108, 23 minutes of gate-level logic
