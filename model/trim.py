@@ -7,8 +7,11 @@ CODE_MAX = (1 << CODE_BITS) - 1
 MID_CODE = 1 << (CODE_BITS - 1)  # offset binary: no correction
 ADC_MAX = 255
 ADC_MID = 128
-STEP_MV = 0.8  # trim step, input-referred
+STEP_MV = 0.8  # trim step, input-referred, as characterised
 POLARITY = +1  # +1: a higher trim code raises the effective input
+RESOLUTION_MV = 0.05  # input resolution of the residual and step measurements
+STEP_SPAN_MV = 24.0  # end-code trip points lie inside this, with margin
+WIDENINGS = 3
 
 
 class TrimError(Exception):
@@ -54,53 +57,128 @@ def decision(codes):
 
 
 class TrimResult:
-    def __init__(self, code, trials, at_end):
+    def __init__(self, code, residual_mv, step_mv, trials, at_end):
         self.code = code
+        self.residual_mv = residual_mv  # offset left at the chosen code, None where not measured
+        self.step_mv = step_mv
         self.trials = trials  # (trim code, applied input in mV, decision)
         self.at_end = at_end
 
     def report(self):
-        text = 'trim_code = %d' % self.code
+        lines = ['trim_code = %d' % self.code]
+        if self.residual_mv is not None:
+            lines.append('# residual offset %.3f mV at code %d, step %.3f mV, %d trials'
+                         % (self.residual_mv, self.code, self.step_mv, len(self.trials)))
         if self.at_end:
-            text += '\n# search ended at end code %d: the offset may exceed the trim range' % self.code
-        return text
+            lines.append('# search ended at end code %d: the offset may exceed the trim range' % self.code)
+        return '\n'.join(lines)
 
 
-def search(measure, step_mv=STEP_MV, polarity=POLARITY):
-    """Successive approximation of the trim code on the sign of the decision.
+class Search:
+    """The tester's view of the part: one trim code and one input a trial, a majority decision back."""
 
-    measure(code, input_mv) returns the converter's output codes with that trim
-    code set and that differential input applied.  Half a step of input against
-    the code's direction leaves a residual of at most half a step either way,
-    where a plain sign search would leave up to one whole step.
+    def __init__(self, measure, polarity):
+        if polarity not in (+1, -1):
+            raise TrimError('polarity must be +1 or -1')
+        self.measure = measure
+        self.polarity = polarity
+        self.trials = []
+
+    def decide(self, code, input_mv):
+        if not 0 <= code <= CODE_MAX:
+            raise TrimError('trim code %d outside 0..%d' % (code, CODE_MAX))
+        value = decision(self.measure(code, input_mv))
+        self.trials.append((code, input_mv, value))
+        return value
+
+    def trip(self, code, low_mv, high_mv, resolution_mv=RESOLUTION_MV):
+        """Input at which the decision turns from 0 to 1 at this code, by bisection.
+
+        A bracket end that gives the wrong decision is moved out by the bracket's width, at most
+        WIDENINGS times, because a decision that remembers the previous one can shift the trip
+        point past an end that the search itself predicted.
+        """
+        for _ in range(WIDENINGS):
+            if self.decide(code, low_mv) == 0:
+                break
+            low_mv -= high_mv - low_mv
+        else:
+            raise TrimError('no 0 decision down to %.2f mV at trim code %d' % (low_mv, code))
+        for _ in range(WIDENINGS):
+            if self.decide(code, high_mv) == 1:
+                break
+            high_mv += high_mv - low_mv
+        else:
+            raise TrimError('no 1 decision up to %.2f mV at trim code %d' % (high_mv, code))
+
+        while high_mv - low_mv > resolution_mv:
+            middle = 0.5 * (low_mv + high_mv)
+            if self.decide(code, middle):
+                high_mv = middle
+            else:
+                low_mv = middle
+        return 0.5 * (low_mv + high_mv)
+
+
+def measure_step(measure, polarity=POLARITY, span_mv=STEP_SPAN_MV):
+    """Mean trim step of the part, from the trip points at both end codes."""
+    search = Search(measure, polarity)
+    trip_low = search.trip(0, -span_mv, span_mv, 2 * RESOLUTION_MV)
+    trip_high = search.trip(CODE_MAX, -span_mv, span_mv, 2 * RESOLUTION_MV)
+    step_mv = polarity * (trip_low - trip_high) / CODE_MAX
+    if not step_mv > 0:
+        raise TrimError('trim does not move the trip point the expected way (step %.3f mV)' % step_mv)
+    return step_mv, search.trials
+
+
+def search(measure, step_mv=STEP_MV, polarity=POLARITY, neighbour=True):
+    """Trim code for the least offset: a binary search on the decision, then a look at the neighbour.
+
+    measure(code, input_mv) returns the converter's output codes with that trim code set and that
+    differential input applied.  Half a step of input against the code's direction leaves the
+    found code with a residual below half a step and its upper neighbour at or above it.  Where
+    the steps are uneven the neighbour can be nearer zero, so both residuals are measured and the
+    smaller kept; the residual is then at most half the largest step.
     """
-    if polarity not in (+1, -1):
-        raise TrimError('polarity must be +1 or -1')
     if not step_mv > 0:
         raise TrimError('trim step must be positive')
+    procedure = Search(measure, polarity)
+    half_mv = step_mv / 2
+    input_mv = -polarity * half_mv
 
-    input_mv = -polarity * step_mv / 2
-    trials = []
-
-    def decide(code):
-        value = decision(measure(code, input_mv))
-        trials.append((code, input_mv, value))
-        return value if polarity > 0 else 1 - value
+    def below(code):  # residual offset below half a step
+        value = procedure.decide(code, input_mv)
+        return value == 0 if polarity > 0 else value == 1
 
     code = 0
     for bit in reversed(range(CODE_BITS)):
         trial = code | (1 << bit)
-        if decide(trial) == 0:
+        if below(trial):
             code = trial
 
     # Code 0 is never tried by the loop; it may be beyond the range.
     at_end = code == CODE_MAX
-    if code == 0 and decide(0) == 1:
+    if code == 0 and not below(0):
         at_end = True
-    return TrimResult(code, trials, at_end)
+    if not neighbour or at_end:
+        return TrimResult(code, None, step_mv, procedure.trials, at_end)
+
+    # The found code's trip lies above -half_mv, its neighbour's at or below it (polarity +1).
+    # Three steps either side hold a carry of up to twice the nominal step.
+    reach_mv = 3 * step_mv
+    other = code + 1
+    if polarity > 0:
+        trip_code = procedure.trip(code, -half_mv, reach_mv)
+        trip_other = procedure.trip(other, -reach_mv, -half_mv)
+    else:
+        trip_code = procedure.trip(code, -reach_mv, half_mv)
+        trip_other = procedure.trip(other, half_mv, reach_mv)
+    if abs(trip_other) < abs(trip_code):
+        code, trip_code = other, trip_other
+    return TrimResult(code, -trip_code, step_mv, procedure.trials, False)
 
 
-def tester_session(instream, outstream, step_mv=STEP_MV, polarity=POLARITY):
+def tester_session(instream, outstream, step_mv=STEP_MV, polarity=POLARITY, measured_step=False):
     """Line protocol for a tester: asks for a setting, reads back a line of codes."""
     def measure(code, input_mv):
         outstream.write('apply trim=%d input_mv=%.4f\n' % (code, input_mv))
@@ -110,6 +188,9 @@ def tester_session(instream, outstream, step_mv=STEP_MV, polarity=POLARITY):
             raise TrimError('tester closed the readback before the search ended')
         return parse_codes(line)
 
+    if measured_step:
+        step_mv, _ = measure_step(measure, polarity)
+        outstream.write('# measured trim step %.3f mV\n' % step_mv)
     result = search(measure, step_mv, polarity)
     outstream.write(result.report() + '\n')
     return result
@@ -118,14 +199,15 @@ def tester_session(instream, outstream, step_mv=STEP_MV, polarity=POLARITY):
 def main(argv=None):
     parser = argparse.ArgumentParser(description='Hipsar offset trim search (tester line protocol on stdin/stdout)')
     parser.add_argument('--step-mv', type=float, default=STEP_MV)
+    parser.add_argument('--measure-step', action='store_true', help='measure the step on the part first')
     parser.add_argument('--polarity', type=int, choices=(-1, 1), default=POLARITY)
     args = parser.parse_args(argv)
     try:
-        tester_session(sys.stdin, sys.stdout, args.step_mv, args.polarity)
+        result = tester_session(sys.stdin, sys.stdout, args.step_mv, args.polarity, args.measure_step)
     except TrimError as error:
         sys.stderr.write('trim: %s\n' % error)
         return 2
-    return 0
+    return 3 if result.at_end else 0
 
 
 if __name__ == '__main__':
