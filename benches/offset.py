@@ -6,30 +6,52 @@ import spicerun
 from corebench import trim
 
 COMMON_MODES = (1.25, 1.5)  # first and last decision of a conversion
+BEFORE_SPAN_V = 12e-3  # wider than the trim range, so that any offset it can correct is read
+BEFORE_RESOLUTION_V = 0.4e-3
+AFTER_SPAN_V = 1.2e-3
+
+
+def readings(session, code):
+    """Trip points before trim, and after trim at both common modes: (settled, first after park)."""
+    before = session.trip(-BEFORE_SPAN_V, BEFORE_SPAN_V, BEFORE_RESOLUTION_V, code=trim.MID_CODE,
+                          common_mode=COMMON_MODES[0])
+    after = [session.trip(-AFTER_SPAN_V, AFTER_SPAN_V, code=code, common_mode=common_mode)
+             for common_mode in COMMON_MODES]
+    return before, after
 
 
 def main():
     try:
         corner = spicerun.Corner()
-        directory = corner.directory
-
-        result = corebench.production_trim(corner, COMMON_MODES[0])
-        print(result.report())
-
-        # Offset at the corner
-        here = corebench.at_corner(corner)
-        before = corebench.find_trip(directory, 'before', here, COMMON_MODES[0], trim.MID_CODE,
-                                     span=8e-3, points=17, fine=False)
-        after = [corebench.find_trip(directory, 'after%d' % index, here, common_mode, result.code)
-                 for index, common_mode in enumerate(COMMON_MODES)]
+        search = corebench.at_search(corner)
+        with corebench.CoreSession(corner.directory, 'search', search, COMMON_MODES[0], trim.MID_CODE) as session:
+            result = trim.search(session.trim_measure(), resolution_mv=corebench.RESOLUTION_MV)
+            unresolved = session.unresolved
+            frames = len(session.frames)
+            if corner.at_search_conditions():
+                before, after = readings(session, result.code)
+                unresolved = session.unresolved
+                frames = len(session.frames)
+        if not corner.at_search_conditions():
+            with corebench.CoreSession(corner.directory, 'corner', corebench.at_corner(corner), COMMON_MODES[0],
+                                       result.code) as session:
+                before, after = readings(session, result.code)
+                unresolved += session.unresolved
+                frames += len(session.frames)
     except (spicerun.RunError, measure.MeasureError, trim.TrimError) as problem:
         print('offset: %s' % problem, file=sys.stderr)
         return 1
 
-    print('before_trim_mv = %.3f' % (abs(before) * 1e3))
-    for common_mode, trip in zip(COMMON_MODES, after):
-        print('# offset after trim at %.2f V common mode: %.3f mV' % (common_mode, -trip * 1e3))
-    print('after_trim_mv = %.3f' % (max(abs(trip) for trip in after) * 1e3))
+    print(result.report())
+    print('# offset before trim: %.3f mV settled, %.3f mV on the first decision after park'
+          % (-before[0] * 1e3, -before[1] * 1e3))
+    for common_mode, (settled, first) in zip(COMMON_MODES, after):
+        print('# offset after trim at %.2f V common mode: %.3f mV settled, %.3f mV first after park'
+              % (common_mode, -settled * 1e3, -first * 1e3))
+    print('# %d search trials, %d frames in all' % (len(result.trials), frames))
+    print('unresolved_decisions = %d' % unresolved)
+    print('before_trim_mv = %.3f' % (max(abs(value) for value in before) * 1e3))
+    print('after_trim_mv = %.3f' % (max(abs(value) for pair in after for value in pair) * 1e3))
     return 0
 
 

@@ -6,39 +6,82 @@ import spicerun
 from corebench import trim
 
 COMMON_MODE = 1.25
-PERIODS = 60
-SPAN = 1.5e-3  # staircase half-width around the coarse clean offset
+PERIODS = 10  # a whole conversion a frame: two parked periods, eight decisions
+SPAN_V = 0.6e-3  # staircase half-width around the clean offset, widened where a bin needs it
+STEP_V = 0.1e-3
+WIDENINGS = 3
+FLAT_NS = 4.0  # the supply must be flat from the edge until the strobe has fired
+LEAST_DECISIONS = 20  # a bin
+
+
+def binned(frames, delay_ns):
+    """Settled decisions whose period saw one ripple level from its edge to the strobe: {+1: [...], -1: [...]}."""
+    bins = {1: ([], []), -1: ([], [])}
+    for frame in frames:
+        for edge, value in list(zip(frame.decision_times_ns(), frame.decisions))[1:]:
+            level = corebench.flat_level(edge, edge + FLAT_NS, delay_ns=delay_ns)
+            if level and value is not None:
+                bins[level][0].append(frame.input_v)
+                bins[level][1].append(value)
+    return bins
 
 
 def main():
     try:
         corner = spicerun.Corner()
-        directory = corner.directory
 
-        code = corebench.production_trim(corner, COMMON_MODE).code
+        # The shift is read against the clean offset at the same code, so the sign search's code
+        # serves and the neighbour check is left out.
+        with corebench.CoreSession(corner.directory, 'search', corebench.at_search(corner), COMMON_MODE,
+                                   trim.MID_CODE) as session:
+            code = trim.search(session.trim_measure(), neighbour=False).code
         print('trim_code = %d' % code)
 
-        here = corebench.at_corner(corner)
-        centre = corebench.find_trip(directory, 'coarse', here, COMMON_MODE, code, fine=False)
-        levels = corebench.staircase(centre, SPAN, PERIODS)
+        with corebench.CoreSession(corner.directory, 'corner', corebench.at_corner(corner), COMMON_MODE, code,
+                                   periods=PERIODS) as session:
+            clean, clean_first = session.trip(-2 * SPAN_V, 2 * SPAN_V)
+            delay_ns = session.frame_start(session.index) + corebench.CHANGE_NS
+            ripple = corebench.ripple_pulse(delay_ns=delay_ns)
+            count = int(round(SPAN_V / STEP_V))
+            levels = corebench.scrambled([clean + STEP_V * index for index in range(-count, count + 1)])
+            start = len(session.frames)
+            for level in levels:
+                session.frame(level, ripple=ripple)
+                ripple = None
 
-        # Clean and rippled offsets
-        clean, _ = corebench.run(directory, 'clean', here, levels, COMMON_MODE, code)
-        clean_trip = measure.trip_point(levels, clean)
-        rippled, supply = corebench.run(directory, 'ripple', here, levels, COMMON_MODE, code, ripple=True)
-        low, high = measure.bin_by_level(supply, corner.vdd - corebench.RIPPLE_VPP / 2,
-                                         corner.vdd + corebench.RIPPLE_VPP / 2)
-        trips = []
-        for name, members in (('low', low), ('high', high)):
-            trip = measure.trip_point([levels[i] for i in members], [rippled[i] for i in members])
-            print('# ripple %s: %d decisions, offset %.3f mV' % (name, len(members), -trip * 1e3))
-            trips.append(trip)
+            # A bin whose decisions do not change sign gets three more levels on its far side.
+            low, high = min(levels), max(levels)
+            for _ in range(WIDENINGS):
+                bins = binned(session.frames[start:], delay_ns)
+                added = []
+                for inputs, values in bins.values():
+                    if values and all(values):
+                        added += [low - STEP_V * index for index in (1, 2, 3)]
+                    elif values and not any(values):
+                        added += [high + STEP_V * index for index in (1, 2, 3)]
+                if not added:
+                    break
+                for level in added:
+                    session.frame(level)
+                low, high = min([low] + added), max([high] + added)
+
+            trips = {}
+            for level, (inputs, values) in sorted(bins.items()):
+                if len(values) < LEAST_DECISIONS:
+                    raise measure.MeasureError('%d decisions at ripple level %+d, %d needed'
+                                               % (len(values), level, LEAST_DECISIONS))
+                trips[level] = measure.trip_point(inputs, values)
+            unresolved = session.unresolved
     except (spicerun.RunError, measure.MeasureError, trim.TrimError) as problem:
         print('ripple: %s' % problem, file=sys.stderr)
         return 1
 
-    print('clean_offset_mv = %.3f' % (-clean_trip * 1e3))
-    print('shift_mv = %.3f' % (measure.largest_shift(clean_trip, trips) * 1e3))
+    for level, name in ((-1, 'low'), (1, 'high')):
+        print('# ripple %s: %d decisions, offset %.3f mV' % (name, len(bins[level][1]), -trips[level] * 1e3))
+    print('# clean offset %.3f mV settled, %.3f mV first after park' % (-clean * 1e3, -clean_first * 1e3))
+    print('unresolved_decisions = %d' % unresolved)
+    print('clean_offset_mv = %.3f' % (-clean * 1e3))
+    print('shift_mv = %.3f' % (measure.largest_shift(clean, trips.values()) * 1e3))
     return 0
 
 

@@ -1,6 +1,8 @@
 import os
+import queue
 import re
 import subprocess
+import threading
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = ['mosvar.osdi', 'psp103.osdi', 'psp103_nqs.osdi', 'r3_cmc.osdi']
@@ -31,6 +33,9 @@ class Corner:
                 self.netlist = handle.read()
         except (KeyError, ValueError, OSError) as error:
             raise RunError('signoff environment incomplete: %s' % error) from None
+
+    def at_search_conditions(self):
+        return (self.temp, self.vdd, self.vddd) == (SEARCH_TEMP, SEARCH_VDD, SEARCH_VDDD)
 
     def search_header(self):
         return self.header_at(SEARCH_TEMP, SEARCH_VDD, SEARCH_VDDD)
@@ -107,3 +112,101 @@ def _run(directory, name, deck, timeout):
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
     return figures
+
+
+class Session:
+    """One ngspice process in pipe mode, driven a command at a time.
+
+    A search changes sources between `stop`/`resume` pairs of one transient, so it pays for one
+    operating point instead of one a trial.
+    """
+
+    def __init__(self, directory, name, deck, timeout=600):
+        os.makedirs(directory, exist_ok=True)
+        spiceinit(directory)
+        self.name = name
+        self.timeout = timeout
+        path = os.path.join(directory, name + '.sp')
+        with open(path, 'w') as handle:
+            handle.write(deck)
+        self.log = open(os.path.join(directory, name + '.log'), 'w')
+        try:
+            self.process = subprocess.Popen(['ngspice', '-p', path], cwd=directory, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except FileNotFoundError:
+            self.log.close()
+            raise RunError('ngspice is not installed') from None
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+        self.marks = 0
+        self.ask([])
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def ask(self, commands):
+        """Sends commands and returns the lines that ngspice printed for them."""
+        self.marks += 1
+        mark = 'session_mark_%d' % self.marks
+        try:
+            for command in list(commands) + ['echo %s' % mark]:
+                self.log.write('> %s\n' % command)
+                self.process.stdin.write(command + '\n')
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise RunError('%s: ngspice has exited' % self.name) from None
+
+        lines = []
+        while True:
+            try:
+                line = self.lines.get(timeout=self.timeout)
+            except queue.Empty:
+                self.close()
+                raise RunError('%s: no answer from ngspice in %d s' % (self.name, self.timeout)) from None
+            if line is None:
+                raise RunError('%s: ngspice exited during: %s' % (self.name, '; '.join(commands)))
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        self.log.flush()
+
+        errors = [line.strip() for line in lines if PROBLEM.search(line)]
+        if errors:
+            problem = RunError
+            if any('operating point could not be simulated' in line for line in errors):
+                problem = OperatingPointError
+            raise problem('%s failed: %s' % (self.name, '; '.join(errors[:3])))
+        return lines
+
+    def figures(self, commands):
+        """Sends commands and returns the figures they printed as name = value."""
+        figures = {}
+        for line in self.ask(commands):
+            match = FIGURE.match(line.split('->')[-1])
+            if match:
+                figures[match.group(1).lower()] = float(match.group(2))
+        return figures
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write('quit\n')
+                self.process.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            try:
+                self.process.wait(timeout=30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()

@@ -83,41 +83,50 @@ class Search:
         self.measure = measure
         self.polarity = polarity
         self.trials = []
+        self.seen = {}
 
     def decide(self, code, input_mv):
+        """Majority decision at this setting; a setting already tried is not converted again."""
         if not 0 <= code <= CODE_MAX:
             raise TrimError('trim code %d outside 0..%d' % (code, CODE_MAX))
-        value = decision(self.measure(code, input_mv))
-        self.trials.append((code, input_mv, value))
-        return value
+        key = (code, round(input_mv, 6))
+        if key not in self.seen:
+            self.seen[key] = decision(self.measure(code, input_mv))
+            self.trials.append((code, input_mv, self.seen[key]))
+        return self.seen[key]
 
     def trip(self, code, low_mv, high_mv, resolution_mv=RESOLUTION_MV):
         """Input at which the decision turns from 0 to 1 at this code, by bisection.
 
-        A bracket end that gives the wrong decision is moved out by the bracket's width, at most
-        WIDENINGS times, because a decision that remembers the previous one can shift the trip
-        point past an end that the search itself predicted.
+        The bracket's ends are tried only where the bisection never moved away from them. An end
+        that then gives the wrong decision is moved out by the bracket's width, at most WIDENINGS
+        times, because a decision that remembers the previous one can shift the trip point past an
+        end that the search itself predicted.
         """
-        for _ in range(WIDENINGS):
-            if self.decide(code, low_mv) == 0:
-                break
-            low_mv -= high_mv - low_mv
-        else:
-            raise TrimError('no 0 decision down to %.2f mV at trim code %d' % (low_mv, code))
-        for _ in range(WIDENINGS):
-            if self.decide(code, high_mv) == 1:
-                break
-            high_mv += high_mv - low_mv
-        else:
-            raise TrimError('no 1 decision up to %.2f mV at trim code %d' % (high_mv, code))
+        return bisect(lambda input_mv: self.decide(code, input_mv), low_mv, high_mv, resolution_mv,
+                      'trim code %d' % code)
 
-        while high_mv - low_mv > resolution_mv:
-            middle = 0.5 * (low_mv + high_mv)
-            if self.decide(code, middle):
-                high_mv = middle
+
+def bisect(decide, low, high, resolution, where):
+    """Point where decide() turns from 0 to 1, to within the resolution, inside a bracket that widens if it must."""
+    for _ in range(WIDENINGS + 1):
+        seen_low = seen_high = False
+        bottom, top = low, high
+        while top - bottom > resolution:
+            middle = 0.5 * (bottom + top)
+            if decide(middle):
+                top, seen_high = middle, True
             else:
-                low_mv = middle
-        return 0.5 * (low_mv + high_mv)
+                bottom, seen_low = middle, True
+        width = high - low
+        if not seen_low and decide(low) != 0:
+            low, high = low - width, low + resolution
+            continue
+        if not seen_high and decide(high) != 1:
+            low, high = high - resolution, high + width
+            continue
+        return 0.5 * (bottom + top)
+    raise TrimError('no trip between %g and %g at %s' % (low, high, where))
 
 
 def measure_step(measure, polarity=POLARITY, span_mv=STEP_SPAN_MV):
@@ -131,7 +140,7 @@ def measure_step(measure, polarity=POLARITY, span_mv=STEP_SPAN_MV):
     return step_mv, search.trials
 
 
-def search(measure, step_mv=STEP_MV, polarity=POLARITY, neighbour=True):
+def search(measure, step_mv=STEP_MV, polarity=POLARITY, neighbour=True, resolution_mv=RESOLUTION_MV):
     """Trim code for the least offset: a binary search on the decision, then a look at the neighbour.
 
     measure(code, input_mv) returns the converter's output codes with that trim code set and that
@@ -168,11 +177,11 @@ def search(measure, step_mv=STEP_MV, polarity=POLARITY, neighbour=True):
     reach_mv = 3 * step_mv
     other = code + 1
     if polarity > 0:
-        trip_code = procedure.trip(code, -half_mv, reach_mv)
-        trip_other = procedure.trip(other, -reach_mv, -half_mv)
+        trip_code = procedure.trip(code, -half_mv, reach_mv, resolution_mv)
+        trip_other = procedure.trip(other, -reach_mv, -half_mv, resolution_mv)
     else:
-        trip_code = procedure.trip(code, -reach_mv, half_mv)
-        trip_other = procedure.trip(other, half_mv, reach_mv)
+        trip_code = procedure.trip(code, -reach_mv, half_mv, resolution_mv)
+        trip_other = procedure.trip(other, half_mv, reach_mv, resolution_mv)
     if abs(trip_other) < abs(trip_code):
         code, trip_code = other, trip_other
     return TrimResult(code, -trip_code, step_mv, procedure.trials, False)

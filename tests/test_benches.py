@@ -60,49 +60,6 @@ def test_deck_figures_are_read(tmp_path):
     assert figures['half'] == pytest.approx(1.5)
 
 
-# CORE DECK
-def test_trim_bits_msb_first():
-    assert corebench.trim_bits(16) == [1, 0, 0, 0, 0]
-    assert corebench.trim_bits(5) == [0, 0, 1, 0, 1]
-    with pytest.raises(spicerun.RunError):
-        corebench.trim_bits(32)
-
-
-def test_staircase_is_differential_and_steps_in_reset():
-    text = corebench.input_pwl([0.002, -0.004], +1, 1.25)
-    points = list(zip(text.split()[::2], text.split()[1::2]))
-    assert points[0] == ('0', '1.251000')
-    assert ('10.1500n', '1.248000') in points
-    negative = corebench.input_pwl([0.002, -0.004], -1, 1.25)
-    assert negative.split()[1] == '1.249000'
-
-
-def test_scrambled_keeps_every_level():
-    levels = list(range(17))
-    order = corebench.scrambled(levels)
-    assert sorted(order) == levels
-    assert order[:4] != levels[:4]
-
-
-def test_decisions_read_decp():
-    figures = {'decp0': 1.2, 'level0': 1.8, 'decp1': 0.01, 'level1': 1.78, 'decp2': 0.59, 'level2': 1.8}
-    result, levels = corebench.decisions(figures, 3, 1.2)
-    assert result == [1, 0, 0]
-    assert levels == [1.8, 1.78, 1.8]
-
-
-@pytest.mark.parametrize('figures', [{'decp0': 1.2}, {'level0': 1.8}, {}])
-def test_missing_decisions_fail(figures):
-    with pytest.raises(spicerun.RunError):
-        corebench.decisions(figures, 1, 1.2)
-
-
-def test_decisions_skip_the_dummy_period():
-    figures = {'decp1': 1.2, 'level1': 1.8}
-    result, _ = corebench.decisions(figures, 2, 1.2, first=1)
-    assert result == [1]
-
-
 # CONVERTER DECK
 def test_converter_inputs_change_before_sampling():
     text = converterbench.input_pwl([0.1, -0.2], +1)

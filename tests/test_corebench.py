@@ -1,0 +1,246 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'benches'))
+import corebench  # noqa: E402
+import measure  # noqa: E402
+import ripple  # noqa: E402
+import spicerun  # noqa: E402
+
+VDDD = 1.2
+
+
+# DECISIONS
+def test_trim_bits_msb_first():
+    assert corebench.trim_bits(16) == [1, 0, 0, 0, 0]
+    assert corebench.trim_bits(5) == [0, 0, 1, 0, 1]
+    with pytest.raises(spicerun.RunError):
+        corebench.trim_bits(32)
+
+
+@pytest.mark.parametrize('level, value', [(1.2, 1), (0.81, 1), (0.79, None), (0.6, None), (0.41, None),
+                                          (0.39, 0), (0.0, 0)])
+def test_unresolved_levels_are_not_decisions(level, value):
+    assert corebench.classify(level, VDDD) == value
+
+
+def test_majority_counts_unresolved_against_both():
+    assert corebench.majority([1, 1]) == 1
+    assert corebench.majority([0, 0, 1]) == 0
+    assert corebench.majority([1, None]) is None
+    assert corebench.majority([1, 0]) is None
+    assert corebench.majority([None, 0, 0]) == 0
+
+
+def test_frame_splits_first_and_settled():
+    frame = corebench.Frame(100.0, 1e-3, [0.0, 1.2, 1.1], VDDD)
+    assert frame.first == 0
+    assert frame.settled == 1
+    assert frame.decision_times_ns() == [110.0, 115.0, 120.0]
+
+
+def test_first_bracket_both_orders():
+    frames = [corebench.Frame(0, value, [level, 0, 0], VDDD)
+              for value, level in ((0.3e-3, 1.2), (-0.2e-3, 0.0), (0.1e-3, 0.0), (0.5e-3, 1.2))]
+    assert corebench.first_bracket(frames) == (0.1e-3, 0.3e-3)
+    assert corebench.first_bracket(frames[::-1]) == (0.1e-3, 0.3e-3)
+
+
+@pytest.mark.parametrize('levels', [[1.2, 1.2], [0.0, 0.0]])
+def test_first_bracket_without_a_change_fails(levels):
+    frames = [corebench.Frame(0, value, [level, 0, 0], VDDD) for value, level in zip((0.0, 1e-3), levels)]
+    with pytest.raises(measure.MeasureError):
+        corebench.first_bracket(frames)
+
+
+def test_first_bracket_that_crosses_fails():
+    frames = [corebench.Frame(0, 1e-3, [0.0, 0, 0], VDDD), corebench.Frame(0, 0.0, [1.2, 0, 0], VDDD)]
+    with pytest.raises(measure.MeasureError):
+        corebench.first_bracket(frames)
+
+
+# RIPPLE
+def test_ripple_waveform_levels_and_edges():
+    half = 0.5e9 / corebench.RIPPLE_HZ  # 13.51 ns
+    assert corebench.ripple_level(0.5, delay_ns=1.0) == pytest.approx(-0.025)
+    assert corebench.ripple_level(1.5, delay_ns=1.0) == pytest.approx(0.0)  # half-way up the first edge
+    assert corebench.ripple_level(5.0, delay_ns=1.0) == pytest.approx(0.025)
+    assert corebench.ripple_level(1.0 + half + 0.5, delay_ns=1.0) == pytest.approx(0.0)
+    assert corebench.ripple_level(1.0 + half + 5.0, delay_ns=1.0) == pytest.approx(-0.025)
+    assert corebench.ripple_level(1.0 + 2 * half + 5.0, delay_ns=1.0) == pytest.approx(0.025)
+
+
+def test_ripple_pulse_matches_the_waveform():
+    fields = corebench.ripple_pulse(delay_ns=3.0).split()
+    assert [float(value) for value in fields[:2]] == [-0.025, 0.025]
+    assert fields[2:5] == ['3n', '1n', '1n']
+    assert float(fields[6].rstrip('n')) == pytest.approx(1e9 / 37e6, abs=1e-3)
+
+
+def test_flat_window():
+    assert corebench.flat_level(3.0, 7.0) == 1
+    assert corebench.flat_level(15.0, 19.0) == -1
+    assert corebench.flat_level(12.0, 16.0) == 0  # crosses the falling edge at 13.5 ns
+    assert corebench.flat_level(0.2, 4.2) == 0  # on the first rising edge
+
+
+@pytest.mark.parametrize('delay_ns, high, low', [(14.0, 2, 0), (0.3, 0, 2), (5.0, 0, 1)])
+def test_binning_keeps_flat_settled_decisions(delay_ns, high, low):
+    # Settled decisions at the edges 15 and 20 ns, each window 4 ns long; the first one (10 ns) is never binned.
+    frames = [corebench.Frame(0.0, 0.1e-3, [1.2, 1.2, 0.0], VDDD)]
+    bins = ripple.binned(frames, delay_ns)
+    assert len(bins[1][1]) == high
+    assert len(bins[-1][1]) == low
+
+
+def test_binning_drops_unresolved_decisions():
+    frames = [corebench.Frame(0.0, 0.1e-3, [1.2, 0.6, 0.0], VDDD)]
+    bins = ripple.binned(frames, 14.0)
+    assert bins[1] == ([0.1e-3], [0])
+
+
+# SESSION
+DIVIDER = """divider in steps
+v1 a 0 dc 1
+r1 a b 1k
+r2 b 0 1k
+c1 b 0 1p
+.tran 10p 1u 0 100p
+.end
+"""
+
+
+def test_session_alters_and_resumes(tmp_path):
+    with spicerun.Session(str(tmp_path), 'divider', DIVIDER) as session:
+        session.ask(['stop when time = 10n', 'run'])
+        first = session.figures(['meas tran low find v(b) at=9n'])
+        session.ask(['alter v1 dc = 3', 'stop when time = 30n', 'resume'])
+        second = session.figures(['meas tran high find v(b) at=29n', 'meas tran before find v(b) at=8n'])
+    assert first['low'] == pytest.approx(0.5, rel=1e-3)
+    assert second['high'] == pytest.approx(1.5, rel=1e-3)
+    assert second['before'] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_session_failed_measure_raises(tmp_path):
+    with spicerun.Session(str(tmp_path), 'divider', DIVIDER) as session:
+        session.ask(['stop when time = 10n', 'run'])
+        with pytest.raises(spicerun.RunError):
+            session.figures(['meas tran late find v(b) at=50n'])
+
+
+def test_session_broken_deck_raises(tmp_path):
+    with pytest.raises(spicerun.RunError):
+        with spicerun.Session(str(tmp_path), 'broken', 'broken\nr1 a 0 1k\nxnone a nosuchcell\n.tran 1n 10n\n.end\n') as session:
+            session.ask(['run'])
+
+
+def test_session_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv('PATH', str(tmp_path))
+    with pytest.raises(spicerun.RunError):
+        spicerun.Session(str(tmp_path), 'divider', DIVIDER)
+
+
+# SESSION BOOKKEEPING, on a stand-in comparator
+class FakeSession:
+    """Answers the core session's commands as a comparator with a fixed offset and an 0.8 mV trim step."""
+
+    def __init__(self, directory, name, deck, offset_v=0.7e-3, first_extra_v=0.0):
+        self.offset_v = offset_v
+        self.first_extra_v = first_extra_v
+        self.sources = {}
+        for line in deck.splitlines():
+            fields = line.split()
+            if len(fields) >= 5 and fields[3] == 'dc' and fields[0].startswith(('vinp', 'vinn', 'vtrim')):
+                self.sources[fields[0]] = float(fields[4])
+        self.commands = []
+
+    def ask(self, commands):
+        self.commands += commands
+        return []
+
+    def figures(self, commands):
+        self.commands += commands
+        for command in commands:
+            fields = command.split()
+            if fields[0] == 'alter' and fields[2] == 'dc':
+                self.sources[fields[1]] = float(fields[4])
+        code = sum(1 << bit for bit in range(5) if self.sources['vtrim%d' % bit] > 0.6)
+        effective = self.sources['vinp'] - self.sources['vinn'] + self.offset_v + (code - 16) * 0.8e-3
+        reads = [command for command in commands if command.startswith('meas')]
+        return {'decision%d' % index: (1.2 if effective + (self.first_extra_v if index == 0 else 0) > 0 else 0.0)
+                for index in range(len(reads))}
+
+    def close(self):
+        pass
+
+
+@pytest.fixture
+def fake(monkeypatch):
+    made = []
+
+    def factory(offset_v=0.7e-3, first_extra_v=0.0):
+        def make(directory, name, deck):
+            made.append(FakeSession(directory, name, deck, offset_v, first_extra_v))
+            return made[-1]
+        monkeypatch.setattr(spicerun, 'Session', make)
+        return made
+    return factory
+
+
+def conditions():
+    return corebench.Conditions('* header', '* cells', 1.8, 1.2)
+
+
+def test_session_trip_reads_the_offset(fake):
+    made = fake(offset_v=0.7e-3, first_extra_v=-0.5e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        settled, first = session.trip(-2e-3, 2e-3)
+    assert settled == pytest.approx(-0.7e-3, abs=0.1e-3)
+    assert first == pytest.approx(-0.2e-3, abs=0.1e-3)
+    assert made[0].commands[:2] == ['stop when time = %gn' % (corebench.START_NS + 50 + 1), 'run']
+
+
+def test_session_trip_with_a_negative_offset_and_other_code(fake):
+    fake(offset_v=-1.3e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        settled, _ = session.trip(-2e-3, 2e-3, code=18)
+    assert settled == pytest.approx(1.3e-3 - 1.6e-3, abs=0.1e-3)
+
+
+def test_session_changes_trim_only_when_the_code_changes(fake):
+    made = fake()
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        session.frame(0.0, code=16)
+        session.frame(0.0, code=17)
+        session.frame(0.0, code=17)
+    alters = [command for command in made[0].commands if command.startswith('alter vtrim')]
+    assert alters == ['alter vtrim%d dc = %g' % (bit, value) for bit, value in zip((4, 3, 2, 1, 0), (1.2, 0, 0, 0, 1.2))]
+
+
+def test_session_frames_follow_each_other(fake):
+    made = fake()
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        first = session.frame(1e-3)
+        second = session.frame(1e-3)
+    assert second.start_ns - first.start_ns == corebench.FRAME_PERIODS * corebench.PERIOD_NS
+    reads = [command for command in made[0].commands if command.startswith('meas')]
+    assert reads[0].endswith('at=%gn' % (first.start_ns + 15 - corebench.READ_NS))
+    assert first.settled == 1
+
+
+def test_production_search_on_the_stand_in(fake):
+    fake(offset_v=2.5e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        result = corebench.trim.search(session.trim_measure(), resolution_mv=0.1)
+    assert result.code in (13, 12)
+    assert abs(2.5 + (result.code - 16) * 0.8) <= 0.4 + 0.1
+
+
+def test_missing_decision_fails(fake, monkeypatch):
+    fake()
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        monkeypatch.setattr(session.session, 'figures', lambda commands: {'decision0': 1.2})
+        with pytest.raises(spicerun.RunError):
+            session.frame(0.0)
