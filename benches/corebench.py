@@ -16,6 +16,7 @@ LOGIC_DELAY_NS = 0.3  # sample leaves the SAR logic this long after the edge
 CHANGE_NS = 1.0  # inputs and trim change this long after the edge that starts a frame
 READ_NS = 0.1  # decp is read this long before the edge that ends its period
 RESOLUTION_MV = 0.1  # bisection resolution of the offset readings
+FIRST_WIDENINGS = 4  # the first decision's trip is looked for up to 16 times the bracket away
 RIPPLE_HZ = 37e6
 RIPPLE_VPP = 0.05
 RIPPLE_EDGE_NS = 1.0
@@ -228,7 +229,20 @@ class CoreSession:
         start = len(self.frames)
         settled_trip = trim.bisect(self.settled, low_v, high_v, resolution_v, 'trim code %d' % self.code)
 
-        low_v, high_v = first_bracket(self.frames[start:])
+        # The first decision after park may trip far from the settled ones: look outwards first.
+        reach = max(high_v - low_v, 1e-3)
+        for _ in range(FIRST_WIDENINGS):
+            try:
+                low_v, high_v = first_bracket(self.frames[start:])
+                break
+            except measure.MeasureError:
+                ones = [frame.first for frame in self.frames[start:] if frame.first is not None]
+                if not ones or not all(value == ones[0] for value in ones):
+                    raise
+                reach *= 2
+                self.frame(settled_trip + (reach if ones[0] == 0 else -reach))
+        else:
+            low_v, high_v = first_bracket(self.frames[start:])
         for _ in range(16):
             if high_v - low_v <= resolution_v:
                 break

@@ -10,7 +10,7 @@ FIGURE = re.compile(r'^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)')
 SEARCH_TEMP = 27.0  # production trim conditions
 SEARCH_VDD = 1.8
 SEARCH_VDDD = 1.2
-PROBLEM = re.compile(r'\berror\b|failed!|timestep too small|cannot open|failed to load', re.I)
+PROBLEM = re.compile(r'\berror\b|failed!|timestep too small|cannot open|failed to load|no such file|no circuit', re.I)
 
 
 class RunError(Exception):
@@ -85,7 +85,7 @@ class OperatingPointError(RunError):
 def _run(directory, name, deck, timeout):
     os.makedirs(directory, exist_ok=True)
     spiceinit(directory)
-    path = os.path.join(directory, name + '.sp')
+    path = os.path.abspath(os.path.join(directory, name + '.sp'))
     with open(path, 'w') as handle:
         handle.write(deck)
     try:
@@ -126,7 +126,7 @@ class Session:
         spiceinit(directory)
         self.name = name
         self.timeout = timeout
-        path = os.path.join(directory, name + '.sp')
+        path = os.path.abspath(os.path.join(directory, name + '.sp'))
         with open(path, 'w') as handle:
             handle.write(deck)
         self.log = open(os.path.join(directory, name + '.log'), 'w')

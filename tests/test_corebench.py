@@ -244,3 +244,24 @@ def test_missing_decision_fails(fake, monkeypatch):
         monkeypatch.setattr(session.session, 'figures', lambda commands: {'decision0': 1.2})
         with pytest.raises(spicerun.RunError):
             session.frame(0.0)
+
+
+def test_first_decision_far_from_the_settled_ones(fake):
+    fake(offset_v=0.7e-3, first_extra_v=-5e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        settled, first = session.trip(-1e-3, 1e-3)
+    assert settled == pytest.approx(-0.7e-3, abs=0.1e-3)
+    assert first == pytest.approx(4.3e-3, abs=0.1e-3)
+
+
+def test_first_decision_out_of_reach_fails(fake):
+    fake(offset_v=0.7e-3, first_extra_v=-80e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        with pytest.raises(measure.MeasureError):
+            session.trip(-1e-3, 1e-3)
+
+
+@pytest.mark.parametrize('line', ['/x/core.sp: No such file or directory',
+                                  'No circuit loaded. Stopping is not possible.'])
+def test_session_problem_lines(line):
+    assert spicerun.PROBLEM.search(line)
