@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells test converter clean
+.PHONY: all setup cells test converter trim-steps crossings clean
 
 all: setup cells cosim gates
 
@@ -46,6 +46,18 @@ test: all
 
 converter: all
 	signoff sim signoff/hipsar.toml converter_sine --corner tt
+
+# RECORDED SWEEPS
+# Too long for CI; their results stand in doc/design_notes.rst and doc/crossings.rst.
+trim-steps: all
+	signoff sim signoff/hipsar.toml trim_steps --corner tt --samples 20
+
+CROSSINGS := slow_cold_high fast_hot_low
+crossings: all
+	@for corner in $(CROSSINGS); do for bench in sample_settle dac_settle recovery trim_steps; do \
+		echo "== $$bench at $$corner"; \
+		signoff sim benches/crossings.toml $$bench --corner $$corner || echo "== $$bench at $$corner failed"; \
+	done; done
 
 clean:
 	rm -rf build
