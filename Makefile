@@ -49,14 +49,15 @@ converter: all
 
 # RECORDED SWEEPS
 # Too long for CI; their results stand in doc/design_notes.rst and doc/crossings.rst.
+JOBS ?= 2
 trim-steps: all
-	signoff sim signoff/hipsar.toml trim_steps --corner tt --samples 20
+	signoff sim -j $(JOBS) signoff/hipsar.toml trim_steps --corner tt --samples 20 --out build/sweeps/trim_steps
 
 CROSSINGS := slow_cold_high fast_hot_low
 crossings: all
 	@for corner in $(CROSSINGS); do for bench in sample_settle dac_settle recovery trim_steps; do \
 		echo "== $$bench at $$corner"; \
-		signoff sim benches/crossings.toml $$bench --corner $$corner || echo "== $$bench at $$corner failed"; \
+		signoff sim -j $(JOBS) benches/crossings.toml $$bench --corner $$corner --out build/sweeps/$$bench-$$corner || echo "== $$bench at $$corner failed"; \
 	done; done
 
 clean:

@@ -10,6 +10,7 @@ SOURCE_NODE_V = 0.5  # the input pair's source node in track, between 1.25 and 1
 TRACK_START_NS = 0.6  # trk timing of the waveform generator at tt
 TRACK_NS = 2.4
 SETTLE_PERIODS = 2  # a code is read in the second of its periods
+CHANGE_BEFORE_NS = 1.0  # codes change after track, as in the converter while parked
 COMMON_MODE = 1.25
 SPAN_V = 14e-3
 
@@ -19,7 +20,7 @@ def deck(conditions):
     period = corebench.PERIOD_NS
     length = SETTLE_PERIODS * period
     lines = ['Hipsar trim DAC charge per code', conditions.header, conditions.netlist,
-             '.options method=gear',
+             '.options method=gear rshunt=1e10',
              'vdda vdda 0 dc %g' % conditions.vdd,
              'vddd vddd 0 dc %g' % conditions.vddd,
              'ibias vdda ibias 10u',
@@ -32,7 +33,7 @@ def deck(conditions):
     for bit in range(trim.CODE_BITS):
         points = ['0 0']
         for code in range(1, trim.CODE_MAX + 1):
-            change = code * length - 1.0
+            change = code * length - CHANGE_BEFORE_NS
             before, after = (code - 1) >> bit & 1, code >> bit & 1
             points.append('%gn %g %gn %g' % (change, before * conditions.vddd, change + 0.05,
                                              after * conditions.vddd))
@@ -43,8 +44,9 @@ def deck(conditions):
               '.tran 10p %gn 0 100p' % ((trim.CODE_MAX + 1) * length)]
     for code in range(trim.CODE_MAX + 1):
         start = code * length + (SETTLE_PERIODS - 1) * period
-        lines.append('.meas tran qp%d integ i(vtrimp) from=%gn to=%gn' % (code, start, start + period))
-        lines.append('.meas tran qn%d integ i(vtrimn) from=%gn to=%gn' % (code, start, start + period))
+        stop = start + period - CHANGE_BEFORE_NS
+        lines.append('.meas tran qp%d integ i(vtrimp) from=%gn to=%gn' % (code, start, stop))
+        lines.append('.meas tran qn%d integ i(vtrimn) from=%gn to=%gn' % (code, start, stop))
     lines.append('.end')
     return '\n'.join(lines) + '\n'
 

@@ -7,7 +7,7 @@ BITS = 5
 REFERENCE_UNITS = 7  # 1 uA reference over 7 units: 0.143 uA a unit
 DUMMY_SOURCES = 6  # 6 uA into the dummy, about 1 uA above the 33 units
 UNIT = "w=1u l=20u"  # 20 um2: 1.1% current sigma a unit in strong inversion
-SWITCH_WIDTH = {0: "0.5u", 1: "0.5u", 2: "1u", 3: "1u", 4: "2u"}
+SWITCH_WIDTH = {0: "0.3u", 1: "0.6u", 2: "1.2u", 3: "2.4u", 4: "4.8u"}  # per unit equal, so no step at a carry
 
 PORTS = [("ipin", "trim[4:0]"), ("ipin", "trk"), ("iopin", "trimp"), ("iopin", "trimn"), ("ipin", "nbias"),
          ("iopin", "vdda"), ("iopin", "vddd"), ("iopin", "vss")]
@@ -70,7 +70,7 @@ def schematic():
         sheet.device("lv_nmos", "MI%dN" % bit, "w=0.5u l=0.13u", "tb%d" % bit, "trim[%d]" % bit, "vss", "vss")
         width = SWITCH_WIDTH[bit]
         sheet.device("nmos", "MS%dP" % bit, "w=%s l=0.45u" % width, "busp", "trim[%d]" % bit, "u%d" % bit, "vss",
-                     "steering, wider for the larger groups" if bit == 0 else None)
+                     "steering, width in proportion to the group" if bit == 0 else None)
         sheet.device("nmos", "MS%dN" % bit, "w=%s l=0.45u" % width, "busn", "tb%d" % bit, "u%d" % bit, "vss")
 
     # UNITS
