@@ -51,13 +51,13 @@ converter: all
 # Too long for CI; their results stand in doc/design_notes.rst and doc/crossings.rst.
 JOBS ?= 2
 trim-steps: all
-	signoff sim -j $(JOBS) signoff/hipsar.toml trim_steps --corner tt --samples 20 --out build/sweeps/trim_steps
+	signoff sim -j $(JOBS) benches/sweeps.toml trim_steps --corner tt --samples 20 --out build/sweeps/trim_steps
 
 CROSSINGS := slow_cold_high fast_hot_low
 crossings: all
 	@for corner in $(CROSSINGS); do for bench in sample_settle dac_settle recovery trim_steps; do \
 		echo "== $$bench at $$corner"; \
-		signoff sim -j $(JOBS) benches/crossings.toml $$bench --corner $$corner --out build/sweeps/$$bench-$$corner || echo "== $$bench at $$corner failed"; \
+		signoff sim -j $(JOBS) benches/sweeps.toml $$bench --corner $$corner --out build/sweeps/$$bench-$$corner || echo "== $$bench at $$corner failed"; \
 	done; done
 
 clean:
