@@ -1,195 +1,364 @@
-Recovery of the comparator core from a 128-LSB overdrive
+Recovery of the comparator core from a 128-LSB overdrive, on a sampled and floating top plate
 
 .include spice/hipsar_core.spice
 * rshunt: at -40 C the parked pair's source nodes leave the operating point without a solution
 .options method=gear reltol=1e-4 rshunt=1e10
 
-.param lsb='1/256' big='128*lsb' half='lsb/2'
-* trip points predicted from the nominal 0.8 mV trim step
-.param trimstep=0.8m ca='16*trimstep' cb='-15*trimstep' cc=0
+* Nine conversions of ten periods, as in the converter: two parked periods, then eight decisions.
+* Conversion 0 lets the replicas settle. At trim code 0, then 31, then 16, one or two conversions
+* step a 2 mV staircase across the trip point, and the next alternates 128 LSB with half an LSB
+* below and above the measured trip, the first of these of the other sign than the decision
+* before park. Park ends 0.3 or 0.6 ns after the edge. The clock then stops high, and later low.
+.param lsb='1/256' attenuation=0.85
 
 * SUPPLIES AND BIAS
+* The comparator, waveform generator and trim DAC have their own supplies, which also give the
+* bias current, so that energy_pj counts the comparator energy row's scope.
+vcmpa vdda_cmp 0 {vdd}
+vcmpd vddd_cmp 0 {vddd}
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
+vswitch vswitch 0 {vdd}
 vlogic vlogic 0 {vddd}
-ibias 0 ibias 10u
+ibias vdda_cmp ibias 10u
 
-* CLOCK AND PARK
-vclk clks 0 pulse(0 {vddd} 20n 50p 50p 2.45n 5n)
+* CLOCK: stopped high from 457 ns to 467 ns, and low after 472.5 ns
+vpulse clkp 0 pulse(0 {vddd} 5n 50p 50p 2.45n 5n)
+vhigh clkh 0 pwl(0 0 457n 0 457.05n {vddd} 467n {vddd} 467.05n 0)
+vrun clkr 0 pwl(0 {vddd} 472.6n {vddd} 472.65n 0)
+bclk clks 0 v = min(max(v(clkp), v(clkh)), v(clkr))
 rclk clks clka 50
 xclk clk clka vlogic 0 sg13g2_buf_1
-vpark parks 0 pwl(0 {vddd} 10n {vddd} 10.05n 0)
+
+* PARK: rises 0.3 ns after the edge that starts a conversion
+vpark parks 0 pwl(
++ 0 {vddd} 15.3n {vddd} 15.35n 0 55.3n 0 55.35n {vddd} 65.6n {vddd}
++ 65.65n 0 105.3n 0 105.35n {vddd} 115.3n {vddd} 115.35n 0 155.3n 0
++ 155.35n {vddd} 165.3n {vddd} 165.35n 0 205.3n 0 205.35n {vddd} 215.6n {vddd}
++ 215.65n 0 255.3n 0 255.35n {vddd} 265.3n {vddd} 265.35n 0 305.3n 0
++ 305.35n {vddd} 315.6n {vddd} 315.65n 0 355.3n 0 355.35n {vddd} 365.6n {vddd}
++ 365.65n 0 405.3n 0 405.35n {vddd} 415.3n {vddd} 415.35n 0 )
 rpark parks parka 50
 xpark park parka vlogic 0 sg13g2_buf_1
 
-* TRIM CODE: 0, then 31 from period 19, then 16 from period 38
-vtrimmsb msbs 0 pwl(0 0 115.1n 0 115.15n {vddd})
-vtrimlow lows 0 pwl(0 0 115.1n 0 115.15n {vddd} 210.1n {vddd} 210.15n 0)
+* TRIM CODE: 0, then 31 from 206 ns, then 16 from 356 ns, changed while parked
+vtrimmsb msbs 0 pwl(0 0 206n 0 206.05n {vddd})
+vtrimlow lows 0 pwl(0 0 206n 0 206.05n {vddd} 356n {vddd} 356.05n 0)
 xtrim4 trim[4] msbs vlogic 0 sg13g2_buf_1
 xtrim3 trim[3] lows vlogic 0 sg13g2_buf_1
 xtrim2 trim[2] lows vlogic 0 sg13g2_buf_1
 xtrim1 trim[1] lows vlogic 0 sg13g2_buf_1
 xtrim0 trim[0] lows vlogic 0 sg13g2_buf_1
 
-* INPUT: per code a settling period, a 6-step staircase of 1 mV around the predicted trip point
-* (codes 0 and 31), then 128 LSB alternating with half an LSB below and above it
+* INPUT at the top plate: a level a period, changed 0.2 ns after the edge, zero while parked.
+* The measured trip point (vtrip) is added where mask is 1.
+vlevel level 0 pwl(
++ 0 0m 15.2n 0m 15.25n 500m 20.2n 500m 20.25n -500m 25.2n -500m
++ 25.25n 500m 30.2n 500m 30.25n -500m 35.2n -500m 35.25n 500m 40.2n 500m
++ 40.25n -500m 45.2n -500m 45.25n 500m 50.2n 500m 50.25n -500m 55.2n -500m
++ 55.25n 0m 65.2n 0m 65.25n 3m 70.2n 3m 70.25n 5m 75.2n 5m
++ 75.25n 7m 80.2n 7m 80.25n 9m 85.2n 9m 85.25n 11m 90.2n 11m
++ 90.25n 13m 95.2n 13m 95.25n 15m 100.2n 15m 100.25n 17m 105.2n 17m
++ 105.25n 0m 115.2n 0m 115.25n 19m 120.2n 19m 120.25n 21m 125.2n 21m
++ 125.25n 23m 130.2n 23m 130.25n 25m 135.2n 25m 135.25n 27m 140.2n 27m
++ 140.25n 29m 145.2n 29m 145.25n 31m 150.2n 31m 150.25n 33m 155.2n 33m
++ 155.25n 0m 165.2n 0m 165.25n -1.95312m 170.2n -1.95312m 170.25n 500m 175.2n 500m
++ 175.25n 1.95312m 180.2n 1.95312m 180.25n 500m 185.2n 500m 185.25n -1.95312m 190.2n -1.95312m
++ 190.25n 500m 195.2n 500m 195.25n 1.95312m 200.2n 1.95312m 200.25n 500m 205.2n 500m
++ 205.25n 0m 215.2n 0m 215.25n -33m 220.2n -33m 220.25n -31m 225.2n -31m
++ 225.25n -29m 230.2n -29m 230.25n -27m 235.2n -27m 235.25n -25m 240.2n -25m
++ 240.25n -23m 245.2n -23m 245.25n -21m 250.2n -21m 250.25n -19m 255.2n -19m
++ 255.25n 0m 265.2n 0m 265.25n -17m 270.2n -17m 270.25n -15m 275.2n -15m
++ 275.25n -13m 280.2n -13m 280.25n -11m 285.2n -11m 285.25n -9m 290.2n -9m
++ 290.25n -7m 295.2n -7m 295.25n -5m 300.2n -5m 300.25n -3m 305.2n -3m
++ 305.25n 0m 315.2n 0m 315.25n -1.95312m 320.2n -1.95312m 320.25n 500m 325.2n 500m
++ 325.25n 1.95312m 330.2n 1.95312m 330.25n 500m 335.2n 500m 335.25n -1.95312m 340.2n -1.95312m
++ 340.25n 500m 345.2n 500m 345.25n 1.95312m 350.2n 1.95312m 350.25n 500m 355.2n 500m
++ 355.25n 0m 365.2n 0m 365.25n -7m 370.2n -7m 370.25n -5m 375.2n -5m
++ 375.25n -3m 380.2n -3m 380.25n -1m 385.2n -1m 385.25n 1m 390.2n 1m
++ 390.25n 3m 395.2n 3m 395.25n 5m 400.2n 5m 400.25n 7m 405.2n 7m
++ 405.25n 0m 415.2n 0m 415.25n -1.95312m 420.2n -1.95312m 420.25n 500m 425.2n 500m
++ 425.25n 1.95312m 430.2n 1.95312m 430.25n 500m 435.2n 500m 435.25n -1.95312m 440.2n -1.95312m
++ 440.25n 500m 445.2n 500m 445.25n 1.95312m 450.2n 1.95312m 450.25n 500m )
+vmask mask 0 pwl(
++ 0 0 165.2n 0 165.25n 1 170.2n 1 170.25n 0 175.2n 0
++ 175.25n 1 180.2n 1 180.25n 0 185.2n 0 185.25n 1 190.2n 1
++ 190.25n 0 195.2n 0 195.25n 1 200.2n 1 200.25n 0 315.2n 0
++ 315.25n 1 320.2n 1 320.25n 0 325.2n 0 325.25n 1 330.2n 1
++ 330.25n 0 335.2n 0 335.25n 1 340.2n 1 340.25n 0 345.2n 0
++ 345.25n 1 350.2n 1 350.25n 0 415.2n 0 415.25n 1 420.2n 1
++ 420.25n 0 425.2n 0 425.25n 1 430.2n 1 430.25n 0 435.2n 0
++ 435.25n 1 440.2n 1 440.25n 0 445.2n 0 445.25n 1 450.2n 1
++ 450.25n 0 )
+vtrip trip 0 dc 0
+bdiff diff 0 v = v(level) + v(mask) * v(trip)
+
+* TOP PLATES: sampled from 1.25 V while parked, floating after. The input steps the bottom
+* plates of 0.77 pF, scaled by the converter's top-plate attenuation.
 vcm cm 0 1.25
-vdiff diff 0 pwl(
-+ 0n {big} 20.2n {big} 20.5n {big} 25.2n {big} 25.5n {ca-2.5m} 30.2n {ca-2.5m} 30.5n {ca-1.5m}
-+ 35.2n {ca-1.5m} 35.5n {ca-0.5m} 40.2n {ca-0.5m} 40.5n {ca+0.5m} 45.2n {ca+0.5m} 45.5n {ca+1.5m}
-+ 50.2n {ca+1.5m} 50.5n {ca+2.5m} 55.2n {ca+2.5m} 55.5n {big} 60.2n {big} 60.5n {ca-half}
-+ 65.2n {ca-half} 65.5n {big} 70.2n {big} 70.5n {ca+half} 75.2n {ca+half} 75.5n {big} 80.2n {big}
-+ 80.5n {ca-half} 85.2n {ca-half} 85.5n {big} 90.2n {big} 90.5n {ca+half} 95.2n {ca+half}
-+ 95.5n {big} 100.2n {big} 100.5n {ca-half} 105.2n {ca-half} 105.5n {big} 110.2n {big}
-+ 110.5n {ca+half} 115.2n {ca+half} 115.5n {big} 120.2n {big} 120.5n {cb-2.5m} 125.2n {cb-2.5m}
-+ 125.5n {cb-1.5m} 130.2n {cb-1.5m} 130.5n {cb-0.5m} 135.2n {cb-0.5m} 135.5n {cb+0.5m}
-+ 140.2n {cb+0.5m} 140.5n {cb+1.5m} 145.2n {cb+1.5m} 145.5n {cb+2.5m} 150.2n {cb+2.5m} 150.5n {big}
-+ 155.2n {big} 155.5n {cb-half} 160.2n {cb-half} 160.5n {big} 165.2n {big} 165.5n {cb+half}
-+ 170.2n {cb+half} 170.5n {big} 175.2n {big} 175.5n {cb-half} 180.2n {cb-half} 180.5n {big}
-+ 185.2n {big} 185.5n {cb+half} 190.2n {cb+half} 190.5n {big} 195.2n {big} 195.5n {cb-half}
-+ 200.2n {cb-half} 200.5n {big} 205.2n {big} 205.5n {cb+half} 210.2n {cb+half} 210.5n {big}
-+ 215.2n {big} 215.5n {big} 220.2n {big} 220.5n {cc-half} 225.2n {cc-half} 225.5n {big} 230.2n {big}
-+ 230.5n {cc+half} 235.2n {cc+half} 235.5n {big} 240.2n {big} 240.5n {cc-half} 245.2n {cc-half}
-+ 245.5n {big} 250.2n {big} 250.5n {cc+half} 255.2n {cc+half} 255.5n {big} 260.2n {big}
-+ 260.5n {cc-half} 265.2n {cc-half} 265.5n {big} 270.2n {big} 270.5n {cc+half} )
-einp sinp cm diff 0 0.5
-einn sinn cm diff 0 -0.5
-rinp sinp inp 100
-rinn sinn inn 100
+rcmp cm smpp 100
+rcmn cm smpn 100
+xsamplep smpp inp park vswitch vlogic 0 hipsar_sample_switch
+xsamplen smpn inn park vswitch vlogic 0 hipsar_sample_switch
+ebotp botps 0 diff 0 '0.5 / attenuation'
+ebotn botns 0 diff 0 '-0.5 / attenuation'
+rbotp botps botp 10
+rbotn botns botn 10
+ctopp inp botp 0.77p
+ctopn inn botn 0.77p
 
 * CORE AND THE LOGIC'S FLIP-FLOP INPUTS
-xcore inp inn clk park trim[4] trim[3] trim[2] trim[1] trim[0] ibias decp decn vdda vddd 0 hipsar_core
+xcore inp inn clk park trim[4] trim[3] trim[2] trim[1] trim[0] ibias decp decn
++ vdda_cmp vddd_cmp vdda vddd 0 hipsar_core
 xloadp loadp decp vlogic 0 sg13g2_buf_1
 xloadn loadn decn vlogic 0 sg13g2_buf_1
 
-.tran 20p 276n
-.save v(clk) v(decp) v(decn) v(diff) v(vdda) v(vddd) i(vdda) i(vddd)
-+ v(xcore.outp) v(xcore.outn) v(xcore.xcomp.emit) v(xcore.xwave.vtr) v(xcore.xwave.vreg)
+.tran 20p 485n
+.save v(clk) v(decp) v(decn) v(level) v(vdda_cmp) v(vddd_cmp) i(vcmpa) i(vcmpd) i(vdda) i(vddd)
++ v(xcore.outp) v(xcore.outn) v(xcore.xcomp.emit) v(xcore.xwave.vtr) v(xcore.nbias)
 
 .control
+stop when time = 157n
+stop when time = 307n
+stop when time = 407n
 run
-let vth = mean(v(vddd)) / 2
-let nper = 51
-let dec = vector(51) * 0
-let tcross = vector(51) * 0 - 1
-let tend = vector(51) * 0
-let vin = vector(51) * 0
-
-* DECISIONS: sampled just before the edge that ends each period
-let n = 0
-while n < nper
-  let k = n + 2
-  meas tran te when v(clk)=$&vth rise=$&k
-  let tend[n] = te
-  let ts = te - 20p
-  let tb = te - 5n
-  let tv = te - 100p
-  meas tran dp find v(decp) at=$&ts
-  meas tran dn find v(decn) at=$&ts
-  meas tran vi find v(diff) at=$&tv
-  let vin[n] = vi
-  if (dp > vth) & (dn < vth)
-    let dec[n] = 1
-    let tx = -1
-    meas tran tx when v(decp)=$&vth rise=1 from=$&tb to=$&te
-    let tcross[n] = tx
-  end
-  if (dn > vth) & (dp < vth)
-    let dec[n] = -1
-    let tx = -1
-    meas tran tx when v(decn)=$&vth rise=1 from=$&tb to=$&te
-    let tcross[n] = tx
-  end
-  let n = n + 1
-end
-
-* TRIP POINTS: the single step from a negative to a positive decision
+let vth = mean(v(vddd_cmp)) / 2
+let nper = 90
+let dec = vector(90) * 0
+let lev = vector(90) * 0
+let tend = vector(90) * 0
 let trips = vector(3) * 0
 let found = vector(3) * 0
-let seg = 0
-while seg < 2
-  let first = 1 + 19 * seg
-  let k = 5
-  while k > 0
-    let m = first + k
-    if (dec[m] = 1) & (dec[m - 1] = -1)
-      let trips[seg] = vin[m] - 0.5m
-      let found[seg] = found[seg] + 1
-    end
-    let k = k - 1
-  end
-  if found[seg] <> 1
-    let found[seg] = 0
-  end
-  let seg = seg + 1
-end
-let found[2] = 1
+let stage = 0
+let dfirst = 0
+let dlast = 30
+let sfirst = 10
 
-* HALF-LSB DECISIONS AFTER AN OVERDRIVE
+* DECISIONS, then the trip point of the staircase that ended last, on the periods simulated so far
+while stage < 4
+  let n = dfirst
+  while n < dlast
+    let k = n + 2
+    meas tran te when v(clk)=$&vth rise=$&k
+    let tend[n] = te
+    let ts = te - 20p
+    let tv = te - 100p
+    meas tran dp find v(decp) at=$&ts
+    meas tran dn find v(decn) at=$&ts
+    meas tran lv find v(level) at=$&tv
+    let lev[n] = lv
+    let dec[n] = 0
+    if (dp > vth) & (dn < vth)
+      let dec[n] = 1
+    end
+    if (dn > vth) & (dp < vth)
+      let dec[n] = -1
+    end
+    let n = n + 1
+  end
+  if stage = 3
+    break
+  end
+
+* TRIP POINT: exactly one step from a negative to a positive decision. A level that stays
+* unresolved at the edge is skipped, as one next to the trip point can be.
+  let steps = 0
+  let bad = 0
+  let previous = 0
+  let before = 0
+  let n = sfirst
+  while n < dlast
+    if n - 10 * floor(n / 10) >= 2
+      if (previous = -1) & (dec[n] = 1)
+        let trips[stage] = (lev[n] + before) / 2
+        let steps = steps + 1
+      end
+      if (previous = 1) & (dec[n] = -1)
+        let bad = 1
+      end
+      if dec[n] <> 0
+        let previous = dec[n]
+        let before = lev[n]
+      end
+    end
+    let n = n + 1
+  end
+  if (steps = 1) & (bad = 0)
+    let found[stage] = 1
+  end
+  let tripnow = trips[stage]
+  alter vtrip dc = $&tripnow
+  resume
+  let stage = stage + 1
+  let dfirst = dlast
+  if stage = 1
+    let dlast = 60
+    let sfirst = 40
+  end
+  if stage = 2
+    let dlast = 80
+    let sfirst = 70
+  end
+  if stage = 3
+    let dlast = 89
+  end
+end
+let n = 89
+meas tran te when v(clk)=$&vth rise=91
+let tend[n] = te
+let ts = te - 20p
+meas tran dp find v(decp) at=$&ts
+meas tran dn find v(decn) at=$&ts
+let dec[n] = 0
+if (dp > vth) & (dn < vth)
+  let dec[n] = 1
+end
+if (dn > vth) & (dp < vth)
+  let dec[n] = -1
+end
+
+* HALF-LSB DECISIONS AFTER AN OVERDRIVE, first after park included
+* The winning output's last crossing sets the margin, and the losing one must stay below vth.
 let errors = 0
 let margin = 1
 let seg = 0
 while seg < 3
-  let first = 7 + 19 * seg
-  if seg = 2
-    let first = 39
+  let conversion = 3
+  if seg = 1
+    let conversion = 6
   end
-  let j = 1
-  while j < 12
-    let m = first + j
+  if seg = 2
+    let conversion = 8
+  end
+  let j = 2
+  while j < 10
+    let m = 10 * conversion + j
     let want = 1
-    if vin[m] < trips[seg]
+    if lev[m] < 0
       let want = -1
     end
     if (dec[m] <> want) | (found[seg] = 0)
       let errors = errors + 1
     end
-    if tcross[m] > 0
-      let slack = tend[m] - tcross[m]
-      if slack < margin
-        let margin = slack
+    let te = tend[m]
+    let tb = te - 5n
+    let tx = -1
+    if dec[m] = 1
+      meas tran tx when v(decp)=$&vth rise=last from=$&tb to=$&te
+      meas tran loser max v(decn) from=$&tx to=$&te
+    end
+    if dec[m] = -1
+      meas tran tx when v(decn)=$&vth rise=last from=$&tb to=$&te
+      meas tran loser max v(decp) from=$&tx to=$&te
+    end
+    let slack = 0
+    if (dec[m] <> 0) & (tx > 0)
+      if loser < vth
+        let slack = te - tx
       end
-    else
-      let margin = 0
+    end
+    if slack < margin
+      let margin = slack
     end
     let j = j + 2
   end
   let seg = seg + 1
 end
 
-* NPN COLLECTOR-EMITTER VOLTAGE, both collectors on the outputs
+* DECP HOLD: earliest fall of decp after an edge where it was high
+let hold = 1
+let n = 10
+while n < 89
+  let te = tend[n]
+  let tz = te + 3n
+  if dec[n] = 1
+    meas tran th when v(decp)=$&vth fall=1 from=$&te to=$&tz
+    if th - te < hold
+      let hold = th - te
+    end
+  end
+  let n = n + 1
+end
+
+* REPLICA AND BIAS: sampled before each edge of the first three conversions, all at trim code 0,
+* against the same period of the third; the step across park is the largest over all conversions
+let vtr = vector(90) * 0
+let vnb = vector(90) * 0
+let edges = vector(90) * 0
+let n = 0
+while n < 90
+  let k = n + 1
+  meas tran te0 when v(clk)=$&vth rise=$&k
+  let edges[n] = te0
+  let tb = te0 - 50p
+  meas tran vt find v(xcore.xwave.vtr) at=$&tb
+  meas tran vb find v(xcore.nbias) at=$&tb
+  let vtr[n] = vt
+  let vnb[n] = vb
+  let n = n + 1
+end
+let settle_tr = 0
+let settle_nb = 0
+let n = 0
+while n < 20
+  let ref = 20 + n - 10 * floor(n / 10)
+  if abs(vtr[n] - vtr[ref]) > 0.1m
+    let settle_tr = n + 1
+  end
+  if abs(vnb[n] - vnb[ref]) > 0.1m
+    let settle_nb = n + 1
+  end
+  let n = n + 1
+end
+let step = 0
+let k = 1
+while k < 9
+  let d = abs(vtr[10 * k + 2] - vtr[10 * k])
+  if d > step
+    let step = d
+  end
+  let k = k + 1
+end
+
+* NPN COLLECTOR-EMITTER VOLTAGE, clock running and stopped
 let vce_p = v(xcore.outp) - v(xcore.xcomp.emit)
 let vce_n = v(xcore.outn) - v(xcore.xcomp.emit)
 let vce_max_v = max(vecmax(vce_p), vecmax(vce_n))
 
-* ENERGY: whole core over the 12 periods at code 16
-* The core has one pair of supply pins, so the flip-flops and the bias are included.
-let ta = tend[38]
-let tz = tend[50]
+* ENERGY over the last conversion, parked periods included
+let ta = tend[79]
+let tz = tend[89]
+meas tran qca integ i(vcmpa) from=$&ta to=$&tz
+meas tran qcd integ i(vcmpd) from=$&ta to=$&tz
 meas tran qa integ i(vdda) from=$&ta to=$&tz
 meas tran qd integ i(vddd) from=$&ta to=$&tz
-meas tran va avg v(vdda) from=$&ta to=$&tz
-meas tran vd avg v(vddd) from=$&ta to=$&tz
-let energy_pj = -(qa * va + qd * vd) / 12 * 1e12
-let idda_ua = -qa / (tz - ta) * 1e6
-let iddd_ua = -qd / (tz - ta) * 1e6
+let va = mean(v(vdda_cmp))
+let vd = mean(v(vddd_cmp))
+let energy_pj = -(qca * va + qcd * vd) / 10 * 1e12
+let energy_core_pj = energy_pj - (qa * va + qd * vd) / 10 * 1e12
 
-meas tran vtr avg v(xcore.xwave.vtr) from=$&ta to=$&tz
-meas tran vreg avg v(xcore.xwave.vreg) from=$&ta to=$&tz
+let setup_margin_ps = margin * 1e12
+let decp_hold_ps = hold * 1e12
 let trim_step_mv = (trips[0] - trips[1]) / 31 * 1e3
 let trip0_mv = trips[0] * 1e3
+let trip16_mv = trips[2] * 1e3
 let trip31_mv = trips[1] * 1e3
-let setup_margin_ps = margin * 1e12
-
+let vtr_settle_ns = (edges[settle_tr] - edges[0]) * 1e9
+let nbias_settle_ns = (edges[settle_nb] - edges[0]) * 1e9
+let vtr_park_step_mv = step * 1e3
 echo "errors = $&errors"
 echo "setup_margin_ps = $&setup_margin_ps"
 echo "vce_max_v = $&vce_max_v"
 echo "energy_pj = $&energy_pj"
+echo "energy_core_pj = $&energy_core_pj"
 echo "trim_step_mv = $&trim_step_mv"
 echo "trip0_mv = $&trip0_mv"
+echo "trip16_mv = $&trip16_mv"
 echo "trip31_mv = $&trip31_mv"
-echo "idda_ua = $&idda_ua"
-echo "iddd_ua = $&iddd_ua"
+echo "vtr_settle_ns = $&vtr_settle_ns"
+echo "nbias_settle_ns = $&nbias_settle_ns"
+echo "vtr_park_step_mv = $&vtr_park_step_mv"
+echo "decp_hold_ps = $&decp_hold_ps"
 echo "decisions: $&dec"
 .endc
 .end

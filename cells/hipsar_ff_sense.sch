@@ -56,24 +56,25 @@ C {lab_pin.sym} 440 330 0 1 {name=l29 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 400 300 0 0 {name=l30 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 440 270 0 1 {name=l31 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 440 300 0 1 {name=l32 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 300 0 0 {name=M9 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 300 0 0 {name=M9 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 330 0 1 {name=l33 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 820 300 0 0 {name=l34 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 860 270 0 1 {name=l35 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 860 300 0 1 {name=l36 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 300 0 0 {name=M10 w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {x nodes precharged wide, before track starts} 880 345 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 300 0 0 {name=M10 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 330 0 1 {name=l37 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1240 300 0 0 {name=l38 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 1280 270 0 1 {name=l39 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1280 300 0 1 {name=l40 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 300 0 0 {name=M11 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 300 0 0 {name=M11 w=6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 270 0 1 {name=l41 sig_type=std_logic lab=t}
 C {lab_pin.sym} 1660 300 0 0 {name=l42 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 1700 330 0 1 {name=l43 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 1700 300 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 300 0 0 {name=M12 w=30u l=0.45u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 300 0 0 {name=M12 w=45u l=0.45u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 1 {name=l45 sig_type=std_logic lab=ts}
 C {lab_pin.sym} 2080 300 0 0 {name=l46 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2120 330 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 300 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {starved tail, about 100 uA only while deciding} 2140 345 0 0 0.15 0.15 {}
+T {starved tail, 15 fingers, on only while deciding} 2140 345 0 0 0.15 0.15 {}

@@ -15,5 +15,6 @@ xdac_n topn up_n[6] up_n[5] up_n[4] up_n[3] up_n[2] up_n[1] up_n[0] vrefp vrefn 
 
 * COMPARATOR CORE
 * The core is parked while sample is high.
-xcore topp topn clk sample trim[4] trim[3] trim[2] trim[1] trim[0] ibias decp decn vdda vddd vss hipsar_core
+xcore topp topn clk sample trim[4] trim[3] trim[2] trim[1] trim[0] ibias decp decn vdda vddd vdda vddd vss
++ hipsar_core
 .ends hipsar
