@@ -123,7 +123,7 @@ def deck(conditions, common_mode, code, periods=FRAME_PERIODS):
         '* LOGIC LOAD',
         'xloadp loadp decp vlogic 0 sg13g2_buf_1',
         'xloadn loadn decn vlogic 0 sg13g2_buf_1',
-        'xcore inp inn clk park trim[4] trim[3] trim[2] trim[1] trim[0] ibias decp decn vdda vddd 0 hipsar_core',
+        'xcore inp inn clk park trim[4] trim[3] trim[2] trim[1] trim[0] ibias decp decn vdda vddd vdda vddd 0 hipsar_core',
         '.save v(decp)',
         '.tran 10p 1m 0 100p',
         '.end',
