@@ -5,10 +5,11 @@ Recovery of the comparator core from a 128-LSB overdrive, on a sampled and float
 .options method=gear reltol=1e-4 rshunt=1e10
 
 * Nine conversions of ten periods, as in the converter: two parked periods, then eight decisions.
-* Conversion 0 lets the replicas settle. At trim code 0, then 31, then 16, one or two conversions
-* step a 2 mV staircase across the trip point, and the next alternates 128 LSB with half an LSB
-* below and above the measured trip, the first of these of the other sign than the decision
-* before park. Park ends 0.3 or 0.6 ns after the edge. The clock then stops high, and later low.
+* Conversion 0 lets the replicas settle. Two conversions at trim code 0 and two at code 31 step a
+* 2 mV staircase across the trip point. At code 16 a 1 mV staircase is centred on the mean of the
+* two end-code trips. After each staircase a conversion alternates half an LSB about the measured
+* trip with 128 LSB, and its first decision has the other sign than the last one before park.
+* Park ends 0.3 or 0.6 ns after the edge. The clock then stops high, and later low.
 .param lsb='1/256' attenuation=0.85
 
 * SUPPLIES AND BIAS
@@ -50,58 +51,64 @@ xtrim2 trim[2] lows vlogic 0 sg13g2_buf_1
 xtrim1 trim[1] lows vlogic 0 sg13g2_buf_1
 xtrim0 trim[0] lows vlogic 0 sg13g2_buf_1
 
-* INPUT at the top plate: a level a period, changed 0.2 ns after the edge, zero while parked.
-* The measured trip point (vtrip) is added where mask is 1.
+* INPUT: a level a period in top-plate volts, changed 0.2 ns after the edge. The first level of
+* each conversion is sampled onto the top plates while parked, so the bottom plates move at no
+* edge that ends park, as in the converter. The applied offset (vtrip) is added where mask is 1.
 vlevel level 0 pwl(
-+ 0 0m 15.2n 0m 15.25n 500m 20.2n 500m 20.25n -500m 25.2n -500m
-+ 25.25n 500m 30.2n 500m 30.25n -500m 35.2n -500m 35.25n 500m 40.2n 500m
-+ 40.25n -500m 45.2n -500m 45.25n 500m 50.2n 500m 50.25n -500m 55.2n -500m
-+ 55.25n 0m 65.2n 0m 65.25n 3m 70.2n 3m 70.25n 5m 75.2n 5m
-+ 75.25n 7m 80.2n 7m 80.25n 9m 85.2n 9m 85.25n 11m 90.2n 11m
-+ 90.25n 13m 95.2n 13m 95.25n 15m 100.2n 15m 100.25n 17m 105.2n 17m
-+ 105.25n 0m 115.2n 0m 115.25n 19m 120.2n 19m 120.25n 21m 125.2n 21m
++ 0 500m 20.2n 500m 20.25n -500m 25.2n -500m 25.25n 500m 30.2n 500m
++ 30.25n -500m 35.2n -500m 35.25n 500m 40.2n 500m 40.25n -500m 45.2n -500m
++ 45.25n 500m 50.2n 500m 50.25n -500m 55.2n -500m 55.25n 3m 70.2n 3m
++ 70.25n 5m 75.2n 5m 75.25n 7m 80.2n 7m 80.25n 9m 85.2n 9m
++ 85.25n 11m 90.2n 11m 90.25n 13m 95.2n 13m 95.25n 15m 100.2n 15m
++ 100.25n 17m 105.2n 17m 105.25n 19m 120.2n 19m 120.25n 21m 125.2n 21m
 + 125.25n 23m 130.2n 23m 130.25n 25m 135.2n 25m 135.25n 27m 140.2n 27m
 + 140.25n 29m 145.2n 29m 145.25n 31m 150.2n 31m 150.25n 33m 155.2n 33m
-+ 155.25n 0m 165.2n 0m 165.25n -1.95312m 170.2n -1.95312m 170.25n 500m 175.2n 500m
-+ 175.25n 1.95312m 180.2n 1.95312m 180.25n 500m 185.2n 500m 185.25n -1.95312m 190.2n -1.95312m
-+ 190.25n 500m 195.2n 500m 195.25n 1.95312m 200.2n 1.95312m 200.25n 500m 205.2n 500m
-+ 205.25n 0m 215.2n 0m 215.25n -33m 220.2n -33m 220.25n -31m 225.2n -31m
-+ 225.25n -29m 230.2n -29m 230.25n -27m 235.2n -27m 235.25n -25m 240.2n -25m
-+ 240.25n -23m 245.2n -23m 245.25n -21m 250.2n -21m 250.25n -19m 255.2n -19m
-+ 255.25n 0m 265.2n 0m 265.25n -17m 270.2n -17m 270.25n -15m 275.2n -15m
++ 155.25n -1.95312m 170.2n -1.95312m 170.25n 500m 175.2n 500m 175.25n 1.95312m 180.2n 1.95312m
++ 180.25n 500m 185.2n 500m 185.25n -1.95312m 190.2n -1.95312m 190.25n 500m 195.2n 500m
++ 195.25n 1.95312m 200.2n 1.95312m 200.25n 500m 205.2n 500m 205.25n -33m 220.2n -33m
++ 220.25n -31m 225.2n -31m 225.25n -29m 230.2n -29m 230.25n -27m 235.2n -27m
++ 235.25n -25m 240.2n -25m 240.25n -23m 245.2n -23m 245.25n -21m 250.2n -21m
++ 250.25n -19m 255.2n -19m 255.25n -17m 270.2n -17m 270.25n -15m 275.2n -15m
 + 275.25n -13m 280.2n -13m 280.25n -11m 285.2n -11m 285.25n -9m 290.2n -9m
 + 290.25n -7m 295.2n -7m 295.25n -5m 300.2n -5m 300.25n -3m 305.2n -3m
-+ 305.25n 0m 315.2n 0m 315.25n -1.95312m 320.2n -1.95312m 320.25n 500m 325.2n 500m
-+ 325.25n 1.95312m 330.2n 1.95312m 330.25n 500m 335.2n 500m 335.25n -1.95312m 340.2n -1.95312m
-+ 340.25n 500m 345.2n 500m 345.25n 1.95312m 350.2n 1.95312m 350.25n 500m 355.2n 500m
-+ 355.25n 0m 365.2n 0m 365.25n -7m 370.2n -7m 370.25n -5m 375.2n -5m
-+ 375.25n -3m 380.2n -3m 380.25n -1m 385.2n -1m 385.25n 1m 390.2n 1m
-+ 390.25n 3m 395.2n 3m 395.25n 5m 400.2n 5m 400.25n 7m 405.2n 7m
-+ 405.25n 0m 415.2n 0m 415.25n -1.95312m 420.2n -1.95312m 420.25n 500m 425.2n 500m
++ 305.25n -1.95312m 320.2n -1.95312m 320.25n 500m 325.2n 500m 325.25n 1.95312m 330.2n 1.95312m
++ 330.25n 500m 335.2n 500m 335.25n -1.95312m 340.2n -1.95312m 340.25n 500m 345.2n 500m
++ 345.25n 1.95312m 350.2n 1.95312m 350.25n 500m 355.2n 500m 355.25n -3.5m 370.2n -3.5m
++ 370.25n -2.5m 375.2n -2.5m 375.25n -1.5m 380.2n -1.5m 380.25n -0.5m 385.2n -0.5m
++ 385.25n 0.5m 390.2n 0.5m 390.25n 1.5m 395.2n 1.5m 395.25n 2.5m 400.2n 2.5m
++ 400.25n 3.5m 405.2n 3.5m 405.25n -1.95312m 420.2n -1.95312m 420.25n 500m 425.2n 500m
 + 425.25n 1.95312m 430.2n 1.95312m 430.25n 500m 435.2n 500m 435.25n -1.95312m 440.2n -1.95312m
-+ 440.25n 500m 445.2n 500m 445.25n 1.95312m 450.2n 1.95312m 450.25n 500m )
++ 440.25n 500m 445.2n 500m 445.25n 1.95312m 450.2n 1.95312m 450.25n 500m
 vmask mask 0 pwl(
-+ 0 0 165.2n 0 165.25n 1 170.2n 1 170.25n 0 175.2n 0
++ 0 0 155.2n 0 155.25n 1 170.2n 1 170.25n 0 175.2n 0
 + 175.25n 1 180.2n 1 180.25n 0 185.2n 0 185.25n 1 190.2n 1
-+ 190.25n 0 195.2n 0 195.25n 1 200.2n 1 200.25n 0 315.2n 0
-+ 315.25n 1 320.2n 1 320.25n 0 325.2n 0 325.25n 1 330.2n 1
++ 190.25n 0 195.2n 0 195.25n 1 200.2n 1 200.25n 0 305.2n 0
++ 305.25n 1 320.2n 1 320.25n 0 325.2n 0 325.25n 1 330.2n 1
 + 330.25n 0 335.2n 0 335.25n 1 340.2n 1 340.25n 0 345.2n 0
-+ 345.25n 1 350.2n 1 350.25n 0 415.2n 0 415.25n 1 420.2n 1
++ 345.25n 1 350.2n 1 350.25n 0 355.2n 0 355.25n 1 420.2n 1
 + 420.25n 0 425.2n 0 425.25n 1 430.2n 1 430.25n 0 435.2n 0
 + 435.25n 1 440.2n 1 440.25n 0 445.2n 0 445.25n 1 450.2n 1
 + 450.25n 0 )
+vfirst first 0 pwl(
++ 0 500m 55.2n 500m 55.25n 3m 105.2n 3m 105.25n 19m 155.2n 19m
++ 155.25n -1.95312m 205.2n -1.95312m 205.25n -33m 255.2n -33m 255.25n -17m 305.2n -17m
++ 305.25n -1.95312m 355.2n -1.95312m 355.25n -3.5m 405.2n -3.5m 405.25n -1.95312m )
+vmaskf maskf 0 pwl(
++ 0 0 155.2n 0 155.25n 1 205.2n 1 205.25n 0 305.2n 0 305.25n 1 )
 vtrip trip 0 dc 0
 bdiff diff 0 v = v(level) + v(mask) * v(trip)
+bsampled sampled 0 v = v(first) + v(maskf) * v(trip)
 
-* TOP PLATES: sampled from 1.25 V while parked, floating after. The input steps the bottom
-* plates of 0.77 pF, scaled by the converter's top-plate attenuation.
-vcm cm 0 1.25
-rcmp cm smpp 100
-rcmn cm smpn 100
+* TOP PLATES: sampled while parked from 100 Ohm, floating after. The bottom plates of 0.77 pF
+* step the difference from the sampled level, scaled by the converter's top-plate attenuation.
+bcmp cmp 0 v = 1.25 + 0.5 * v(sampled)
+bcmn cmn 0 v = 1.25 - 0.5 * v(sampled)
+rcmp cmp smpp 100
+rcmn cmn smpn 100
 xsamplep smpp inp park vswitch vlogic 0 hipsar_sample_switch
 xsamplen smpn inn park vswitch vlogic 0 hipsar_sample_switch
-ebotp botps 0 diff 0 '0.5 / attenuation'
-ebotn botns 0 diff 0 '-0.5 / attenuation'
+bbotp botps 0 v = 0.5 / attenuation * (v(diff) - v(sampled))
+bbotn botns 0 v = -0.5 / attenuation * (v(diff) - v(sampled))
 rbotp botps botp 10
 rbotn botns botn 10
 ctopp inp botp 0.77p
@@ -120,22 +127,24 @@ xloadn loadn decn vlogic 0 sg13g2_buf_1
 .control
 stop when time = 157n
 stop when time = 307n
+stop when time = 357n
 stop when time = 407n
 run
 let vth = mean(v(vddd_cmp)) / 2
-let nper = 90
 let dec = vector(90) * 0
 let lev = vector(90) * 0
 let tend = vector(90) * 0
 let trips = vector(3) * 0
 let found = vector(3) * 0
+let applied = 0
+let center = 0
 let stage = 0
 let dfirst = 0
 let dlast = 30
 let sfirst = 10
 
-* DECISIONS, then the trip point of the staircase that ended last, on the periods simulated so far
-while stage < 4
+* DECISIONS of the periods simulated so far, then the trip point of the staircase that ended last
+while stage < 5
   let n = dfirst
   while n < dlast
     let k = n + 2
@@ -156,38 +165,54 @@ while stage < 4
     end
     let n = n + 1
   end
-  if stage = 3
+  if stage = 4
     break
   end
 
 * TRIP POINT: exactly one step from a negative to a positive decision. A level that stays
 * unresolved at the edge is skipped, as one next to the trip point can be.
-  let steps = 0
-  let bad = 0
-  let previous = 0
-  let before = 0
-  let n = sfirst
-  while n < dlast
-    if n - 10 * floor(n / 10) >= 2
-      if (previous = -1) & (dec[n] = 1)
-        let trips[stage] = (lev[n] + before) / 2
-        let steps = steps + 1
-      end
-      if (previous = 1) & (dec[n] = -1)
-        let bad = 1
-      end
-      if dec[n] <> 0
-        let previous = dec[n]
-        let before = lev[n]
-      end
+  if stage <> 2
+    let slot = 0
+    if stage = 1
+      let slot = 1
     end
-    let n = n + 1
+    if stage = 3
+      let slot = 2
+    end
+    let offset = 0
+    if stage = 3
+      let offset = center
+    end
+    let steps = 0
+    let bad = 0
+    let previous = 0
+    let before = 0
+    let n = sfirst
+    while n < dlast
+      if n - 10 * floor(n / 10) >= 2
+        if (previous = -1) & (dec[n] = 1)
+          let trips[slot] = (lev[n] + before) / 2 + offset
+          let steps = steps + 1
+        end
+        if (previous = 1) & (dec[n] = -1)
+          let bad = 1
+        end
+        if dec[n] <> 0
+          let previous = dec[n]
+          let before = lev[n]
+        end
+      end
+      let n = n + 1
+    end
+    if (steps = 1) & (bad = 0)
+      let found[slot] = 1
+    end
+    let applied = trips[slot]
+  else
+    let center = (trips[0] + trips[1]) / 2
+    let applied = center
   end
-  if (steps = 1) & (bad = 0)
-    let found[stage] = 1
-  end
-  let tripnow = trips[stage]
-  alter vtrip dc = $&tripnow
+  alter vtrip dc = $&applied
   resume
   let stage = stage + 1
   let dfirst = dlast
@@ -196,28 +221,18 @@ while stage < 4
     let sfirst = 40
   end
   if stage = 2
+    let dlast = 70
+  end
+  if stage = 3
     let dlast = 80
     let sfirst = 70
   end
-  if stage = 3
-    let dlast = 89
+  if stage = 4
+    let dlast = 90
   end
 end
-let n = 89
-meas tran te when v(clk)=$&vth rise=91
-let tend[n] = te
-let ts = te - 20p
-meas tran dp find v(decp) at=$&ts
-meas tran dn find v(decn) at=$&ts
-let dec[n] = 0
-if (dp > vth) & (dn < vth)
-  let dec[n] = 1
-end
-if (dn > vth) & (dp < vth)
-  let dec[n] = -1
-end
 
-* HALF-LSB DECISIONS AFTER AN OVERDRIVE, first after park included
+* HALF-LSB DECISIONS AFTER AN OVERDRIVE, the first after park included
 * The winning output's last crossing sets the margin, and the losing one must stay below vth.
 let errors = 0
 let margin = 1
@@ -280,7 +295,7 @@ while n < 89
   let n = n + 1
 end
 
-* REPLICA AND BIAS: sampled before each edge of the first three conversions, all at trim code 0,
+* REPLICA AND BIAS: sampled before each edge of the first two conversions, at trim code 0,
 * against the same period of the third; the step across park is the largest over all conversions
 let vtr = vector(90) * 0
 let vnb = vector(90) * 0
@@ -343,6 +358,7 @@ let trim_step_mv = (trips[0] - trips[1]) / 31 * 1e3
 let trip0_mv = trips[0] * 1e3
 let trip16_mv = trips[2] * 1e3
 let trip31_mv = trips[1] * 1e3
+let mid_code_error_mv = (trips[2] - (trips[0] + trips[1]) / 2) * 1e3
 let vtr_settle_ns = (edges[settle_tr] - edges[0]) * 1e9
 let nbias_settle_ns = (edges[settle_nb] - edges[0]) * 1e9
 let vtr_park_step_mv = step * 1e3
@@ -355,6 +371,7 @@ echo "trim_step_mv = $&trim_step_mv"
 echo "trip0_mv = $&trip0_mv"
 echo "trip16_mv = $&trip16_mv"
 echo "trip31_mv = $&trip31_mv"
+echo "mid_code_error_mv = $&mid_code_error_mv"
 echo "vtr_settle_ns = $&vtr_settle_ns"
 echo "nbias_settle_ns = $&nbias_settle_ns"
 echo "vtr_park_step_mv = $&vtr_park_step_mv"
