@@ -280,16 +280,20 @@ while seg < 3
   let seg = seg + 1
 end
 
-* DECP HOLD: earliest fall of decp after an edge where it was high
-let hold = 1
+* DECP HOLD: earliest fall of decp after an edge where it was high. A decp that stays high
+* into the next decision of the same sign holds for the whole period.
+let hold = 5n
 let n = 10
 while n < 89
   let te = tend[n]
-  let tz = te + 3n
+  let tz = tend[n + 1]
   if dec[n] = 1
-    meas tran th when v(decp)=$&vth fall=1 from=$&te to=$&tz
-    if th - te < hold
-      let hold = th - te
+    meas tran low min v(decp) from=$&te to=$&tz
+    if low < vth
+      meas tran th when v(decp)=$&vth fall=1 from=$&te to=$&tz
+      if th - te < hold
+        let hold = th - te
+      end
     end
   end
   let n = n + 1

@@ -14,6 +14,7 @@ C {ipin.sym} -800 -160 0 0 {name=p7 lab=rgn}
 C {iopin.sym} -800 -120 0 0 {name=p8 lab=trimp}
 C {iopin.sym} -800 -80 0 0 {name=p9 lab=trimn}
 C {ipin.sym} -800 -40 0 0 {name=p10 lab=nbias}
+C {ipin.sym} -800 80 0 0 {name=p13 lab=dump}
 C {iopin.sym} -800 0 0 0 {name=p11 lab=vdda}
 C {iopin.sym} -800 40 0 0 {name=p12 lab=vss}
 T {MOS junction areas: kit pre-layout estimate (as=0)} -500 -400 0 0 0.25 0.25 {}
@@ -130,3 +131,9 @@ C {capa.sym} 1260 900 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1260 870 0 1 {name=l75 sig_type=std_logic lab=src}
 C {lab_pin.sym} 1260 930 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {estimated wire load} 1300 945 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=M9 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l77 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 1200 0 0 {name=l78 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 20 1230 0 1 {name=l79 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 1200 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {parked tail: steered to vdda so the mirror and nbias see no step} 40 1245 0 0 0.15 0.15 {}

@@ -32,6 +32,9 @@ B 5 -82.5 57.5 -77.5 62.5 {name=trk dir=in}
 L 4 -80 80 -60 80 {}
 T {rgn} -55 75 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=rgn dir=in}
+L 4 -80 120 -60 120 {}
+T {dump} -55 115 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=dump dir=in}
 L 4 60 40 80 40 {}
 T {trimp} 55 35 0 1 0.15 0.15 {}
 B 5 77.5 37.5 82.5 42.5 {name=trimp dir=inout}

@@ -29,6 +29,9 @@ B 5 77.5 37.5 82.5 42.5 {name=rgn dir=out}
 L 4 60 60 80 60 {}
 T {strobe} 55 55 0 1 0.15 0.15 {}
 B 5 77.5 57.5 82.5 62.5 {name=strobe dir=out}
+L 4 60 140 80 140 {}
+T {dump} 55 135 0 1 0.15 0.15 {}
+B 5 77.5 137.5 82.5 142.5 {name=dump dir=out}
 L 4 -80 40 -60 40 {}
 T {nbias} -55 35 0 0 0.15 0.15 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=nbias dir=in}

@@ -3,8 +3,8 @@
 
 * COMPARATOR, WAVEFORM GENERATOR AND TRIM DAC
 * These take their own supply pins, so that the comparator energy is measured on them alone.
-xwave clk park cl trk rgn strobe nbias vdda_cmp vddd_cmp vss hipsar_wavegen
-xcomp inp inn outp outn cl trk rgn trimp trimn nbias vdda_cmp vss hipsar_comparator
+xwave clk park cl trk rgn strobe dump nbias vdda_cmp vddd_cmp vss hipsar_wavegen
+xcomp inp inn outp outn cl trk rgn dump trimp trimn nbias vdda_cmp vss hipsar_comparator
 xtrim trim[4] trim[3] trim[2] trim[1] trim[0] trk trimp trimn nbias vdda_cmp vddd_cmp vss hipsar_trim_dac
 
 * BIAS AND FLIP-FLOPS
