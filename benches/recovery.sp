@@ -5,8 +5,9 @@ Recovery of the comparator core from a 128-LSB overdrive, on a sampled and float
 .options method=gear reltol=1e-4 rshunt=1e10
 
 * Nine conversions of ten periods, as in the converter: two parked periods, then eight decisions.
-* Conversion 0 lets the replicas settle. Two conversions at trim code 0 and two at code 31 step a
-* 2 mV staircase across the trip point. At code 16 a 1 mV staircase is centred on the mean of the
+* Conversions 0 and 1 step the same staircase at trim code 0, so that the replicas' settling from
+* the clock's start is read against the same period one conversion later. Conversions 1 and 2 at
+* trim code 0 and two at code 31 step a 2 mV staircase across the trip point. At code 16 a 1 mV staircase is centred on the mean of the
 * two end-code trips. After each staircase a conversion alternates half an LSB about the measured
 * trip with 128 LSB, and its first decision has the other sign than the last one before park.
 * Park ends 0.3 or 0.6 ns after the edge. The clock then stops high, and later low.
@@ -55,9 +56,9 @@ xtrim0 trim[0] lows vlogic 0 sg13g2_buf_1
 * each conversion is sampled onto the top plates while parked, so the bottom plates move at no
 * edge that ends park, as in the converter. The applied offset (vtrip) is added where mask is 1.
 vlevel level 0 pwl(
-+ 0 500m 20.2n 500m 20.25n -500m 25.2n -500m 25.25n 500m 30.2n 500m
-+ 30.25n -500m 35.2n -500m 35.25n 500m 40.2n 500m 40.25n -500m 45.2n -500m
-+ 45.25n 500m 50.2n 500m 50.25n -500m 55.2n -500m 55.25n 3m 70.2n 3m
++ 0 3m 20.2n 3m 20.25n 5m 25.2n 5m 25.25n 7m 30.2n 7m
++ 30.25n 9m 35.2n 9m 35.25n 11m 40.2n 11m 40.25n 13m 45.2n 13m
++ 45.25n 15m 50.2n 15m 50.25n 17m 55.2n 17m 55.25n 3m 70.2n 3m
 + 70.25n 5m 75.2n 5m 75.25n 7m 80.2n 7m 80.25n 9m 85.2n 9m
 + 85.25n 11m 90.2n 11m 90.25n 13m 95.2n 13m 95.25n 15m 100.2n 15m
 + 100.25n 17m 105.2n 17m 105.25n 19m 120.2n 19m 120.25n 21m 125.2n 21m
@@ -90,7 +91,7 @@ vmask mask 0 pwl(
 + 435.25n 1 440.2n 1 440.25n 0 445.2n 0 445.25n 1 450.2n 1
 + 450.25n 0 )
 vfirst first 0 pwl(
-+ 0 500m 55.2n 500m 55.25n 3m 105.2n 3m 105.25n 19m 155.2n 19m
++ 0 3m 105.2n 3m 105.25n 19m 155.2n 19m
 + 155.25n -1.95312m 205.2n -1.95312m 205.25n -33m 255.2n -33m 255.25n -17m 305.2n -17m
 + 305.25n -1.95312m 355.2n -1.95312m 355.25n -3.5m 405.2n -3.5m 405.25n -1.95312m )
 vmaskf maskf 0 pwl(
@@ -299,8 +300,8 @@ while n < 89
   let n = n + 1
 end
 
-* REPLICA AND BIAS: sampled before each edge of the first two conversions, at trim code 0,
-* against the same period of the third; the step across park is the largest over all conversions
+* REPLICA AND BIAS: each edge of conversion 0 against the same edge of conversion 1, whose input
+* and trim code are the same; the step across park is the largest over all conversions
 let vtr = vector(90) * 0
 let vnb = vector(90) * 0
 let edges = vector(90) * 0
@@ -319,12 +320,11 @@ end
 let settle_tr = 0
 let settle_nb = 0
 let n = 0
-while n < 20
-  let ref = 20 + n - 10 * floor(n / 10)
-  if abs(vtr[n] - vtr[ref]) > 0.1m
+while n < 10
+  if abs(vtr[n] - vtr[n + 10]) > 0.1m
     let settle_tr = n + 1
   end
-  if abs(vnb[n] - vnb[ref]) > 0.1m
+  if abs(vnb[n] - vnb[n + 10]) > 0.1m
     let settle_nb = n + 1
   end
   let n = n + 1
