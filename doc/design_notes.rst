@@ -161,3 +161,39 @@ Offset and trim
   which needs about 16, and the codes read at trim codes 10 and 12 disagree with the trim step by
   about 5 mV. Each trial now converts twice and reads the second code only, as a tester would after
   a change of trim. That the first conversion after reset is the cause is likely but not confirmed.
+
+Fourth waveform generator
+-------------------------
+
+The fourth version keeps the cascoded clock shifters of the third. Free-running internal phases
+(trkf, rgnf) switch cl in every period, park included, while trk, rgn and the strobe are gated by
+park. Park takes the tail off the input pair and the latch. The figures below are from
+``signoff sim signoff/hipsar.toml recovery`` at the corner named.
+
+- As first committed it gave 9 recovery errors at tt, with trip points of 30 mV at code 0 and none
+  found at code 31. The recovery bench stepped the bottom plates 0.2 ns after the edge that ends
+  park, while the sampling switches were still closed, so the first decision after park saw almost
+  no input. The bench now samples each conversion's first level onto the top plates while parked
+  and moves the bottom plates only by the difference from it, as the converter does.
+- With that bench the first decision after a park released 0.6 ns after the edge came out wrong at
+  code 31 (tt) or unresolved (fast). With the tail switched off, the tail mirror's drain fell to
+  0 V, its gate capacitance kicked nbias by about 6 mV and V_tr by 7 to 11 mV, and the first
+  decision after park was taken with another gain and latch strength. Park now steers the tail to
+  vdda through a 4 um switch (dump). The V_tr step across park fell to 0.8 to 1.5 mV, and recovery
+  passes at every corner (436 ps of margin at slow).
+- The strobe delay is set by the latch, not by the flip-flops. At slow, 36 uA of starving in place
+  of 24 uA cut the margin from 394 to 330 ps, and 16 uA gave 365 ps with one error, because
+  ff_sense resolves later when the latch has less output at the strobe. It stays at 24 uA.
+- A pMOS half on the V_reg switch, so that cl reaches V_reg sooner at slow, cut the margin there
+  from 436 to 358 ps. It was taken out.
+- A faster clk-fall path (4 um NOR pull-ups, a 32 um cascode) made rgn earlier but also ended
+  track earlier, since trk falls on the same pulse. At slow cl does not reach V_tr before the end
+  of track, so the gain fell and two half-LSB decisions came out wrong. It was taken out.
+- nbias moved by about 0.4 mV between periods with 128-LSB and half-LSB inputs, because the tail
+  node follows the input. Comparing the first conversion with a later one of another input pattern
+  read this as slow settling (60 to 95 ns). The bench now repeats the first conversion's input in
+  the second and reads settling against it (35 ns at tt).
+- Track from the fourth tap in place of the sixth, so that track starts before 1.5 ns at slow,
+  gave one error at slow and ten at fast. At fast the reset became too short for the outputs and
+  the flip-flop precharge, and the trip points moved to 18 and 0 mV. It was taken out, and track
+  still starts about 1.7 ns after clk at slow.
