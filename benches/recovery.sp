@@ -126,10 +126,9 @@ xloadn loadn decn vlogic 0 sg13g2_buf_1
 + v(xcore.outp) v(xcore.outn) v(xcore.xcomp.emit) v(xcore.xwave.vtr) v(xcore.nbias)
 
 .control
-stop when time = 157n
-stop when time = 307n
-stop when time = 357n
-stop when time = 407n
+* A stop on "time =" can pass without stopping when no time point lands on it, so each stop is
+* "time >" and is deleted before the next is set.
+stop when time > 157n
 run
 let vth = mean(v(vddd_cmp)) / 2
 let dec = vector(90) * 0
@@ -214,6 +213,16 @@ while stage < 5
     let applied = center
   end
   alter vtrip dc = $&applied
+  delete all
+  if stage = 0
+    stop when time > 307n
+  end
+  if stage = 1
+    stop when time > 357n
+  end
+  if stage = 2
+    stop when time > 407n
+  end
   resume
   let stage = stage + 1
   let dfirst = dlast
