@@ -209,12 +209,21 @@ class CoreSession:
 
     def settled(self, input_v, code=None, common_mode=None):
         """Majority of the settled decisions at this input; one more frame where there is none."""
+        resolved = []
         for _ in range(2):
-            value = self.frame(input_v, code, common_mode).settled
-            if value is not None:
-                return value
-        raise spicerun.RunError('no majority of settled decisions at %.3f mV, trim code %d'
-                                % (input_v * 1e3, self.code))
+            frame = self.frame(input_v, code, common_mode)
+            if frame.settled is not None:
+                return frame.settled
+            resolved += [value for value in frame.decisions[1:] if value is not None]
+        # Where the trip point still moves from one settled period to the next by more than the
+        # input step, the two frames split; the input then lies at the trip within that movement.
+        value = majority(resolved)
+        if value is None and resolved:
+            value = resolved[-1]
+        if value is None:
+            raise spicerun.RunError('no resolved settled decision at %.3f mV, trim code %d'
+                                    % (input_v * 1e3, self.code))
+        return value
 
     def trim_measure(self):
         """Output codes for the production search: the settled decisions read as the MSB of a code."""

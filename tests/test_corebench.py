@@ -146,9 +146,11 @@ def test_session_without_ngspice_fails(tmp_path, monkeypatch):
 class FakeSession:
     """Answers the core session's commands as a comparator with a fixed offset and an 0.8 mV trim step."""
 
-    def __init__(self, directory, name, deck, offset_v=0.7e-3, first_extra_v=0.0):
+    def __init__(self, directory, name, deck, offset_v=0.7e-3, first_extra_v=0.0, drift_v=0.0, unresolved=False):
         self.offset_v = offset_v
         self.first_extra_v = first_extra_v
+        self.drift_v = drift_v  # trip point moves by this from one decision to the next
+        self.unresolved = unresolved
         self.sources = {}
         for line in deck.splitlines():
             fields = line.split()
@@ -169,7 +171,10 @@ class FakeSession:
         code = sum(1 << bit for bit in range(5) if self.sources['vtrim%d' % bit] > 0.6)
         effective = self.sources['vinp'] - self.sources['vinn'] + self.offset_v + (code - 16) * 0.8e-3
         reads = [command for command in commands if command.startswith('meas')]
-        return {'decision%d' % index: (1.2 if effective + (self.first_extra_v if index == 0 else 0) > 0 else 0.0)
+        if self.unresolved:
+            return {'decision%d' % index: 0.6 for index in range(len(reads))}
+        return {'decision%d' % index: (1.2 if effective + (self.first_extra_v if index == 0 else 0)
+                                       - self.drift_v * index > 0 else 0.0)
                 for index in range(len(reads))}
 
     def close(self):
@@ -180,9 +185,9 @@ class FakeSession:
 def fake(monkeypatch):
     made = []
 
-    def factory(offset_v=0.7e-3, first_extra_v=0.0):
+    def factory(offset_v=0.7e-3, first_extra_v=0.0, drift_v=0.0, unresolved=False):
         def make(directory, name, deck):
-            made.append(FakeSession(directory, name, deck, offset_v, first_extra_v))
+            made.append(FakeSession(directory, name, deck, offset_v, first_extra_v, drift_v, unresolved))
             return made[-1]
         monkeypatch.setattr(spicerun, 'Session', make)
         return made
@@ -200,6 +205,33 @@ def test_session_trip_reads_the_offset(fake):
     assert settled == pytest.approx(-0.7e-3, abs=0.1e-3)
     assert first == pytest.approx(-0.2e-3, abs=0.1e-3)
     assert made[0].commands[:2] == ['stop when time = %gn' % (corebench.START_NS + 50 + 1), 'run']
+
+
+def test_split_settled_decisions_take_the_later_period(fake):
+    fake(offset_v=0.0, drift_v=0.2e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        # decision 1 trips at 0.2 mV, decision 2 at 0.4 mV: each frame splits 1, 0
+        assert session.settled(0.3e-3) == 0
+        assert len(session.frames) == 2
+        assert session.settled(0.5e-3) == 1
+        assert session.settled(0.1e-3) == 0
+        assert len(session.frames) == 4
+
+
+def test_settled_trip_between_drifting_periods(fake):
+    fake(offset_v=0.0, drift_v=0.2e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        settled, first = session.trip(-2e-3, 2e-3)
+    assert 0.2e-3 - 0.1e-3 <= settled <= 0.4e-3 + 0.1e-3
+    assert first == pytest.approx(0.0, abs=0.1e-3)
+
+
+def test_unresolved_decisions_are_no_decision(fake):
+    fake(unresolved=True)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        with pytest.raises(spicerun.RunError):
+            session.settled(0.3e-3)
+        assert session.unresolved == 6
 
 
 def test_session_trip_with_a_negative_offset_and_other_code(fake):
