@@ -7,15 +7,17 @@ from corebench import trim
 
 COMMON_MODES = (1.25, 1.5)  # first and last decision of a conversion
 BEFORE_SPAN_V = 12e-3  # wider than the trim range, so that any offset it can correct is read
-BEFORE_RESOLUTION_V = 0.4e-3
+BEFORE_RESOLUTION_V = 0.8e-3  # reported only; the trim range is read to about a step
 AFTER_SPAN_V = 1.2e-3
+AFTER_RESOLUTION_V = 0.15e-3  # a tenth of the 1.95 mV limit
+SEARCH_RESOLUTION_MV = 0.2  # picks the better of two codes whose residuals differ by a step
 
 
 def readings(session, code):
     """Trip points before trim, and after trim at both common modes: (settled, first after park)."""
     before = session.trip(-BEFORE_SPAN_V, BEFORE_SPAN_V, BEFORE_RESOLUTION_V, code=trim.MID_CODE,
                           common_mode=COMMON_MODES[0])
-    after = [session.trip(-AFTER_SPAN_V, AFTER_SPAN_V, code=code, common_mode=common_mode)
+    after = [session.trip(-AFTER_SPAN_V, AFTER_SPAN_V, AFTER_RESOLUTION_V, code=code, common_mode=common_mode)
              for common_mode in COMMON_MODES]
     return before, after
 
@@ -25,7 +27,7 @@ def main():
         corner = spicerun.Corner()
         search = corebench.at_search(corner)
         with corebench.CoreSession(corner.directory, 'search', search, COMMON_MODES[0], trim.MID_CODE) as session:
-            result = trim.search(session.trim_measure(), resolution_mv=corebench.RESOLUTION_MV)
+            result = trim.search(session.trim_measure(), resolution_mv=SEARCH_RESOLUTION_MV)
             unresolved = session.unresolved
             frames = len(session.frames)
             if corner.at_search_conditions():
