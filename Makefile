@@ -31,9 +31,11 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 # LOGIC
 include rtl/rtl.mk
 
+include layout/layout.mk
+
 # CHECKS
 # The unit tests run beside the sign-off, because the gate-level logic tests take minutes.
-test: all
+test: all layout
 	@mkdir -p build
 	@python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	cat signoff/pending; \
@@ -41,6 +43,7 @@ test: all
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
+	$(MAKE) --no-print-directory check-layout || status=1; \
 	wait $$tests || status=1; \
 	echo "== pytest"; cat build/pytest.log; exit $$status
 

@@ -1,0 +1,302 @@
+# Run with: magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl
+# Writes build/layout/magic/CELL.gds for every drawn cell of the comparator core.
+#
+# Plan of every cell: device rows, with wiring channels between them. Wires run
+# vertically on metal1 (stubs from device terminals) and horizontally on metal2
+# (tracks), and every net has a vertical metal1 spine at the left edge that
+# joins its tracks and carries its port label.
+
+set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout/magic"}]
+file mkdir $output
+
+set pitch 0.6        ;# track and spine pitch
+set wire 0.3         ;# metal1 and metal2 width
+
+# DEVICES
+# Every generator variant is made before the kit GDS is read, because reading it
+# first breaks the next generated device. w and l in um, one finger each.
+set variants {
+    pair    {sg13_hv_nmos {w 10 l 1}}
+    tail    {sg13_hv_nmos {w 8 l 1}}
+    switch  {sg13_hv_nmos {w 4 l 0.45}}
+    sink    {sg13_hv_nmos {w 1 l 2}}
+    load    {sg13_hv_pmos {w 2 l 0.45}}
+    n1x045  {sg13_hv_nmos {w 1 l 0.45}}
+    n2x045  {sg13_hv_nmos {w 2 l 0.45}}
+    n3x045  {sg13_hv_nmos {w 3 l 0.45}}
+    n05x045 {sg13_hv_nmos {w 0.5 l 0.45}}
+    p1x045  {sg13_hv_pmos {w 1 l 0.45}}
+    p05x045 {sg13_hv_pmos {w 0.5 l 0.45}}
+    n2x1    {sg13_hv_nmos {w 2 l 1}}
+    n5x1    {sg13_hv_nmos {w 5 l 1}}
+    p2x1    {sg13_hv_pmos {w 2 l 1}}
+    u04x24  {sg13_hv_nmos {w 0.4 l 2.4}}
+    lvp     {sg13_lv_pmos {w 1 l 0.13}}
+    lvn     {sg13_lv_nmos {w 0.5 l 0.13}}
+    r3u6    {rppd {w 0.5 l 3.6 bar 0}}
+    r38u    {rppd {w 0.5 l 38 bar 0}}
+}
+
+proc generate {} {
+    global variants cells sizes
+    load hipsar_scratch
+    foreach {key variant} $variants {
+        lassign $variant type params
+        if {$type ne "rppd"} {
+            # viagate 0 avoids M2.d, botc 0 avoids M1.d, and no metal2 on the strips
+            set params [concat $params {nf 1 viagate 0 botc 0 viasrc 0 viadrn 0}]
+        }
+        box 0 0 0 0
+        set instance [magic::gencell_create $type sg13g2 $params]
+        dict set cells $key [regsub {_[0-9]+$} $instance ""]
+        dict set sizes $key $params
+    }
+}
+
+# Terminal offsets from a MOS origin: drain strip left, source strip right, gate pad on top
+proc terminal {key pin} {
+    global sizes
+    set w [dict get $sizes $key w]
+    set l [dict get $sizes $key l]
+    switch $pin {
+        D {return [list [expr {-$l / 2.0 - 0.19}] 0]}
+        S {return [list [expr {$l / 2.0 + 0.19}] 0]}
+        G {return [list 0 [expr {$w / 2.0 + 0.125}]]}
+    }
+}
+
+proc place {key x y} {
+    global cells
+    getcell [dict get $cells $key] child 0 0 parent ${x}um ${y}um
+}
+
+# DRAWING
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {x y} {
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc vertical {x y1 y2} {
+    rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+# Substrate tie column (p+ in the substrate) or n-well tie column
+proc tie {kind x y1 y2} {
+    set diffusion [expr {$kind eq "p" ? "hvpsd" : "hvnsd"}]
+    set contact [expr {$kind eq "p" ? "hvpsc" : "hvnsc"}]
+    rect $diffusion [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    rect $contact [expr {$x - 0.15}] [expr {$y1 + 0.1}] [expr {$x + 0.15}] [expr {$y2 - 0.1}]
+}
+
+# WIRING
+# A channel stacks one track per net upwards from y; returns the y above it.
+proc channel {name nets y} {
+    global tracks pitch
+    foreach net $nets {
+        set y [expr {$y + $pitch}]
+        dict set tracks $name $net $y
+    }
+    return [expr {$y + $pitch}]
+}
+
+# Metal1 stub from a terminal at (x, y) to the net's track in a channel, with a via
+proc connect {net channel x y} {
+    global tracks
+    set track [dict get $tracks $channel $net]
+    vertical $x $y $track
+    via $x $track
+    reach $net $track $x
+}
+
+proc connect_pin {key pin net channel x y} {
+    lassign [terminal $key $pin] dx dy
+    connect $net $channel [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# Records how far right a metal2 track at height y must run for a net
+proc reach {net y x} {
+    global spans
+    set key [list $net $y]
+    if {![dict exists $spans $key] || [dict get $spans $key] < $x} {
+        dict set spans $key $x
+    }
+}
+
+# Tracks, spines and port labels; the spines run down to the cell's bottom edge,
+# where the labels sit on plain metal1 clear of the vias.
+proc finish {cell ports internal} {
+    global spans pitch
+    set nets [concat $ports $internal]
+    set heights {}
+    foreach {key right} $spans {
+        lassign $key net y
+        set index [lsearch -exact $nets $net]
+        if {$index < 0} {error "$cell: net $net has no spine"}
+        set x [expr {0.5 + $index * $pitch}]
+        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+        via $x $y
+        dict lappend heights $net $y
+    }
+    set index 0
+    foreach net $nets {
+        if {![dict exists $heights $net]} {error "$cell: net $net is not wired"}
+        set x [expr {0.5 + $index * $pitch}]
+        vertical $x 0 [tcl::mathfunc::max {*}[dict get $heights $net]]
+        incr index
+    }
+    set index 0
+    foreach net $ports {
+        set x [expr {0.5 + $index * $pitch}]
+        box [format %.3fum $x] 0.15um [format %.3fum $x] 0.15um
+        label $net c metal1
+        port make [incr index]
+    }
+    set spans {}
+}
+
+proc start {cell} {
+    global tracks spans
+    load $cell
+    set tracks {}
+    set spans {}
+}
+
+proc save_gds {cell} {
+    global output
+    load $cell
+    select top cell
+    gds write $output/$cell.gds
+}
+
+# COMPARATOR
+# Rows from the bottom: tail and trim resistors, input pair, npn latch, pMOS loads.
+# Origin of the device rows, clear of the fifteen spines.
+proc comparator {} {
+    global pitch
+    set cell hipsar_comparator
+    set ports {inp inn outp outn cl trk rgn trimp trimn nbias vdda vss}
+    set internal {src tail emit}
+    start $cell
+    set x0 10.0
+    set centre [expr {$x0 + 28.0}]
+
+    # tail row
+    set y [channel below_tail {vss tail src emit} 0.5]
+    set ya [expr {$y + 4.8}]
+    tie p [expr {$x0 + 1.0}] [expr {$ya - 4.0}] [expr {$ya + 4.0}]
+    connect vss below_tail [expr {$x0 + 1.0}] [expr {$ya - 3.9}]
+    set y [channel above_tail {nbias trk rgn vss trimp trimn outn outp} [expr {$ya + 4.6}]]
+    set x [expr {$x0 + 3.0}]
+    set row {}
+    foreach name {tail tail tail} { lappend row tail $x {tail nbias vss}; set x [expr {$x + 2.6}] }
+    lappend row switch $x {src trk tail};  set x [expr {$x + 2.2}]
+    lappend row switch $x {emit rgn tail}; set x [expr {$x + 3.0}]
+    lappend row sink $x {emit nbias vss}; set x [expr {$x + 2.8}]
+    foreach {key xd nets} $row {
+        place $key $xd $ya
+        lassign $nets drain gate source
+        connect_pin $key D $drain below_tail $xd $ya
+        connect_pin $key S $source below_tail $xd $ya
+        connect_pin $key G $gate above_tail $xd $ya
+    }
+    tie p $x [expr {$ya - 4.0}] [expr {$ya + 4.0}]
+    connect vss below_tail $x [expr {$ya - 3.9}]
+
+    # trim resistors: pins on metal2 pads inside the guard ring, so their tracks are metal2
+    # at the pad heights, the second resistor one um higher to keep its tracks off the first
+    set x [expr {$x + 2.0}]
+    foreach {offset top} {0 trimp 1.0 trimn} {
+        set yr [expr {$ya + $offset}]
+        place r3u6 $x $yr
+        reach $top [expr {$yr + 2.08}] $x
+        reach src [expr {$yr - 2.08}] $x
+        connect vss below_tail $x [expr {$yr - 2.79}]
+        set x [expr {$x + 2.6}]
+    }
+
+    # input pair: dummies at both ends, A drives outn from inp, B drives outp from inn
+    set yb [expr {$y + 5.6}]
+    set x [expr {$centre - 11.7 - 2.0}]
+    tie p $x [expr {$yb - 5.0}] [expr {$yb + 5.0}]
+    connect vss above_tail $x [expr {$yb - 4.9}]
+    set x [expr {$x + 2.0}]
+    set y [channel above_pair {vss inp inn outn outp} [expr {$yb + 5.6}]]
+    foreach device {dummy A B B A B A A B dummy} {
+        place pair $x $yb
+        switch $device {
+            A     {set nets {outn inp trimp}}
+            B     {set nets {outp inn trimn}}
+            dummy {set nets {vss vss vss}}
+        }
+        lassign $nets drain gate source
+        connect_pin pair D $drain above_tail $x $yb
+        connect_pin pair S $source above_tail $x $yb
+        connect_pin pair G $gate above_pair $x $yb
+        set x [expr {$x + 2.6}]
+    }
+    set x [expr {$x - 0.6}]
+    tie p $x [expr {$yb - 5.0}] [expr {$yb + 5.0}]
+    connect vss above_tail $x [expr {$yb - 4.9}]
+
+    # npn latch row, collector strip on top, base strip below, emitter on metal2
+    set yc [expr {$y + 3.6}]
+    set latch {}
+    # 7.1 um pitch keeps the npn cells' pSD 0.4 um apart (pSD.b)
+    set x [expr {$centre - 3.5 * 7.1}]
+    foreach device {A B B A A B B A} {
+        lappend latch $device $x
+        set x [expr {$x + 7.1}]
+    }
+    set y [channel above_latch {outp outn vdda} [expr {$yc + 3.9}]]
+    foreach {device x} $latch {
+        if {$device eq "A"} {set nets {outp outn}} else {set nets {outn outp}}
+        lassign $nets collector base
+        connect $collector above_latch $x [expr {$yc + 1.13}]
+        connect $base above_pair $x [expr {$yc - 1.14}]
+        reach emit $yc $x
+    }
+
+    # pMOS loads in one well, ABBA between the latch's collector stubs
+    set yd [expr {$y + 2.0}]
+    set y [channel above_load {cl} [expr {$yd + 1.5}]]
+    set x [expr {$centre - 2.4}]
+    foreach device {A B B A} {
+        place load $x $yd
+        set drain [expr {$device eq "A" ? "outp" : "outn"}]
+        connect_pin load D $drain above_latch $x $yd
+        connect_pin load S vdda above_latch $x $yd
+        connect_pin load G cl above_load $x $yd
+        set x [expr {$x + 1.6}]
+    }
+    foreach x [list [expr {$centre - 4.2}] [expr {$centre + 4.2}]] {
+        tie n $x [expr {$yd - 1.2}] [expr {$yd + 1.2}]
+        connect vdda above_latch $x [expr {$yd - 1.1}]
+    }
+    rect nwell [expr {$centre - 5.2}] [expr {$yd - 2.1}] [expr {$centre + 5.2}] [expr {$yd + 1.9}]
+
+    finish $cell $ports $internal
+    return [list $yc $latch]
+}
+
+# Kit npn cells go in last, after the kit GDS is read
+proc place_npn {cell x y} {
+    load $cell
+    getcell npn13G2 child 0 0 parent ${x}um ${y}um
+}
+
+# MAIN
+generate
+lassign [comparator] latch_y latch
+
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+foreach {device x} $latch {
+    place_npn hipsar_comparator $x $latch_y
+}
+save_gds hipsar_comparator
+quit -noprompt

@@ -1,0 +1,29 @@
+# LAYOUT
+# The comparator core's drawn leaf cells. Magic writes the GDS, then the rppd cells get
+# their EXTBlock; the GDS that signoff reads is the mended one.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := hipsar_comparator
+DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
+
+.PHONY: layout check-layout
+
+layout: $(DRAWN_GDS)
+
+build/layout/magic/.done: layout/core.tcl
+	@mkdir -p build/layout/magic
+	LAYOUT_DIR=build/layout/magic magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
+		> build/layout/magic.log 2>&1 < /dev/null || { tail -20 build/layout/magic.log; exit 1; }
+	@for cell in $(DRAWN); do \
+		test -s build/layout/magic/$$cell.gds || { echo "magic wrote no $$cell.gds" >&2; exit 1; }; \
+	done
+	touch $@
+
+build/layout/%.gds: build/layout/magic/.done layout/mend_rppd.py
+	python3 layout/mend_rppd.py build/layout/magic/$*.gds $@
+
+# Own LU.b and wide-metal spacing measure on every drawn cell
+check-layout: $(DRAWN_GDS)
+	@status=0; for cell in $(DRAWN); do \
+		echo "== rules $$cell"; \
+		python3 layout/rules.py build/layout/$$cell.gds $$cell || status=1; \
+	done; exit $$status
