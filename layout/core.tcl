@@ -23,7 +23,7 @@ set variants {
     load    {sg13_hv_pmos {w 2 l 0.45}}
     n1x045  {sg13_hv_nmos {w 1 l 0.45}}
     n2x045  {sg13_hv_nmos {w 2 l 0.45}}
-    n3x045  {sg13_hv_nmos {w 3 l 0.45}}
+    n10x045 {sg13_hv_nmos {w 10 l 0.45}}
     n05x045 {sg13_hv_nmos {w 0.5 l 0.45}}
     p1x045  {sg13_hv_pmos {w 1 l 0.45}}
     p05x045 {sg13_hv_pmos {w 0.5 l 0.45}}
@@ -144,7 +144,10 @@ proc finish {cell ports internal} {
     }
     set index 0
     foreach net $nets {
-        if {![dict exists $heights $net]} {error "$cell: net $net is not wired"}
+        if {![dict exists $heights $net]} {
+            if {$net ni $ports} {error "$cell: net $net is not wired"}
+            dict set heights $net 1.0
+        }
         set x [expr {0.5 + $index * $pitch}]
         vertical $x 0 [tcl::mathfunc::max {*}[dict get $heights $net]]
         incr index
@@ -283,6 +286,113 @@ proc comparator {} {
     return [list $yc $latch]
 }
 
+# TWO-ROW CELLS
+# nMOS row below, pMOS row above in one well. Each device is {variant drain gate source}.
+# Channels: nMOS drains and sources below, nMOS gates and pMOS drains and sources
+# between the rows, pMOS gates on top. A substrate tie column stands at each end of
+# the nMOS row and after every sixth device, an n-well tie column at each end of the well.
+proc half_width {key} {
+    global sizes
+    return [expr {[dict get $sizes $key l] / 2.0 + 0.8}]
+}
+
+proc height {devices} {
+    global sizes
+    set tallest 0
+    foreach device $devices {
+        set tallest [expr {max($tallest, [dict get $sizes [lindex $device 0] w])}]
+    }
+    return $tallest
+}
+
+proc nets_of {devices pins} {
+    set nets {}
+    foreach device $devices {
+        lassign $device key drain gate source
+        foreach pin $pins {
+            set net [set $pin]
+            if {$net ni $nets} {lappend nets $net}
+        }
+    }
+    return $nets
+}
+
+proc mos_row {devices y below above kind {tie_net vss}} {
+    set x 10.5
+    set half [expr {[height $devices] / 2.0}]
+    set count 0
+    set ties [list $x]
+    set x [expr {$x + 0.6}]
+    foreach device $devices {
+        lassign $device key drain gate source
+        if {$count > 0 && $count % 6 == 0} {
+            set x [expr {$x + 0.2}]
+            lappend ties $x
+            set x [expr {$x + 0.6}]
+        }
+        set x [expr {$x + [half_width $key]}]
+        place $key $x $y
+        connect_pin $key D $drain $below $x $y
+        connect_pin $key S $source $below $x $y
+        connect_pin $key G $gate $above $x $y
+        set x [expr {$x + [half_width $key]}]
+        incr count
+    }
+    lappend ties [expr {$x + 0.2}]
+    foreach xt $ties {
+        tie $kind $xt [expr {$y - $half - 0.2}] [expr {$y + $half}]
+        connect $tie_net $below $xt [expr {$y - $half - 0.1}]
+    }
+    return [list [lindex $ties 0] [lindex $ties end]]
+}
+
+proc two_rows {cell ports internal nrow prow well_net} {
+    global pitch
+    start $cell
+    set nhalf [expr {[height $nrow] / 2.0}]
+    set phalf [expr {[height $prow] / 2.0}]
+
+    set y [channel below_n [concat vss [nets_of $nrow {drain source}]] 0.5]
+    set yn [expr {$y + $nhalf + 0.6}]
+    set between [nets_of $nrow gate]
+    foreach net [concat $well_net [nets_of $prow {drain source}]] {
+        if {$net ni $between} {lappend between $net}
+    }
+    set y [channel between $between [expr {$yn + $nhalf + 0.4}]]
+    set yp [expr {$y + $phalf + 1.2}]
+    channel above_p [nets_of $prow gate] [expr {$yp + $phalf + 0.4}]
+
+    mos_row $nrow $yn below_n between p
+    lassign [mos_row $prow $yp between above_p n $well_net] left right
+    rect nwell [expr {$left - 0.9}] [expr {$yp - $phalf - 1.0}] [expr {$right + 0.9}] [expr {$yp + $phalf + 0.8}]
+    finish $cell $ports $internal
+}
+
+proc ff_sense {} {
+    two_rows hipsar_ff_sense {inp inn strobe qp qn nbias vdda vss} {x1 x2 t ts} {
+        {n10x045 ts nbias vss} {n10x045 ts nbias vss} {n10x045 ts nbias vss}
+        {switch t strobe ts}
+        {n1x045 x1 inp t} {n1x045 x2 inn t}
+        {n2x045 qp qn x1} {n2x045 qn qp x2}
+    } {
+        {p1x045 qp qn vdda} {p1x045 qn qp vdda}
+        {p05x045 qp strobe vdda} {p05x045 qn strobe vdda}
+        {p05x045 x1 strobe vdda} {p05x045 x2 strobe vdda}
+    } vdda
+}
+
+proc ff_level {} {
+    two_rows hipsar_ff_level {inp inn strobe qp qn nbias vdda vddd vss} {f sb} {
+        {n5x1 f nbias vss} {n5x1 f nbias vss}
+        {n05x045 qp inp f} {n05x045 qn inn f}
+        {n05x045 qp sb f} {n05x045 qn sb f}
+        {n05x045 sb strobe vss}
+    } {
+        {load qp inp vddd} {load qn inn vddd}
+        {p05x045 sb strobe vddd}
+    } vddd
+}
+
 # Kit npn cells go in last, after the kit GDS is read
 proc place_npn {cell x y} {
     load $cell
@@ -292,11 +402,15 @@ proc place_npn {cell x y} {
 # MAIN
 generate
 lassign [comparator] latch_y latch
+ff_sense
+ff_level
 
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 foreach {device x} $latch {
     place_npn hipsar_comparator $x $latch_y
 }
-save_gds hipsar_comparator
+foreach cell {hipsar_comparator hipsar_ff_sense hipsar_ff_level} {
+    save_gds $cell
+}
 quit -noprompt
