@@ -30,7 +30,7 @@ set variants {
     n2x1    {sg13_hv_nmos {w 2 l 1}}
     n5x1    {sg13_hv_nmos {w 5 l 1}}
     p2x1    {sg13_hv_pmos {w 2 l 1}}
-    u04x24  {sg13_hv_nmos {w 0.4 l 2.4}}
+    unit    {sg13_hv_nmos {w 0.4 l 2.4}}
     lvp     {sg13_lv_pmos {w 1 l 0.13}}
     lvn     {sg13_lv_nmos {w 0.5 l 0.13}}
     r3u6    {rppd {w 0.5 l 3.6 bar 0}}
@@ -38,7 +38,7 @@ set variants {
 }
 
 proc generate {} {
-    global variants cells sizes
+    global variants cells sizes oxides
     load hipsar_scratch
     foreach {key variant} $variants {
         lassign $variant type params
@@ -49,6 +49,7 @@ proc generate {} {
         box 0 0 0 0
         set instance [magic::gencell_create $type sg13g2 $params]
         dict set cells $key [regsub {_[0-9]+$} $instance ""]
+        dict set oxides $key [expr {[string match sg13_lv* $type] ? "lv" : "hv"}]
         dict set sizes $key $params
     }
 }
@@ -85,10 +86,12 @@ proc vertical {x y1 y2} {
     rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
 
-# Substrate tie column (p+ in the substrate) or n-well tie column
-proc tie {kind x y1 y2} {
-    set diffusion [expr {$kind eq "p" ? "hvpsd" : "hvnsd"}]
-    set contact [expr {$kind eq "p" ? "hvpsc" : "hvnsc"}]
+# Body tie column of an nMOS row (p+ in the substrate) or a pMOS row (n+ in the well),
+# thick-oxide unless the row holds thin-oxide devices (TGO.b)
+proc tie {kind x y1 y2 {oxide hv}} {
+    set prefix [expr {$oxide eq "hv" ? "hv" : ""}]
+    set diffusion [expr {$kind eq "n" ? "${prefix}psd" : "${prefix}nsd"}]
+    set contact [expr {$kind eq "n" ? "${prefix}psc" : "${prefix}nsc"}]
     rect $diffusion [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
     rect $contact [expr {$x - 0.15}] [expr {$y1 + 0.1}] [expr {$x + 0.15}] [expr {$y2 - 0.1}]
 }
@@ -191,7 +194,7 @@ proc comparator {} {
     # tail row
     set y [channel below_tail {vss tail src emit} 0.5]
     set ya [expr {$y + 4.8}]
-    tie p [expr {$x0 + 1.0}] [expr {$ya - 4.0}] [expr {$ya + 4.0}]
+    tie n [expr {$x0 + 1.0}] [expr {$ya - 4.0}] [expr {$ya + 4.0}]
     connect vss below_tail [expr {$x0 + 1.0}] [expr {$ya - 3.9}]
     set y [channel above_tail {nbias trk rgn vss trimp trimn outn outp} [expr {$ya + 4.6}]]
     set x [expr {$x0 + 3.0}]
@@ -207,7 +210,7 @@ proc comparator {} {
         connect_pin $key S $source below_tail $xd $ya
         connect_pin $key G $gate above_tail $xd $ya
     }
-    tie p $x [expr {$ya - 4.0}] [expr {$ya + 4.0}]
+    tie n $x [expr {$ya - 4.0}] [expr {$ya + 4.0}]
     connect vss below_tail $x [expr {$ya - 3.9}]
 
     # trim resistors: pins on metal2 pads inside the guard ring, so their tracks are metal2
@@ -225,7 +228,7 @@ proc comparator {} {
     # input pair: dummies at both ends, A drives outn from inp, B drives outp from inn
     set yb [expr {$y + 5.6}]
     set x [expr {$centre - 11.7 - 2.0}]
-    tie p $x [expr {$yb - 5.0}] [expr {$yb + 5.0}]
+    tie n $x [expr {$yb - 5.0}] [expr {$yb + 5.0}]
     connect vss above_tail $x [expr {$yb - 4.9}]
     set x [expr {$x + 2.0}]
     set y [channel above_pair {vss inp inn outn outp} [expr {$yb + 5.6}]]
@@ -243,7 +246,7 @@ proc comparator {} {
         set x [expr {$x + 2.6}]
     }
     set x [expr {$x - 0.6}]
-    tie p $x [expr {$yb - 5.0}] [expr {$yb + 5.0}]
+    tie n $x [expr {$yb - 5.0}] [expr {$yb + 5.0}]
     connect vss above_tail $x [expr {$yb - 4.9}]
 
     # npn latch row, collector strip on top, base strip below, emitter on metal2
@@ -277,7 +280,7 @@ proc comparator {} {
         set x [expr {$x + 1.6}]
     }
     foreach x [list [expr {$centre - 4.2}] [expr {$centre + 4.2}]] {
-        tie n $x [expr {$yd - 1.2}] [expr {$yd + 1.2}]
+        tie p $x [expr {$yd - 1.2}] [expr {$yd + 1.2}]
         connect vdda above_latch $x [expr {$yd - 1.1}]
     }
     rect nwell [expr {$centre - 5.2}] [expr {$yd - 2.1}] [expr {$centre + 5.2}] [expr {$yd + 1.9}]
@@ -286,11 +289,12 @@ proc comparator {} {
     return [list $yc $latch]
 }
 
-# TWO-ROW CELLS
-# nMOS row below, pMOS row above in one well. Each device is {variant drain gate source}.
-# Channels: nMOS drains and sources below, nMOS gates and pMOS drains and sources
-# between the rows, pMOS gates on top. A substrate tie column stands at each end of
-# the nMOS row and after every sixth device, an n-well tie column at each end of the well.
+# ROW STACKS
+# Rows of devices from the bottom up, each {kind well devices}, where a device is
+# {variant drain gate source} and well is the net of the row's body ties. Below each
+# row is a channel with the gates of the row under it and the drains and sources of
+# its own devices. A tie column stands at each end of a row and after every sixth
+# device: p+ to the substrate in an nMOS row, n+ in the well of a pMOS row.
 proc half_width {key} {
     global sizes
     return [expr {[dict get $sizes $key l] / 2.0 + 0.8}]
@@ -317,9 +321,13 @@ proc nets_of {devices pins} {
     return $nets
 }
 
-proc mos_row {devices y below above kind {tie_net vss}} {
-    set x 10.5
+# Places a row and wires its drains and sources; returns the row's tie span and its
+# gate terminals, which are wired once the channel above exists
+proc mos_row {devices y below kind tie_net x} {
+    global oxides
+    set oxide [dict get $oxides [lindex $devices 0 0]]
     set half [expr {[height $devices] / 2.0}]
+    set gates {}
     set count 0
     set ties [list $x]
     set x [expr {$x + 0.6}]
@@ -334,63 +342,112 @@ proc mos_row {devices y below above kind {tie_net vss}} {
         place $key $x $y
         connect_pin $key D $drain $below $x $y
         connect_pin $key S $source $below $x $y
-        connect_pin $key G $gate $above $x $y
+        lassign [terminal $key G] dx dy
+        lappend gates [list $gate [expr {$x + $dx}] [expr {$y + $dy}]]
         set x [expr {$x + [half_width $key]}]
         incr count
     }
     lappend ties [expr {$x + 0.2}]
     foreach xt $ties {
-        tie $kind $xt [expr {$y - $half - 0.2}] [expr {$y + $half}]
+        tie $kind $xt [expr {$y - $half - 0.2}] [expr {$y + $half}] $oxide
         connect $tie_net $below $xt [expr {$y - $half - 0.1}]
     }
-    return [list [lindex $ties 0] [lindex $ties end]]
+    return [list [lindex $ties 0] [lindex $ties end] $gates]
 }
 
-proc two_rows {cell ports internal nrow prow well_net} {
+proc stack {cell ports internal rows} {
     global pitch
     start $cell
-    set nhalf [expr {[height $nrow] / 2.0}]
-    set phalf [expr {[height $prow] / 2.0}]
-
-    set y [channel below_n [concat vss [nets_of $nrow {drain source}]] 0.5]
-    set yn [expr {$y + $nhalf + 0.6}]
-    set between [nets_of $nrow gate]
-    foreach net [concat $well_net [nets_of $prow {drain source}]] {
-        if {$net ni $between} {lappend between $net}
+    set x0 [expr {1.5 + [llength [concat $ports $internal]] * $pitch}]
+    set y 0.5
+    set gates {}
+    set index 0
+    foreach row $rows {
+        lassign $row kind well devices
+        set half [expr {[height $devices] / 2.0}]
+        set nets {}
+        foreach gate $gates {
+            if {[lindex $gate 0] ni $nets} {lappend nets [lindex $gate 0]}
+        }
+        foreach net [concat $well [nets_of $devices {drain source}]] {
+            if {$net ni $nets} {lappend nets $net}
+        }
+        set y [channel c$index $nets $y]
+        foreach gate $gates {connect {*}[linsert $gate 1 c$index]}
+        set gap [expr {$kind eq "p" ? 1.2 : 0.6}]
+        set yrow [expr {$y + $half + $gap}]
+        lassign [mos_row $devices $yrow c$index $kind $well $x0] left right gates
+        if {$kind eq "p"} {
+            rect nwell [expr {$left - 0.9}] [expr {$yrow - $half - 1.0}] [expr {$right + 0.9}] [expr {$yrow + $half + 0.8}]
+        }
+        set y [expr {$yrow + $half + ($kind eq "p" ? 0.8 : 0.4)}]
+        incr index
     }
-    set y [channel between $between [expr {$yn + $nhalf + 0.4}]]
-    set yp [expr {$y + $phalf + 1.2}]
-    channel above_p [nets_of $prow gate] [expr {$yp + $phalf + 0.4}]
-
-    mos_row $nrow $yn below_n between p
-    lassign [mos_row $prow $yp between above_p n $well_net] left right
-    rect nwell [expr {$left - 0.9}] [expr {$yp - $phalf - 1.0}] [expr {$right + 0.9}] [expr {$yp + $phalf + 0.8}]
+    set nets {}
+    foreach gate $gates {
+        if {[lindex $gate 0] ni $nets} {lappend nets [lindex $gate 0]}
+    }
+    channel c$index $nets $y
+    foreach gate $gates {connect {*}[linsert $gate 1 c$index]}
     finish $cell $ports $internal
 }
 
 proc ff_sense {} {
-    two_rows hipsar_ff_sense {inp inn strobe qp qn nbias vdda vss} {x1 x2 t ts} {
-        {n10x045 ts nbias vss} {n10x045 ts nbias vss} {n10x045 ts nbias vss}
-        {switch t strobe ts}
-        {n1x045 x1 inp t} {n1x045 x2 inn t}
-        {n2x045 qp qn x1} {n2x045 qn qp x2}
-    } {
-        {p1x045 qp qn vdda} {p1x045 qn qp vdda}
-        {p05x045 qp strobe vdda} {p05x045 qn strobe vdda}
-        {p05x045 x1 strobe vdda} {p05x045 x2 strobe vdda}
-    } vdda
+    stack hipsar_ff_sense {inp inn strobe qp qn nbias vdda vss} {x1 x2 t ts} {
+        {n vss {
+            {n10x045 ts nbias vss} {n10x045 ts nbias vss} {n10x045 ts nbias vss}
+            {switch t strobe ts}
+            {n1x045 x1 inp t} {n1x045 x2 inn t}
+            {n2x045 qp qn x1} {n2x045 qn qp x2}
+        }}
+        {p vdda {
+            {p1x045 qp qn vdda} {p1x045 qn qp vdda}
+            {p05x045 qp strobe vdda} {p05x045 qn strobe vdda}
+            {p05x045 x1 strobe vdda} {p05x045 x2 strobe vdda}
+        }}
+    }
 }
 
 proc ff_level {} {
-    two_rows hipsar_ff_level {inp inn strobe qp qn nbias vdda vddd vss} {f sb} {
-        {n5x1 f nbias vss} {n5x1 f nbias vss}
-        {n05x045 qp inp f} {n05x045 qn inn f}
-        {n05x045 qp sb f} {n05x045 qn sb f}
-        {n05x045 sb strobe vss}
-    } {
-        {load qp inp vddd} {load qn inn vddd}
-        {p05x045 sb strobe vddd}
-    } vddd
+    stack hipsar_ff_level {inp inn strobe qp qn nbias vdda vddd vss} {f sb} {
+        {n vss {
+            {n5x1 f nbias vss} {n5x1 f nbias vss}
+            {n05x045 qp inp f} {n05x045 qn inn f}
+            {n05x045 qp sb f} {n05x045 qn sb f}
+            {n05x045 sb strobe vss}
+        }}
+        {p vddd {
+            {load qp inp vddd} {load qn inn vddd}
+            {p05x045 sb strobe vddd}
+        }}
+    }
+}
+
+# Units in two rows of sixteen, each bit's units placed symmetrically about the array's
+# centre; the unit bits 0 and 5 sit diagonally at the centre.
+proc trim_dac {} {
+    set rows {}
+    foreach order {{4 3 4 2 4 3 4 1 0 4 3 4 2 4 3 4} {4 3 4 2 4 3 4 5 1 4 3 4 2 4 3 4}} {
+        set units {}
+        foreach bit $order {lappend units [list unit u$bit nbias vss]}
+        lappend rows [list n vss $units]
+    }
+    set switches {}
+    foreach bit {0 1 2 3 4} {
+        lappend switches [list n05x045 busp trim\[$bit\] u$bit] [list n05x045 busn tb$bit u$bit]
+    }
+    lappend switches {n05x045 busn vddd u5} {n1x045 trimp trk busp} {n1x045 trimn trk busn}
+    lappend switches {n05x045 busp trkb vss} {n05x045 busn trkb vss} {n05x045 trkb trk vss}
+    lappend rows [list n vss $switches]
+    set inverters_n {}
+    set inverters_p {}
+    foreach bit {0 1 2 3 4} {
+        lappend inverters_n [list lvn tb$bit trim\[$bit\] vss]
+        lappend inverters_p [list lvp tb$bit trim\[$bit\] vddd]
+    }
+    lappend rows [list n vss $inverters_n] [list p vddd $inverters_p] [list p vdda {{p05x045 trkb trk vdda}}]
+    stack hipsar_trim_dac {trim[4] trim[3] trim[2] trim[1] trim[0] trk trimp trimn nbias vdda vddd vss} \
+        {tb0 tb1 tb2 tb3 tb4 busp busn u0 u1 u2 u3 u4 u5 trkb} $rows
 }
 
 # Kit npn cells go in last, after the kit GDS is read
@@ -404,13 +461,14 @@ generate
 lassign [comparator] latch_y latch
 ff_sense
 ff_level
+trim_dac
 
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 foreach {device x} $latch {
     place_npn hipsar_comparator $x $latch_y
 }
-foreach cell {hipsar_comparator hipsar_ff_sense hipsar_ff_level} {
+foreach cell {hipsar_comparator hipsar_ff_sense hipsar_ff_level hipsar_trim_dac} {
     save_gds $cell
 }
 quit -noprompt
