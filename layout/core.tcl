@@ -97,23 +97,29 @@ proc tie {kind x y1 y2 {oxide hv}} {
 }
 
 # WIRING
-# A channel stacks one track per net upwards from y; returns the y above it.
+# A channel stacks one track per entry upwards from y and returns the y above it. A net
+# may come more than once, as a shield; stubs land on its first track. Every track of a
+# channel runs from its net's spine to the channel's last stub, so that the two sides of
+# a differential pair see equal lengths.
 proc channel {name nets y} {
-    global tracks pitch
+    global tracks channels pitch
     foreach net $nets {
         set y [expr {$y + $pitch}]
-        dict set tracks $name $net $y
+        if {![dict exists $tracks $name $net]} {dict set tracks $name $net $y}
+        dict lappend channels $name [list $net $y]
     }
     return [expr {$y + $pitch}]
 }
 
 # Metal1 stub from a terminal at (x, y) to the net's track in a channel, with a via
 proc connect {net channel x y} {
-    global tracks
+    global tracks rights
     set track [dict get $tracks $channel $net]
     vertical $x $y $track
     via $x $track
-    reach $net $track $x
+    if {![dict exists $rights $channel] || [dict get $rights $channel] < $x} {
+        dict set rights $channel $x
+    }
 }
 
 proc connect_pin {key pin net channel x y} {
@@ -121,7 +127,7 @@ proc connect_pin {key pin net channel x y} {
     connect $net $channel [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
-# Records how far right a metal2 track at height y must run for a net
+# A metal2 track at height y outside the channels, run from the net's spine to x
 proc reach {net y x} {
     global spans
     set key [list $net $y]
@@ -130,45 +136,61 @@ proc reach {net y x} {
     }
 }
 
-# Tracks, spines and port labels; the spines run down to the cell's bottom edge,
-# where the labels sit on plain metal1 clear of the vias.
-proc finish {cell ports internal} {
-    global spans pitch
-    set nets [concat $ports $internal]
-    set heights {}
-    foreach {key right} $spans {
+# Spines stand in the given order, a net that comes again being a shield joined to its
+# first spine by metal2 along the bottom. Every spine runs the cell's full height, and
+# the port labels sit at their feet on plain metal1, clear of the vias.
+proc finish {cell ports internal {order {}}} {
+    global spans channels rights pitch
+    if {$order eq {}} {set order [concat $ports $internal]}
+    foreach net [concat $ports $internal] {
+        if {$net ni $order} {error "$cell: net $net has no spine"}
+    }
+
+    set lines $spans
+    dict for {name entries} $channels {
+        if {![dict exists $rights $name]} {error "$cell: channel $name has no stub"}
+        foreach entry $entries {dict set lines $entry [dict get $rights $name]}
+    }
+    set top 0
+    foreach {key right} $lines {
         lassign $key net y
-        set index [lsearch -exact $nets $net]
-        if {$index < 0} {error "$cell: net $net has no spine"}
-        set x [expr {0.5 + $index * $pitch}]
+        set x [expr {0.5 + [lsearch -exact $order $net] * $pitch}]
+        if {$x < 0.5} {error "$cell: net $net has no spine"}
         rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
         via $x $y
-        dict lappend heights $net $y
+        set top [expr {max($top, $y)}]
     }
+
+    set strap 0.55
     set index 0
-    foreach net $nets {
-        if {![dict exists $heights $net]} {
-            if {$net ni $ports} {error "$cell: net $net is not wired"}
-            dict set heights $net 1.0
-        }
+    foreach net $order {
         set x [expr {0.5 + $index * $pitch}]
-        vertical $x 0 [tcl::mathfunc::max {*}[dict get $heights $net]]
+        vertical $x 0 $top
+        set first [lsearch -exact $order $net]
+        if {$first < $index} {
+            set x1 [expr {0.5 + $first * $pitch}]
+            rect metal2 [expr {$x1 - 0.15}] [expr {$strap - 0.15}] [expr {$x + 0.15}] [expr {$strap + 0.15}]
+            via $x1 $strap
+            via $x $strap
+        }
         incr index
     }
+
     set index 0
     foreach net $ports {
-        set x [expr {0.5 + $index * $pitch}]
+        set x [expr {0.5 + [lsearch -exact $order $net] * $pitch}]
         box [format %.3fum $x] 0.15um [format %.3fum $x] 0.15um
         label $net c metal1
         port make [incr index]
     }
-    set spans {}
 }
 
 proc start {cell} {
-    global tracks spans
+    global tracks channels rights spans
     load $cell
     set tracks {}
+    set channels {}
+    set rights {}
     set spans {}
 }
 
@@ -188,15 +210,15 @@ proc comparator {} {
     set ports {inp inn outp outn cl trk rgn trimp trimn nbias vdda vss}
     set internal {src tail emit}
     start $cell
-    set x0 10.0
+    set x0 14.0
     set centre [expr {$x0 + 28.0}]
 
     # tail row
-    set y [channel below_tail {vss tail src emit} 0.5]
+    set y [channel below_tail {vss tail src emit} 1.0]
     set ya [expr {$y + 4.8}]
     tie n [expr {$x0 + 1.0}] [expr {$ya - 4.0}] [expr {$ya + 4.0}]
     connect vss below_tail [expr {$x0 + 1.0}] [expr {$ya - 3.9}]
-    set y [channel above_tail {nbias trk rgn vss trimp trimn outn outp} [expr {$ya + 4.6}]]
+    set y [channel above_tail {nbias trk rgn vss trimp vss trimn vss outn vss outp vss} [expr {$ya + 4.6}]]
     set x [expr {$x0 + 3.0}]
     set row {}
     foreach name {tail tail tail} { lappend row tail $x {tail nbias vss}; set x [expr {$x + 2.6}] }
@@ -231,7 +253,7 @@ proc comparator {} {
     tie n $x [expr {$yb - 5.0}] [expr {$yb + 5.0}]
     connect vss above_tail $x [expr {$yb - 4.9}]
     set x [expr {$x + 2.0}]
-    set y [channel above_pair {vss inp inn outn outp} [expr {$yb + 5.6}]]
+    set y [channel above_pair {vss inp vss inn vss outp vss outn vss} [expr {$yb + 5.6}]]
     foreach device {dummy A B B A B A A B dummy} {
         place pair $x $yb
         switch $device {
@@ -258,7 +280,7 @@ proc comparator {} {
         lappend latch $device $x
         set x [expr {$x + 7.1}]
     }
-    set y [channel above_latch {outp outn vdda} [expr {$yc + 3.9}]]
+    set y [channel above_latch {vss outp vss outn vss vdda} [expr {$yc + 3.9}]]
     foreach {device x} $latch {
         if {$device eq "A"} {set nets {outp outn}} else {set nets {outn outp}}
         lassign $nets collector base
@@ -285,7 +307,11 @@ proc comparator {} {
     }
     rect nwell [expr {$centre - 5.2}] [expr {$yd - 2.1}] [expr {$centre + 5.2}] [expr {$yd + 1.9}]
 
-    finish $cell $ports $internal
+    # each side of the pair, the latch and the trim inputs between ground shields
+    finish $cell $ports $internal {
+        vss outp vss outn vss inp vss inn vss trimp vss trimn vss
+        cl trk rgn nbias vdda src tail emit
+    }
     return [list $yc $latch]
 }
 
@@ -359,7 +385,7 @@ proc stack {cell ports internal rows} {
     global pitch
     start $cell
     set x0 [expr {1.5 + [llength [concat $ports $internal]] * $pitch}]
-    set y 0.5
+    set y 1.0
     set gates {}
     set index 0
     foreach row $rows {
