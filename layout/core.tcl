@@ -1,64 +1,45 @@
-# Run with: magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl
-# Writes build/layout/magic/CELL.gds for every drawn cell of the comparator core.
-#
-# Plan of every cell: device rows, with wiring channels between them. Wires run
-# vertically on metal1 (stubs from device terminals) and horizontally on metal2
-# (tracks), and every net has a vertical metal1 spine at the left edge that
-# joins its tracks and carries its port label.
-
 set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout/magic"}]
 file mkdir $output
 
 set pitch 0.6        ;# track and spine pitch
-set wire 0.3         ;# metal1 and metal2 width
+set generated {}
+set cells {}
+set sizes {}
+set oxides {}
 
 # DEVICES
-# Every generator variant is made before the kit GDS is read, because reading it
-# first breaks the next generated device. w and l in um, one finger each.
-set variants {
-    pair    {sg13_hv_nmos {w 10 l 1}}
-    tail    {sg13_hv_nmos {w 8 l 1}}
-    switch  {sg13_hv_nmos {w 4 l 0.45}}
-    sink    {sg13_hv_nmos {w 1 l 2}}
-    load    {sg13_hv_pmos {w 2 l 0.45}}
-    n1x045  {sg13_hv_nmos {w 1 l 0.45}}
-    n2x045  {sg13_hv_nmos {w 2 l 0.45}}
-    n10x045 {sg13_hv_nmos {w 10 l 0.45}}
-    n05x045 {sg13_hv_nmos {w 0.5 l 0.45}}
-    p1x045  {sg13_hv_pmos {w 1 l 0.45}}
-    p05x045 {sg13_hv_pmos {w 0.5 l 0.45}}
-    n2x1    {sg13_hv_nmos {w 2 l 1}}
-    n5x1    {sg13_hv_nmos {w 5 l 1}}
-    p2x1    {sg13_hv_pmos {w 2 l 1}}
-    unit    {sg13_hv_nmos {w 0.4 l 2.4}}
-    lvp     {sg13_lv_pmos {w 1 l 0.13}}
-    lvn     {sg13_lv_nmos {w 0.5 l 0.13}}
-    r3u6    {rppd {w 0.5 l 3.6 bar 0}}
-    r38u    {rppd {w 0.5 l 38 bar 0}}
-}
-
-proc generate {} {
-    global variants cells sizes oxides
-    load hipsar_scratch
-    foreach {key variant} $variants {
-        lassign $variant type params
-        if {$type ne "rppd"} {
-            # viagate 0 avoids M2.d, botc 0 avoids M1.d, and no metal2 on the strips
-            set params [concat $params {nf 1 viagate 0 botc 0 viasrc 0 viadrn 0}]
-        }
+# Each cell's procedure opens with its size table, one size line a device variant. Every
+# variant is generated before the kit GDS is read, because reading it first breaks the next
+# generated device. MOS w and l are in um, one finger each; parallel fingers are separate
+# devices, which LVS merges.
+proc size {key type args} {
+    global generated cells sizes oxides
+    set params $args
+    if {[string match sg13_* $type]} {
+        # viagate 0 avoids M2.d, botc 0 avoids M1.d, and no metal2 on the strips
+        set params [concat $params {nf 1 viagate 0 botc 0 viasrc 0 viadrn 0}]
+    }
+    set signature [list $type $params]
+    if {![dict exists $generated $signature]} {
+        load hipsar_scratch
         box 0 0 0 0
         set instance [magic::gencell_create $type sg13g2 $params]
-        dict set cells $key [regsub {_[0-9]+$} $instance ""]
-        dict set oxides $key [expr {[string match sg13_lv* $type] ? "lv" : "hv"}]
-        dict set sizes $key $params
+        dict set generated $signature [regsub {_[0-9]+$} $instance ""]
     }
+    dict set cells $key [dict get $generated $signature]
+    dict set oxides $key [expr {[string match sg13_lv* $type] ? "lv" : "hv"}]
+    dict set sizes $key $params
+}
+
+proc param {key name} {
+    global sizes
+    return [dict get $sizes $key $name]
 }
 
 # Terminal offsets from a MOS origin: drain strip left, source strip right, gate pad on top
 proc terminal {key pin} {
-    global sizes
-    set w [dict get $sizes $key w]
-    set l [dict get $sizes $key l]
+    set w [param $key w]
+    set l [param $key l]
     switch $pin {
         D {return [list [expr {-$l / 2.0 - 0.19}] 0]}
         S {return [list [expr {$l / 2.0 + 0.19}] 0]}
@@ -78,12 +59,31 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc square {layer x y side} {
+    set half [expr {$side / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 proc via {x y} {
-    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    square via1 $x $y 0.3
 }
 
 proc vertical {x y1 y2} {
     rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+# Vias from metal1 at (x, y) up to metal top, stepped 0.8 um to the right a level. Vias 2
+# to 5 are 0.62 um in 1 um pads, and metal6 is 1.64 um wide, as the MIM needs.
+proc riser {x y top} {
+    via $x $y
+    for {set level 2} {$level < $top} {incr level} {
+        set xv [expr {$x + ($level - 1) * 0.8}]
+        rect metal$level [expr {$xv - 1.3}] [expr {$y - 0.5}] [expr {$xv + 0.5}] [expr {$y + 0.5}]
+        set upper [expr {$level + 1}]
+        square metal$upper $xv $y [expr {$upper == 6 ? 1.64 : 1.0}]
+        square via$level $xv $y 0.62
+    }
+    return [expr {$x + ($top - 2) * 0.8}]
 }
 
 # Body tie column of an nMOS row (p+ in the substrate) or a pMOS row (n+ in the well),
@@ -114,6 +114,7 @@ proc channel {name nets y} {
 # Metal1 stub from a terminal at (x, y) to the net's track in a channel, with a via
 proc connect {net channel x y} {
     global tracks rights
+    if {![dict exists $tracks $channel $net]} {error "channel $channel has no track for $net"}
     set track [dict get $tracks $channel $net]
     vertical $x $y $track
     via $x $track
@@ -201,30 +202,85 @@ proc save_gds {cell} {
     gds write $output/$cell.gds
 }
 
+# Boxes for the plot of the drawn core, in um
+proc mark {cell name x1 y1 x2 y2} {
+    global output
+    set handle [open $output/$cell.marks a]
+    puts $handle [format "%s %.2f %.2f %.2f %.2f" $name $x1 $y1 $x2 $y2]
+    close $handle
+}
+
+# PASSIVES
+# rppd standing upright at (x, y): R1 on a metal2 pad at the top, R2 at the bottom, B on
+# the guard ring. A pin leaves its pad on metal2 to the right, past the ring, and drops to
+# metal1 at the returned x, where it can be wired with connect.
+proc resistor {key x y} {
+    set l [param $key l]
+    place $key $x $y
+    set pads {}
+    foreach {pin sign hop} {R1 1 1.8 R2 -1 2.4} {
+        set yp [expr {$y + $sign * ($l / 2.0 + 0.28)}]
+        rect metal2 [expr {$x - 0.15}] [expr {$yp - 0.15}] [expr {$x + $hop + 0.15}] [expr {$yp + 0.15}]
+        via [expr {$x + $hop}] $yp
+        lappend pads $pin [list [expr {$x + $hop}] $yp]
+    }
+    lappend pads B [list $x [expr {$y - $l / 2.0 - 0.99}]]
+    return $pads
+}
+
+# cap_cmim centred at (x, y): C1 (top plate, metal6) and C2 (bottom plate, metal5) are
+# brought down to metal1 on the left, outside the MIM by more than MIM.i's 0.81 um
+proc capacitor {key x y} {
+    set half [expr {[param $key w] / 2.0}]
+    place $key $x $y
+    set edge [expr {$x - $half - 0.6}]
+
+    set yb [expr {$y - $half + 1.5}]
+    set xb [expr {$edge - 5.0}]
+    rect metal5 [expr {$xb + 2.0}] [expr {$yb - 0.5}] [expr {$edge + 1.0}] [expr {$yb + 0.5}]
+    riser $xb $yb 5
+
+    set yt [expr {$y + $half - 2.0}]
+    set xt [expr {$edge - 8.6}]
+    set right [riser $xt $yt 6]
+    rect metal6 $right [expr {$yt - 0.82}] [expr {$x - $half + 3.0}] [expr {$yt + 0.82}]
+    return [list C1 [list $xt $yt] C2 [list $xb $yb]]
+}
+
 # COMPARATOR
 # Rows from the bottom: tail and trim resistors, input pair, npn latch, pMOS loads.
-# Origin of the device rows, clear of the fifteen spines.
 proc comparator {} {
-    global pitch
+    size pair    sg13_hv_nmos w 10 l 1       ;# XM1, XM2: four a side, 40 um each
+    size tail    sg13_hv_nmos w 8 l 1        ;# XM7: three, 24 um
+    size switch  sg13_hv_nmos w 4 l 0.45     ;# XM5, XM6
+    size sink    sg13_hv_nmos w 1 l 2        ;# XM8 keep-alive
+    size load    sg13_hv_pmos w 2 l 0.45     ;# XM3, XM4: two a side, 4 um each
+    size trim    rppd w 0.5 l 3.6 bar 0      ;# XR1, XR2
+
     set cell hipsar_comparator
     set ports {inp inn outp outn cl trk rgn trimp trimn nbias vdda vss}
     set internal {src tail emit}
     start $cell
+    file delete $::output/$cell.marks
+    # origin of the device rows, clear of the fifteen spines
     set x0 14.0
     set centre [expr {$x0 + 28.0}]
 
     # tail row
+    set high [expr {[param tail w] / 2.0}]
     set y [channel below_tail {vss tail src emit} 1.0]
-    set ya [expr {$y + 4.8}]
-    tie n [expr {$x0 + 1.0}] [expr {$ya - 4.0}] [expr {$ya + 4.0}]
-    connect vss below_tail [expr {$x0 + 1.0}] [expr {$ya - 3.9}]
-    set y [channel above_tail {nbias trk rgn vss trimp vss trimn vss outn vss outp vss} [expr {$ya + 4.6}]]
-    set x [expr {$x0 + 3.0}]
+    set ya [expr {$y + $high + 0.8}]
+    tie n [expr {$x0 + 1.0}] [expr {$ya - $high}] [expr {$ya + $high}]
+    connect vss below_tail [expr {$x0 + 1.0}] [expr {$ya - $high + 0.1}]
+    set y [channel above_tail {nbias trk rgn vss trimp vss trimn vss outn vss outp vss} [expr {$ya + $high + 0.6}]]
+    set x [expr {$x0 + 1.8}]
     set row {}
-    foreach name {tail tail tail} { lappend row tail $x {tail nbias vss}; set x [expr {$x + 2.6}] }
-    lappend row switch $x {src trk tail};  set x [expr {$x + 2.2}]
-    lappend row switch $x {emit rgn tail}; set x [expr {$x + 3.0}]
-    lappend row sink $x {emit nbias vss}; set x [expr {$x + 2.8}]
+    foreach {key nets} {tail {tail nbias vss} tail {tail nbias vss} tail {tail nbias vss}
+                        switch {src trk tail} switch {emit rgn tail} sink {emit nbias vss}} {
+        set x [expr {$x + [half_width $key] + 0.2}]
+        lappend row $key $x $nets
+        set x [expr {$x + [half_width $key] + 0.2}]
+    }
     foreach {key xd nets} $row {
         place $key $xd $ya
         lassign $nets drain gate source
@@ -232,28 +288,33 @@ proc comparator {} {
         connect_pin $key S $source below_tail $xd $ya
         connect_pin $key G $gate above_tail $xd $ya
     }
-    tie n $x [expr {$ya - 4.0}] [expr {$ya + 4.0}]
-    connect vss below_tail $x [expr {$ya - 3.9}]
+    set x [expr {$x + 0.6}]
+    tie n $x [expr {$ya - $high}] [expr {$ya + $high}]
+    connect vss below_tail $x [expr {$ya - $high + 0.1}]
 
     # trim resistors: pins on metal2 pads inside the guard ring, so their tracks are metal2
     # at the pad heights, the second resistor one um higher to keep its tracks off the first
     set x [expr {$x + 2.0}]
+    set reach_pad [expr {[param trim l] / 2.0 + 0.28}]
     foreach {offset top} {0 trimp 1.0 trimn} {
         set yr [expr {$ya + $offset}]
-        place r3u6 $x $yr
-        reach $top [expr {$yr + 2.08}] $x
-        reach src [expr {$yr - 2.08}] $x
-        connect vss below_tail $x [expr {$yr - 2.79}]
+        place trim $x $yr
+        reach $top [expr {$yr + $reach_pad}] $x
+        reach src [expr {$yr - $reach_pad}] $x
+        connect vss below_tail $x [expr {$yr - [param trim l] / 2.0 - 0.99}]
         set x [expr {$x + 2.6}]
     }
 
     # input pair: dummies at both ends, A drives outn from inp, B drives outp from inn
-    set yb [expr {$y + 5.6}]
-    set x [expr {$centre - 11.7 - 2.0}]
-    tie n $x [expr {$yb - 5.0}] [expr {$yb + 5.0}]
-    connect vss above_tail $x [expr {$yb - 4.9}]
+    set high [expr {[param pair w] / 2.0}]
+    set step [expr {2 * [half_width pair]}]
+    set yb [expr {$y + $high + 0.6}]
+    set x [expr {$centre - 4.5 * $step - 2.0}]
+    tie n $x [expr {$yb - $high}] [expr {$yb + $high}]
+    connect vss above_tail $x [expr {$yb - $high + 0.1}]
     set x [expr {$x + 2.0}]
-    set y [channel above_pair {vss inp vss inn vss outp vss outn vss} [expr {$yb + 5.6}]]
+    set left $x
+    set y [channel above_pair {vss inp vss inn vss outp vss outn vss} [expr {$yb + $high + 0.6}]]
     foreach device {dummy A B B A B A A B dummy} {
         place pair $x $yb
         switch $device {
@@ -265,11 +326,12 @@ proc comparator {} {
         connect_pin pair D $drain above_tail $x $yb
         connect_pin pair S $source above_tail $x $yb
         connect_pin pair G $gate above_pair $x $yb
-        set x [expr {$x + 2.6}]
+        set x [expr {$x + $step}]
     }
-    set x [expr {$x - 0.6}]
-    tie n $x [expr {$yb - 5.0}] [expr {$yb + 5.0}]
-    connect vss above_tail $x [expr {$yb - 4.9}]
+    set x [expr {$x - $step + [half_width pair] + 0.6}]
+    tie n $x [expr {$yb - $high}] [expr {$yb + $high}]
+    connect vss above_tail $x [expr {$yb - $high + 0.1}]
+    mark $cell "input pair" [expr {$left - [half_width pair]}] [expr {$yb - $high}] $x [expr {$yb + $high}]
 
     # npn latch row, collector strip on top, base strip below, emitter on metal2
     set yc [expr {$y + 3.6}]
@@ -280,6 +342,7 @@ proc comparator {} {
         lappend latch $device $x
         set x [expr {$x + 7.1}]
     }
+    mark $cell "npn latch" [expr {$centre - 4.0 * 7.1}] [expr {$yc - 3.0}] [expr {$centre + 4.0 * 7.1}] [expr {$yc + 3.0}]
     set y [channel above_latch {vss outp vss outn vss vdda} [expr {$yc + 3.9}]]
     foreach {device x} $latch {
         if {$device eq "A"} {set nets {outp outn}} else {set nets {outn outp}}
@@ -290,22 +353,26 @@ proc comparator {} {
     }
 
     # pMOS loads in one well, ABBA between the latch's collector stubs
-    set yd [expr {$y + 2.0}]
-    set y [channel above_load {cl} [expr {$yd + 1.5}]]
-    set x [expr {$centre - 2.4}]
+    # a 1.6 um pitch keeps the four loads between the latch's middle collector stubs
+    set high [expr {[param load w] / 2.0}]
+    set step 1.6
+    set yd [expr {$y + $high + 1.0}]
+    set y [channel above_load {cl} [expr {$yd + $high + 0.5}]]
+    set x [expr {$centre - 1.5 * $step}]
     foreach device {A B B A} {
         place load $x $yd
         set drain [expr {$device eq "A" ? "outp" : "outn"}]
         connect_pin load D $drain above_latch $x $yd
         connect_pin load S vdda above_latch $x $yd
         connect_pin load G cl above_load $x $yd
-        set x [expr {$x + 1.6}]
+        set x [expr {$x + $step}]
     }
-    foreach x [list [expr {$centre - 4.2}] [expr {$centre + 4.2}]] {
-        tie p $x [expr {$yd - 1.2}] [expr {$yd + 1.2}]
-        connect vdda above_latch $x [expr {$yd - 1.1}]
+    set end [expr {2.0 * $step + 1.0}]
+    foreach x [list [expr {$centre - $end}] [expr {$centre + $end}]] {
+        tie p $x [expr {$yd - $high - 0.2}] [expr {$yd + $high + 0.2}]
+        connect vdda above_latch $x [expr {$yd - $high - 0.1}]
     }
-    rect nwell [expr {$centre - 5.2}] [expr {$yd - 2.1}] [expr {$centre + 5.2}] [expr {$yd + 1.9}]
+    rect nwell [expr {$centre - $end - 1.0}] [expr {$yd - $high - 1.1}] [expr {$centre + $end + 1.0}] [expr {$yd + $high + 0.9}]
 
     # each side of the pair, the latch and the trim inputs between ground shields
     finish $cell $ports $internal {
@@ -316,21 +383,20 @@ proc comparator {} {
 }
 
 # ROW STACKS
-# Rows of devices from the bottom up, each {kind well devices}, where a device is
-# {variant drain gate source} and well is the net of the row's body ties. Below each
-# row is a channel with the gates of the row under it and the drains and sources of
-# its own devices. A tie column stands at each end of a row and after every sixth
-# device: p+ to the substrate in an nMOS row, n+ in the well of a pMOS row.
+# Rows of devices from the bottom up, each {kind well devices ?extra?}, where a device is
+# {variant drain gate source} and well is the net of the row's body ties. Below each row
+# is a channel with the gates of the row under it, the drains and sources of its own
+# devices and any extra nets. A tie column stands at each end of a row and wherever the
+# row has run 12 um from the last one, so that no diffusion is far from a tie (LU.b): p+
+# to the substrate in an nMOS row, n+ in the well of a pMOS row.
 proc half_width {key} {
-    global sizes
-    return [expr {[dict get $sizes $key l] / 2.0 + 0.8}]
+    return [expr {[param $key l] / 2.0 + 0.8}]
 }
 
 proc height {devices} {
-    global sizes
     set tallest 0
     foreach device $devices {
-        set tallest [expr {max($tallest, [dict get $sizes [lindex $device 0] w])}]
+        set tallest [expr {max($tallest, [param [lindex $device 0] w])}]
     }
     return $tallest
 }
@@ -354,24 +420,25 @@ proc mos_row {devices y below kind tie_net x} {
     set oxide [dict get $oxides [lindex $devices 0 0]]
     set half [expr {[height $devices] / 2.0}]
     set gates {}
-    set count 0
     set ties [list $x]
+    set last $x
     set x [expr {$x + 0.6}]
     foreach device $devices {
         lassign $device key drain gate source
-        if {$count > 0 && $count % 6 == 0} {
+        set width [expr {2 * [half_width $key]}]
+        if {$x + $width - $last > 12.0 && $x > $last + 0.6} {
             set x [expr {$x + 0.2}]
             lappend ties $x
+            set last $x
             set x [expr {$x + 0.6}]
         }
-        set x [expr {$x + [half_width $key]}]
+        set x [expr {$x + $width / 2.0}]
         place $key $x $y
         connect_pin $key D $drain $below $x $y
         connect_pin $key S $source $below $x $y
         lassign [terminal $key G] dx dy
         lappend gates [list $gate [expr {$x + $dx}] [expr {$y + $dy}]]
-        set x [expr {$x + [half_width $key]}]
-        incr count
+        set x [expr {$x + $width / 2.0}]
     }
     lappend ties [expr {$x + 0.2}]
     foreach xt $ties {
@@ -381,7 +448,9 @@ proc mos_row {devices y below kind tie_net x} {
     return [list [lindex $ties 0] [lindex $ties end] $gates]
 }
 
-proc stack {cell ports internal rows} {
+# Draws the rows and the channel above the last one, named c0 to cN from the bottom, and
+# returns the height reached; the caller adds its passives and calls finish.
+proc stack {cell ports internal rows {top_extra {}}} {
     global pitch
     start $cell
     set x0 [expr {1.5 + [llength [concat $ports $internal]] * $pitch}]
@@ -389,13 +458,10 @@ proc stack {cell ports internal rows} {
     set gates {}
     set index 0
     foreach row $rows {
-        lassign $row kind well devices
+        lassign $row kind well devices extra
         set half [expr {[height $devices] / 2.0}]
         set nets {}
-        foreach gate $gates {
-            if {[lindex $gate 0] ni $nets} {lappend nets [lindex $gate 0]}
-        }
-        foreach net [concat $well [nets_of $devices {drain source}]] {
+        foreach net [concat [lmap gate $gates {lindex $gate 0}] $well [nets_of $devices {drain source}] $extra] {
             if {$net ni $nets} {lappend nets $net}
         }
         set y [channel c$index $nets $y]
@@ -410,70 +476,172 @@ proc stack {cell ports internal rows} {
         incr index
     }
     set nets {}
-    foreach gate $gates {
-        if {[lindex $gate 0] ni $nets} {lappend nets [lindex $gate 0]}
+    foreach net [concat [lmap gate $gates {lindex $gate 0}] $top_extra] {
+        if {$net ni $nets} {lappend nets $net}
     }
-    channel c$index $nets $y
+    set y [channel c$index $nets $y]
     foreach gate $gates {connect {*}[linsert $gate 1 c$index]}
-    finish $cell $ports $internal
+    return $y
 }
 
-proc ff_sense {} {
-    stack hipsar_ff_sense {inp inn strobe qp qn nbias vdda vss} {x1 x2 t ts} {
-        {n vss {
-            {n10x045 ts nbias vss} {n10x045 ts nbias vss} {n10x045 ts nbias vss}
-            {switch t strobe ts}
-            {n1x045 x1 inp t} {n1x045 x2 inn t}
-            {n2x045 qp qn x1} {n2x045 qn qp x2}
-        }}
-        {p vdda {
-            {p1x045 qp qn vdda} {p1x045 qn qp vdda}
-            {p05x045 qp strobe vdda} {p05x045 qn strobe vdda}
-            {p05x045 x1 strobe vdda} {p05x045 x2 strobe vdda}
-        }}
-    }
-}
-
-proc ff_level {} {
-    stack hipsar_ff_level {inp inn strobe qp qn nbias vdda vddd vss} {f sb} {
-        {n vss {
-            {n5x1 f nbias vss} {n5x1 f nbias vss}
-            {n05x045 qp inp f} {n05x045 qn inn f}
-            {n05x045 qp sb f} {n05x045 qn sb f}
-            {n05x045 sb strobe vss}
-        }}
-        {p vddd {
-            {load qp inp vddd} {load qn inn vddd}
-            {p05x045 sb strobe vddd}
-        }}
-    }
-}
-
-# Units in two rows of sixteen, each bit's units placed symmetrically about the array's
-# centre; the unit bits 0 and 5 sit diagonally at the centre.
+# TRIM DAC
+# The 39 units of 20 um2 (31 bit units, the half-range unit H and the seven reference
+# units R) and three dummies D fill six rows of seven. Each group is placed point
+# symmetric about the array's centre, with bit 0 and H side by side at the centre.
 proc trim_dac {} {
+    size unit    sg13_hv_nmos w 1 l 20       ;# XMU*, XMUH, XMR*
+    size steer0  sg13_hv_nmos w 0.5 l 0.45   ;# XMS0*, XMS1*
+    size steer2  sg13_hv_nmos w 1 l 0.45     ;# XMS2*, XMS3*, XMT1 to XMT4
+    size steer4  sg13_hv_nmos w 2 l 0.45     ;# XMS4*
+    size copy    sg13_hv_nmos w 1 l 1        ;# XMNR
+    size sinker  sg13_hv_nmos w 5 l 0.5      ;# XMDD: four, 20 um
+    size small   sg13_hv_nmos w 0.5 l 0.45   ;# XMV1N
+    size mirror  sg13_hv_pmos w 4 l 4        ;# XMPR, XMPU, XMPD*
+    size smallp  sg13_hv_pmos w 0.5 l 0.45   ;# XMV1P
+    size lvn     sg13_lv_nmos w 0.5 l 0.13   ;# XMI*N
+    size lvp     sg13_lv_pmos w 1 l 0.13     ;# XMI*P
+
+    set array {
+        {4 3 4 2 4 R 4}
+        {3 4 R 4 1 4 3}
+        {4 D 2 0 R 3 R}
+        {D 3 R H 2 D 4}
+        {3 4 1 4 R 4 3}
+        {4 R 4 2 4 3 4}
+    }
     set rows {}
-    foreach order {{4 3 4 2 4 3 4 1 0 4 3 4 2 4 3 4} {4 3 4 2 4 3 4 5 1 4 3 4 2 4 3 4}} {
+    foreach order $array {
         set units {}
-        foreach bit $order {lappend units [list unit u$bit nbias vss]}
+        foreach slot $order {
+            switch $slot {
+                R {lappend units {unit unitbias unitbias vss}}
+                H {lappend units {unit busn unitbias vss}}
+                D {lappend units {unit vss vss vss}}
+                default {lappend units [list unit u$slot unitbias vss]}
+            }
+        }
         lappend rows [list n vss $units]
     }
-    set switches {}
-    foreach bit {0 1 2 3 4} {
-        lappend switches [list n05x045 busp trim\[$bit\] u$bit] [list n05x045 busn tb$bit u$bit]
+
+    set steering {}
+    foreach bit {0 1 2 3 4} key {steer0 steer0 steer2 steer2 steer4} {
+        lappend steering [list $key busp trim\[$bit\] u$bit] [list $key busn tb$bit u$bit]
     }
-    lappend switches {n05x045 busn vddd u5} {n1x045 trimp trk busp} {n1x045 trimn trk busn}
-    lappend switches {n05x045 busp trkb vss} {n05x045 busn trkb vss} {n05x045 trkb trk vss}
-    lappend rows [list n vss $switches]
+    lappend steering {steer2 trimp trk busp} {steer2 trimn trk busn} \
+        {steer2 dummy trkb busp} {steer2 dummy trkb busn} {small trkb trk vss}
+    lappend rows [list n vss $steering]
+    lappend rows [list n vss {
+        {sinker dummy dummy vss} {sinker dummy dummy vss} {copy pref nbias vss}
+        {sinker dummy dummy vss} {sinker dummy dummy vss}
+    }]
+
     set inverters_n {}
     set inverters_p {}
     foreach bit {0 1 2 3 4} {
         lappend inverters_n [list lvn tb$bit trim\[$bit\] vss]
         lappend inverters_p [list lvp tb$bit trim\[$bit\] vddd]
     }
-    lappend rows [list n vss $inverters_n] [list p vddd $inverters_p] [list p vdda {{p05x045 trkb trk vdda}}]
-    stack hipsar_trim_dac {trim[4] trim[3] trim[2] trim[1] trim[0] trk trimp trimn nbias vdda vddd vss} \
-        {tb0 tb1 tb2 tb3 tb4 busp busn u0 u1 u2 u3 u4 u5 trkb} $rows
+    lappend rows [list n vss $inverters_n] [list p vddd $inverters_p]
+    # reference and copy of the pMOS mirror between the dummy's sources
+    lappend rows [list p vdda {
+        {mirror dummy pref vdda} {mirror dummy pref vdda} {mirror dummy pref vdda}
+        {mirror pref pref vdda} {mirror unitbias pref vdda}
+        {mirror dummy pref vdda} {mirror dummy pref vdda} {mirror dummy pref vdda}
+        {smallp trkb trk vdda}
+    }]
+
+    set cell hipsar_trim_dac
+    set ports {trim[4] trim[3] trim[2] trim[1] trim[0] trk trimp trimn nbias vdda vddd vss}
+    set internal {tb0 tb1 tb2 tb3 tb4 busp busn u0 u1 u2 u3 u4 unitbias pref dummy trkb}
+    stack $cell $ports $internal $rows
+    finish $cell $ports $internal
+}
+
+# FLIP-FLOPS
+proc ff_sense {} {
+    size tailn   sg13_hv_nmos w 10 l 0.45    ;# XM12: three, 30 um
+    size strobe  sg13_hv_nmos w 4 l 0.45     ;# XM11
+    size input   sg13_hv_nmos w 1 l 0.45     ;# XM1, XM2
+    size crossn  sg13_hv_nmos w 2 l 0.45     ;# XM3, XM4
+    size crossp  sg13_hv_pmos w 1 l 0.45     ;# XM5, XM6
+    size reset   sg13_hv_pmos w 0.5 l 0.45   ;# XM7 to XM10
+
+    set cell hipsar_ff_sense
+    set ports {inp inn strobe qp qn nbias vdda vss}
+    set internal {x1 x2 t ts}
+    stack $cell $ports $internal {
+        {n vss {
+            {tailn ts nbias vss} {tailn ts nbias vss} {tailn ts nbias vss}
+            {strobe t strobe ts}
+            {input x1 inp t} {input x2 inn t}
+            {crossn qp qn x1} {crossn qn qp x2}
+        }}
+        {p vdda {
+            {crossp qp qn vdda} {crossp qn qp vdda}
+            {reset qp strobe vdda} {reset qn strobe vdda}
+            {reset x1 strobe vdda} {reset x2 strobe vdda}
+        }}
+    }
+    finish $cell $ports $internal
+}
+
+proc ff_level {} {
+    size tailn   sg13_hv_nmos w 5 l 1        ;# XM7: two, 10 um
+    size small   sg13_hv_nmos w 0.5 l 0.45   ;# XM3 to XM6, XM9
+    size pull    sg13_hv_pmos w 2 l 0.45     ;# XM1, XM2
+    size smallp  sg13_hv_pmos w 0.5 l 0.45   ;# XM8
+
+    set cell hipsar_ff_level
+    set ports {inp inn strobe qp qn nbias vdda vddd vss}
+    set internal {f sb}
+    stack $cell $ports $internal {
+        {n vss {
+            {tailn f nbias vss} {tailn f nbias vss}
+            {small qp inp f} {small qn inn f}
+            {small qp sb f} {small qn sb f}
+            {small sb strobe vss}
+        }}
+        {p vddd {
+            {pull qp inp vddd} {pull qn inn vddd}
+            {smallp sb strobe vddd}
+        }}
+    }
+    finish $cell $ports $internal
+}
+
+# BIAS
+proc bias {} {
+    size mirror  sg13_hv_nmos w 2 l 1        ;# XMN1: five, 10 um; XMN2
+    size load    sg13_hv_pmos w 2 l 1        ;# XMP1
+    size filter  rppd w 0.5 l 38 bar 0       ;# XR1
+    size hold    cap_cmim w 18 l 18          ;# XC1
+
+    set cell hipsar_bias
+    set ports {ibias nbias pbias vdda vss}
+    set internal {}
+    # XMN2 in the middle of the diode's fingers, dummies at the ends
+    set y [stack $cell $ports $internal {
+        {n vss {
+            {mirror vss vss vss} {mirror ibias ibias vss} {mirror ibias ibias vss}
+            {mirror ibias ibias vss} {mirror pbias nbias vss} {mirror ibias ibias vss}
+            {mirror ibias ibias vss} {mirror vss vss vss}
+        }}
+        {p vdda {{load pbias pbias vdda}}}
+    } {nbias}]
+
+    # resistor and capacitor above the rows, so that no channel track runs under their pads
+    set x 36.0
+    set yr [expr {$y + [param filter l] / 2.0 + 2.0}]
+    set pins [resistor filter $x $yr]
+    connect ibias c0 {*}[dict get $pins R2]
+    connect nbias c2 {*}[dict get $pins R1]
+    connect vss c0 {*}[dict get $pins B]
+
+    set half [expr {[param hold w] / 2.0}]
+    set pins [capacitor hold [expr {$x + 22.0 + $half}] [expr {$y + $half + 2.6}]]
+    connect nbias c2 {*}[dict get $pins C1]
+    connect vss c0 {*}[dict get $pins C2]
+    finish $cell $ports $internal
 }
 
 # Kit npn cells go in last, after the kit GDS is read
@@ -483,18 +651,18 @@ proc place_npn {cell x y} {
 }
 
 # MAIN
-generate
 lassign [comparator] latch_y latch
+trim_dac
 ff_sense
 ff_level
-trim_dac
+bias
 
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 foreach {device x} $latch {
     place_npn hipsar_comparator $x $latch_y
 }
-foreach cell {hipsar_comparator hipsar_ff_sense hipsar_ff_level hipsar_trim_dac} {
+foreach cell {hipsar_comparator hipsar_trim_dac hipsar_ff_sense hipsar_ff_level hipsar_bias} {
     save_gds $cell
 }
 quit -noprompt

@@ -2,7 +2,7 @@
 # The comparator core's drawn leaf cells. Magic writes the GDS, then the rppd cells get
 # their EXTBlock; the GDS that signoff reads is the mended one.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := hipsar_comparator hipsar_ff_sense hipsar_ff_level hipsar_trim_dac
+DRAWN := hipsar_comparator hipsar_trim_dac hipsar_ff_sense hipsar_ff_level hipsar_bias
 DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: layout check-layout
@@ -11,6 +11,7 @@ layout: $(DRAWN_GDS)
 
 build/layout/magic/.done: layout/core.tcl
 	@mkdir -p build/layout/magic
+	rm -f build/layout/magic/*.gds build/layout/magic/*.marks
 	LAYOUT_DIR=build/layout/magic magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
 		> build/layout/magic.log 2>&1 < /dev/null || { tail -20 build/layout/magic.log; exit 1; }
 	@for cell in $(DRAWN); do \
