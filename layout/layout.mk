@@ -22,6 +22,14 @@ build/layout/magic/.done: layout/core.tcl
 build/layout/%.gds: build/layout/magic/.done layout/mend_rppd.py
 	python3 layout/mend_rppd.py build/layout/magic/$*.gds $@
 
+# A drawn cell is compared without its estimated wire loads (Cw*), because its extraction
+# now gives the real ones. Every other element of the xschem netlist is kept.
+build/layout/schematic/%.spice: build/cells/%.spice
+	@mkdir -p build/layout/schematic
+	sed -E '/^Cw[0-9]+ /d' $< > $@
+
+layout: $(DRAWN:%=build/layout/schematic/%.spice)
+
 # Own LU.b and wide-metal spacing measure on every drawn cell
 check-layout: $(DRAWN_GDS)
 	@status=0; for cell in $(DRAWN); do \
