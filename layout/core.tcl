@@ -413,13 +413,24 @@ proc nets_of {devices pins} {
     return $nets
 }
 
+# True when a stub at x would come within metal1 spacing of a gate stub of the row below,
+# which lands in the same channel
+proc blocked {x gates} {
+    foreach gate $gates {
+        if {abs([lindex $gate 1] - $x) < 0.5} {return 1}
+    }
+    return 0
+}
+
 # Places a row and wires its drains and sources; returns the row's tie span and its
-# gate terminals, which are wired once the channel above exists
-proc mos_row {devices y below kind tie_net x} {
-    global oxides
+# gate terminals, which are wired once the channel above exists. Devices and ties move
+# right in 0.1 um steps until their stubs clear the gate stubs of the row below.
+proc mos_row {devices y below kind tie_net x {under {}}} {
+    global oxides widest
     set oxide [dict get $oxides [lindex $devices 0 0]]
     set half [expr {[height $devices] / 2.0}]
     set gates {}
+    while {[blocked $x $under]} {set x [expr {$x + 0.1}]}
     set ties [list $x]
     set last $x
     set x [expr {$x + 0.6}]
@@ -428,9 +439,15 @@ proc mos_row {devices y below kind tie_net x} {
         set width [expr {2 * [half_width $key]}]
         if {$x + $width - $last > 12.0 && $x > $last + 0.6} {
             set x [expr {$x + 0.2}]
+            while {[blocked $x $under]} {set x [expr {$x + 0.1}]}
             lappend ties $x
             set last $x
             set x [expr {$x + 0.6}]
+        }
+        set reach [expr {[param $key l] / 2.0 + 0.19}]
+        while {[blocked [expr {$x + $width / 2.0 - $reach}] $under] ||
+               [blocked [expr {$x + $width / 2.0 + $reach}] $under]} {
+            set x [expr {$x + 0.1}]
         }
         set x [expr {$x + $width / 2.0}]
         place $key $x $y
@@ -440,7 +457,10 @@ proc mos_row {devices y below kind tie_net x} {
         lappend gates [list $gate [expr {$x + $dx}] [expr {$y + $dy}]]
         set x [expr {$x + $width / 2.0}]
     }
-    lappend ties [expr {$x + 0.2}]
+    set x [expr {$x + 0.2}]
+    while {[blocked $x $under]} {set x [expr {$x + 0.1}]}
+    lappend ties $x
+    set widest [expr {max($widest, $x + 1.0)}]
     foreach xt $ties {
         tie $kind $xt [expr {$y - $half - 0.2}] [expr {$y + $half}] $oxide
         connect $tie_net $below $xt [expr {$y - $half - 0.1}]
@@ -449,10 +469,11 @@ proc mos_row {devices y below kind tie_net x} {
 }
 
 # Draws the rows and the channel above the last one, named c0 to cN from the bottom, and
-# returns the height reached; the caller adds its passives and calls finish.
+# returns the height and the width reached; the caller adds its passives and calls finish.
 proc stack {cell ports internal rows {top_extra {}}} {
-    global pitch
+    global pitch widest
     start $cell
+    set widest 0
     set x0 [expr {1.5 + [llength [concat $ports $internal]] * $pitch}]
     set y 1.0
     set gates {}
@@ -468,7 +489,7 @@ proc stack {cell ports internal rows {top_extra {}}} {
         foreach gate $gates {connect {*}[linsert $gate 1 c$index]}
         set gap [expr {$kind eq "p" ? 1.2 : 0.6}]
         set yrow [expr {$y + $half + $gap}]
-        lassign [mos_row $devices $yrow c$index $kind $well $x0] left right gates
+        lassign [mos_row $devices $yrow c$index $kind $well $x0 $gates] left right gates
         if {$kind eq "p"} {
             rect nwell [expr {$left - 0.9}] [expr {$yrow - $half - 1.0}] [expr {$right + 0.9}] [expr {$yrow + $half + 0.8}]
         }
@@ -481,7 +502,22 @@ proc stack {cell ports internal rows {top_extra {}}} {
     }
     set y [channel c$index $nets $y]
     foreach gate $gates {connect {*}[linsert $gate 1 c$index]}
-    return $y
+    return [list $y $widest]
+}
+
+# Every net of a stack but the ports, for the spines
+proc internal_nets {rows extra ports} {
+    set nets {}
+    foreach row $rows {
+        lassign $row kind well devices more
+        foreach net [concat $well [nets_of $devices {drain gate source}] $more] {
+            if {$net ni $nets && $net ni $ports} {lappend nets $net}
+        }
+    }
+    foreach net $extra {
+        if {$net ni $nets && $net ni $ports} {lappend nets $net}
+    }
+    return $nets
 }
 
 # TRIM DAC
@@ -620,14 +656,14 @@ proc bias {} {
     set ports {ibias nbias pbias vdda vss}
     set internal {}
     # XMN2 in the middle of the diode's fingers, dummies at the ends
-    set y [stack $cell $ports $internal {
+    lassign [stack $cell $ports $internal {
         {n vss {
             {mirror vss vss vss} {mirror ibias ibias vss} {mirror ibias ibias vss}
             {mirror ibias ibias vss} {mirror pbias nbias vss} {mirror ibias ibias vss}
             {mirror ibias ibias vss} {mirror vss vss vss}
         }}
         {p vdda {{load pbias pbias vdda}}}
-    } {nbias}]
+    } {nbias}] y
 
     # resistor and capacitor above the rows, so that no channel track runs under their pads
     set x 36.0
@@ -644,6 +680,107 @@ proc bias {} {
     finish $cell $ports $internal
 }
 
+# WAVEFORM GENERATOR
+# Rows from the bottom: thin-oxide nMOS and pMOS on vddd (delay line, phase gates and the
+# input inverters of the five level shifters), thick-oxide nMOS in two rows, thick-oxide
+# pMOS on vdda, and the two pMOS whose wells sit on vreg and vtr. The shifters are drawn
+# flat, their inner nodes named inb1 to inb5.
+proc wavegen {} {
+    size lvn03   sg13_lv_nmos w 0.3 l 0.13   ;# XMD*N, XMI2N, XMI3N, XMI5N
+    size lvn05   sg13_lv_nmos w 0.5 l 0.13   ;# XMI1N, XMN*N*, shifter M2
+    size lvp03   sg13_lv_pmos w 0.3 l 0.13   ;# XMD*P
+    size lvp05   sg13_lv_pmos w 0.5 l 0.13   ;# XMI2P, XMI3P, XMI5P, XMN3P*
+    size lvp1    sg13_lv_pmos w 1 l 0.13     ;# XMI1P, shifter M1
+    size lvp2    sg13_lv_pmos w 2 l 0.13     ;# XMN1P*, XMN2P*, XMN4P*, XMN5P*
+    size starve  sg13_hv_nmos w 2 l 1        ;# XMD*S: two each, 4 um
+    size rep3    sg13_hv_nmos w 3 l 1        ;# XMR2
+    size rep25   sg13_hv_nmos w 2.5 l 1      ;# XMR4
+    size keepn   sg13_hv_nmos w 0.3 l 1      ;# XMK1N, XMK2N
+    size hvn05   sg13_hv_nmos w 0.5 l 0.45   ;# XMV6N
+    size hvn1    sg13_hv_nmos w 1 l 0.45     ;# XMV1N, XMV2N, XMT4, XMV7N, XMV8N, XMC4
+    size hvn2    sg13_hv_nmos w 2 l 0.45     ;# XMT3, XMV5N*, XMC2, XMC3, XMC5, XMC6, XMC9
+    size hvn4    sg13_hv_nmos w 4 l 0.45     ;# XMT7, XMT8, shifter M3 and M4
+    size keepp   sg13_hv_pmos w 0.3 l 1      ;# XMK1P, XMK2P
+    size hvp1    sg13_hv_pmos w 1 l 0.45     ;# XMT6, XMV6P, XMV8P, XMR1, XMR3, shifter M5 and M6
+    size hvp2    sg13_hv_pmos w 2 l 0.45     ;# XMV1P, XMV2P, XMV5P*, XMC1, XMC7, XMC8
+    size hvp3    sg13_hv_pmos w 3 l 0.45     ;# XMV7P
+    size hvp4    sg13_hv_pmos w 4 l 0.45     ;# XMT1, XMT2, XMT5
+    size degen   rppd w 0.5 l 2 bar 0        ;# XRR1
+    size level   cap_cmim w 23 l 23          ;# XCR1, XCR2
+
+    # shifter k: input, out, outb
+    set shifters {1 {prise prv setb} 2 {pfall pfv resb} 3 {trw trwv trwb} 4 {sin sinv sinb} 5 {park parkv nparkv}}
+
+    set lvn {}
+    set lvp {}
+    set previous clk
+    foreach stage {1 2 3 4 5 6 7} {
+        lappend lvn [list lvn03 dl$stage $previous dn$stage]
+        lappend lvp [list lvp03 dl$stage $previous vddd]
+        set previous dl$stage
+    }
+    lappend lvn {lvn05 clkb clk vss} {lvn03 d1b dl4 vss} {lvn03 d2 dl7 vss} \
+        {lvn05 prise clkb vss} {lvn05 prise dl4 vss} {lvn05 pfall clk vss} {lvn05 pfall d1b vss} \
+        {lvn03 s1b dl2 vss} {lvn05 sin dl1 N3_x} {lvn05 N3_x s1b vss} \
+        {lvn05 rst clkb vss} {lvn05 rst d2 vss} {lvn05 trw dl7 vss} {lvn05 trw park vss}
+    lappend lvp {lvp1 clkb clk vddd} {lvp05 d1b dl4 vddd} {lvp05 d2 dl7 vddd} \
+        {lvp2 N1_x clkb vddd} {lvp2 prise dl4 N1_x} {lvp2 N2_x clk vddd} {lvp2 pfall d1b N2_x} \
+        {lvp05 s1b dl2 vddd} {lvp05 sin dl1 vddd} {lvp05 sin s1b vddd} \
+        {lvp2 N4_x clkb vddd} {lvp2 rst d2 N4_x} {lvp2 N5_x dl7 vddd} {lvp2 trw park N5_x}
+
+    set starved {}
+    foreach stage {1 2 3 4 5 6 7} {
+        lappend starved [list starve dn$stage nbias vss] [list starve dn$stage nbias vss]
+    }
+    set hvp {}
+    foreach {k nets} $shifters {
+        lassign $nets in out outb
+        lappend lvn [list lvn05 inb$k $in vss]
+        lappend lvp [list lvp1 inb$k $in vddd]
+        lappend starved [list hvn4 $outb $in vss] [list hvn4 $out inb$k vss]
+        lappend hvp [list hvp1 $outb $out vdda] [list hvp1 $out $outb vdda]
+    }
+    set phases {
+        {hvn1 setp setb vss} {hvn1 resp resb vss} {hvn2 trk resp vss} {hvn1 trk parkv vss}
+        {hvn4 rgn setp rx} {hvn4 rx nparkv vss} {keepn rgn trk vss} {keepn trk rgn vss}
+        {hvn2 pg rgn V5_x} {hvn2 V5_x nparkv vss} {hvn05 ag trwb vss} {hvn1 strobe sinv vss}
+        {hvn2 cl pgb vreg} {hvn1 pgb pg vss} {hvn2 cl pg cg} {hvn2 cg rst vss} {hvn1 cl park vss}
+        {hvn2 vtr ag cm} {hvn2 cm trk cl} {rep3 vtr nbias vss} {rep25 vreg nbias vss}
+    }
+    lappend hvp {hvp2 setp setb vdda} {hvp2 resp resb vdda} {hvp4 tu setb vdda} {hvp4 trk parkv tu} \
+        {hvp4 rgn resb vdda} {hvp1 rgn nparkv vdda} {keepp rgn trk vdda} {keepp trk rgn vdda} \
+        {hvp2 pg rgn vdda} {hvp2 pg nparkv vdda} {hvp1 ag trwb vdda} {hvp3 strobe sinv vdda} \
+        {hvp1 pgb pg vdda} {hvp1 vtrd vtr vdda} {hvp1 vreg vreg vdda}
+
+    set rows [list [list n vss $lvn] [list p vddd $lvp] [list n vss $starved] [list n vss $phases] \
+        [list p vdda $hvp] {p vreg {{hvp2 cl pg vreg}}} {p vtr {{hvp2 cp trwb vtr} {hvp2 cl rgn cp}}}]
+    set top {vtrd vtr vreg vdda vss}
+
+    set cell hipsar_wavegen
+    set ports {clk park cl trk rgn strobe nbias vdda vddd vss}
+    set internal [internal_nets $rows $top $ports]
+    lassign [stack $cell $ports $internal $rows $top] y right
+    set last c[llength $rows]
+
+    # replica resistor and level capacitors above the rows
+    set x [expr {$right + 4.0}]
+    set yr [expr {$y + [param degen l] / 2.0 + 2.0}]
+    set pins [resistor degen $x $yr]
+    connect vtrd $last {*}[dict get $pins R1]
+    connect vtr $last {*}[dict get $pins R2]
+    connect vss $last {*}[dict get $pins B]
+
+    set half [expr {[param level w] / 2.0}]
+    set xc [expr {$x + 22.0 + $half}]
+    foreach net {vtr vreg} {
+        set pins [capacitor level $xc [expr {$y + $half + 2.6}]]
+        connect $net $last {*}[dict get $pins C1]
+        connect vdda $last {*}[dict get $pins C2]
+        set xc [expr {$xc + 2 * $half + 13.0}]
+    }
+    finish $cell $ports $internal
+}
+
 # Kit npn cells go in last, after the kit GDS is read
 proc place_npn {cell x y} {
     load $cell
@@ -656,13 +793,14 @@ trim_dac
 ff_sense
 ff_level
 bias
+wavegen
 
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 foreach {device x} $latch {
     place_npn hipsar_comparator $x $latch_y
 }
-foreach cell {hipsar_comparator hipsar_trim_dac hipsar_ff_sense hipsar_ff_level hipsar_bias} {
+foreach cell {hipsar_comparator hipsar_trim_dac hipsar_ff_sense hipsar_ff_level hipsar_bias hipsar_wavegen} {
     save_gds $cell
 }
 quit -noprompt

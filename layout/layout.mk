@@ -2,7 +2,7 @@
 # The comparator core's drawn leaf cells. Magic writes the GDS, then the rppd cells get
 # their EXTBlock; the GDS that signoff reads is the mended one.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := hipsar_comparator hipsar_trim_dac hipsar_ff_sense hipsar_ff_level hipsar_bias
+DRAWN := hipsar_comparator hipsar_trim_dac hipsar_ff_sense hipsar_ff_level hipsar_bias hipsar_wavegen
 DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: layout check-layout
