@@ -98,9 +98,9 @@ proc tie {kind x y1 y2 {oxide hv}} {
 
 # WIRING
 # A channel stacks one track per entry upwards from y and returns the y above it. A net
-# may come more than once, as a shield; stubs land on its first track. Every track of a
-# channel runs from its net's spine to the channel's last stub, so that the two sides of
-# a differential pair see equal lengths.
+# may come more than once, as a shield; stubs land on its first track. A track runs from
+# its net's spine to the net's last stub in the channel, a shield to the channel's last
+# stub, and a track with no stub is left out.
 proc channel {name nets y} {
     global tracks channels pitch
     foreach net $nets {
@@ -118,8 +118,10 @@ proc connect {net channel x y} {
     set track [dict get $tracks $channel $net]
     vertical $x $y $track
     via $x $track
-    if {![dict exists $rights $channel] || [dict get $rights $channel] < $x} {
-        dict set rights $channel $x
+    foreach key [list $channel [list $channel $net]] {
+        if {![dict exists $rights $key] || [dict get $rights $key] < $x} {
+            dict set rights $key $x
+        }
     }
 }
 
@@ -138,8 +140,9 @@ proc reach {net y x} {
 }
 
 # Spines stand in the given order, a net that comes again being a shield joined to its
-# first spine by metal2 along the bottom. Every spine runs the cell's full height, and
-# the port labels sit at their feet on plain metal1, clear of the vias.
+# first spine by metal2 along the bottom. A spine runs from the cell's bottom edge to its
+# net's highest track, and the port labels sit at the feet on plain metal1, clear of the
+# vias.
 proc finish {cell ports internal {order {}}} {
     global spans channels rights pitch
     if {$order eq {}} {set order [concat $ports $internal]}
@@ -150,24 +153,41 @@ proc finish {cell ports internal {order {}}} {
     set lines $spans
     dict for {name entries} $channels {
         if {![dict exists $rights $name]} {error "$cell: channel $name has no stub"}
-        foreach entry $entries {dict set lines $entry [dict get $rights $name]}
+        set seen {}
+        foreach entry $entries {
+            set net [lindex $entry 0]
+            if {$net in $seen} {
+                dict set lines $entry [dict get $rights $name]
+            } elseif {[dict exists $rights [list $name $net]]} {
+                dict set lines $entry [dict get $rights [list $name $net]]
+            }
+            lappend seen $net
+        }
     }
-    set top 0
+    set strap 0.55
+    set heights {}
     foreach {key right} $lines {
         lassign $key net y
         set x [expr {0.5 + [lsearch -exact $order $net] * $pitch}]
         if {$x < 0.5} {error "$cell: net $net has no spine"}
         rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
         via $x $y
-        set top [expr {max($top, $y)}]
+        if {![dict exists $heights $net] || [dict get $heights $net] < $y} {dict set heights $net $y}
     }
 
-    set strap 0.55
     set index 0
     foreach net $order {
         set x [expr {0.5 + $index * $pitch}]
-        vertical $x 0 $top
         set first [lsearch -exact $order $net]
+        set top [expr {[dict exists $heights $net] ? [dict get $heights $net] : 1.0}]
+        if {$first == $index} {
+            foreach other [lrange $order $index+1 end] {
+                if {$other eq $net} {
+                    set top [expr {max($top, $strap + 0.3)}]
+                }
+            }
+        }
+        vertical $x 0 $top
         if {$first < $index} {
             set x1 [expr {0.5 + $first * $pitch}]
             rect metal2 [expr {$x1 - 0.15}] [expr {$strap - 0.15}] [expr {$x + 0.15}] [expr {$strap + 0.15}]
