@@ -488,9 +488,22 @@ proc mos_row {devices y below kind tie_net x {under {}}} {
     return [list [lindex $ties 0] [lindex $ties end] $gates]
 }
 
+# Tracks in the order of the cell's spines, so that a cell can keep complementary nets
+# apart with quiet ones between them
+proc arrange {nets order} {
+    set sorted {}
+    foreach net $order {
+        if {$net in $nets && $net ni $sorted} {lappend sorted $net}
+    }
+    foreach net $nets {
+        if {$net ni $sorted} {lappend sorted $net}
+    }
+    return $sorted
+}
+
 # Draws the rows and the channel above the last one, named c0 to cN from the bottom, and
 # returns the height and the width reached; the caller adds its passives and calls finish.
-proc stack {cell ports internal rows {top_extra {}}} {
+proc stack {cell ports internal rows {top_extra {}} {order {}}} {
     global pitch widest
     start $cell
     set widest 0
@@ -505,7 +518,7 @@ proc stack {cell ports internal rows {top_extra {}}} {
         foreach net [concat [lmap gate $gates {lindex $gate 0}] $well [nets_of $devices {drain source}] $extra] {
             if {$net ni $nets} {lappend nets $net}
         }
-        set y [channel c$index $nets $y]
+        set y [channel c$index [arrange $nets $order] $y]
         foreach gate $gates {connect {*}[linsert $gate 1 c$index]}
         set gap [expr {$kind eq "p" ? 1.2 : 0.6}]
         set yrow [expr {$y + $half + $gap}]
@@ -520,7 +533,7 @@ proc stack {cell ports internal rows {top_extra {}}} {
     foreach net [concat [lmap gate $gates {lindex $gate 0}] $top_extra] {
         if {$net ni $nets} {lappend nets $net}
     }
-    set y [channel c$index $nets $y]
+    set y [channel c$index [arrange $nets $order] $y]
     foreach gate $gates {connect {*}[linsert $gate 1 c$index]}
     return [list $y $widest]
 }
@@ -625,6 +638,8 @@ proc ff_sense {} {
     set cell hipsar_ff_sense
     set ports {inp inn strobe qp qn nbias vdda vss}
     set internal {x1 x2 t ts}
+    # the two sides at either end, quiet nets between them
+    set order {qp x1 inp vss strobe t ts nbias vdda inn x2 qn}
     stack $cell $ports $internal {
         {n vss {
             {tailn ts nbias vss} {tailn ts nbias vss} {tailn ts nbias vss}
@@ -637,8 +652,8 @@ proc ff_sense {} {
             {reset qp strobe vdda} {reset qn strobe vdda}
             {reset x1 strobe vdda} {reset x2 strobe vdda}
         }}
-    }
-    finish $cell $ports $internal
+    } {} $order
+    finish $cell $ports $internal $order
 }
 
 proc ff_level {} {
@@ -650,6 +665,7 @@ proc ff_level {} {
     set cell hipsar_ff_level
     set ports {inp inn strobe qp qn nbias vdda vddd vss}
     set internal {f sb}
+    set order {qp inp vddd f nbias strobe sb vss vdda inn qn}
     stack $cell $ports $internal {
         {n vss {
             {tailn f nbias vss} {tailn f nbias vss}
@@ -661,8 +677,8 @@ proc ff_level {} {
             {pull qp inp vddd} {pull qn inn vddd}
             {smallp sb strobe vddd}
         }}
-    }
-    finish $cell $ports $internal
+    } {} $order
+    finish $cell $ports $internal $order
 }
 
 # BIAS

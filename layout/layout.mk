@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := hipsar_comparator hipsar_trim_dac hipsar_ff_sense hipsar_ff_level hipsar_bias hipsar_wavegen
 DRAWN_GDS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: layout check-layout
+.PHONY: layout check-layout layout-plot
 
 layout: $(DRAWN_GDS)
 
@@ -36,3 +36,7 @@ check-layout: $(DRAWN_GDS)
 		echo "== rules $$cell"; \
 		python3 layout/rules.py build/layout/$$cell.gds $$cell || status=1; \
 	done; exit $$status
+
+# Plot of the drawn cells with the input pair and the latch outlined, committed in doc/
+layout-plot: $(DRAWN_GDS)
+	python3 layout/plot.py --width 1400 doc/core_layout.png

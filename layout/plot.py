@@ -8,8 +8,10 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["hipsar_comparator", "hipsar_trim_dac", "hipsar_ff_sense", "hipsar_ff_level", "hipsar_bias",
-         "hipsar_wavegen"]
+# shelves from the bottom
+SHELVES = [["hipsar_comparator", "hipsar_ff_sense", "hipsar_ff_level", "hipsar_bias"],
+           ["hipsar_trim_dac"],
+           ["hipsar_wavegen"]]
 GAP = 10.0          # um between cells
 LABEL_LAYER = (63, 0)
 
@@ -22,36 +24,40 @@ def read_marks(path):
     return marks
 
 
-# One layout with every drawn cell in a row, so that the plot shows the core at one scale
-def assemble(build, cells):
+# One layout with every drawn cell, so that the plot shows the core at one scale
+def assemble(build, shelves):
     core = db.Layout()
     core.dbu = 0.001
     top = core.create_cell("hipsar_core_cells")
-    x = 0.0
     origins = {}
-    for name in cells:
-        path = build / f"{name}.gds"
-        if not path.is_file():
-            raise SystemExit(f"plot: no such file: {path}")
-        layout = db.Layout()
-        layout.read(str(path))
-        source = layout.cell(name)
-        if source is None:
-            raise SystemExit(f"plot: {path} has no cell {name}")
-        target = core.create_cell(name)
-        target.copy_tree(source)
-        box = target.dbbox()
-        origin = db.DVector(x - box.left, -box.bottom)
-        top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(origin)))
-        origins[name] = origin
-        x += box.width() + GAP
+    y = 0.0
+    for shelf in shelves:
+        x = 0.0
+        tallest = 0.0
+        for name in shelf:
+            path = build / f"{name}.gds"
+            if not path.is_file():
+                raise SystemExit(f"plot: no such file: {path}")
+            layout = db.Layout()
+            layout.read(str(path))
+            source = layout.cell(name)
+            if source is None:
+                raise SystemExit(f"plot: {path} has no cell {name}")
+            target = core.create_cell(name)
+            target.copy_tree(source)
+            box = target.dbbox()
+            origin = db.DVector(x - box.left, y - box.bottom)
+            top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(origin)))
+            origins[name] = origin
+            x += box.width() + GAP
+            tallest = max(tallest, box.height())
+        y += tallest + 2 * GAP
     return core, top, origins
 
 
 def plot(build, marks_dir, output, width):
-    core, top, origins = assemble(build, CELLS)
+    core, top, origins = assemble(build, SHELVES)
     view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     # the standalone view loads layouts from files only
@@ -59,10 +65,11 @@ def plot(build, marks_dir, output, width):
         path = os.path.join(folder, "core.gds")
         core.write(path)
         view.load_layout(path, True)
-    lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-    if os.path.isfile(lyp):
-        view.load_layer_props(lyp)
     view.max_hier()
+    lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+    if not os.path.isfile(lyp):
+        raise SystemExit(f"plot: no layer table {lyp}")
+    view.load_layer_props(lyp, True)
 
     # input pair and latch outlined on the comparator
     marks = read_marks(marks_dir / "hipsar_comparator.marks")
@@ -78,7 +85,7 @@ def plot(build, marks_dir, output, width):
         note.fmt = name
         note.fmt_x = ""
         note.fmt_y = ""
-        note.color = 0xD00000
+        note.color = 0xFF3030
         view.insert_annotation(note)
 
     for name, origin in origins.items():
@@ -88,13 +95,12 @@ def plot(build, marks_dir, output, width):
         note.p2 = db.DPoint(box.left, box.bottom - 3.0)
         note.style = lay.Annotation.StyleLine
         note.fmt = name.replace("hipsar_", "")
-        note.color = 0x000000
+        note.color = 0xFFFFFF
         view.insert_annotation(note)
 
-    view.zoom_fit()
-    box = view.box()
-    height = max(200, round(width * box.height() / box.width()))
-    view.save_image_with_options(str(output), width, height, 0, 0, 0, db.DBox(), True)
+    box = top.dbbox().enlarged(5.0, 8.0)
+    height = round(width * box.height() / box.width())
+    view.save_image_with_options(str(output), width, height, 0, 0, 0, box, False)
     return output
 
 

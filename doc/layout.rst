@@ -1,0 +1,145 @@
+Core layout
+===========
+
+The six leaf cells of the comparator core are drawn by one Magic Tcl script, ``layout/core.tcl``.
+It places the kit's generated devices (sg13_hv and sg13_lv MOS, rppd, cap_cmim) and the kit's own
+npn13G2 cell, and wires them on metal1 and metal2. Nothing is routed automatically. The level
+shifter has no layout of its own, because its five instances are drawn flat inside the waveform
+generator.
+
+.. image:: core_layout.png
+   :width: 100%
+
+The plot is made by ``layout/plot.py`` (``make layout-plot``) from the built GDS. The input pair
+and the npn latch are outlined in red on the comparator, at the bottom left.
+
+Floorplan
+---------
+
+Every cell is built the same way:
+
+- Devices stand in horizontal rows, one finger each, with drain and source strips left and right
+  and the gate contact on top. Parallel fingers of one schematic device are separate devices,
+  which LVS merges.
+- Between two rows lies a channel of metal2 tracks at 0.6 um pitch. A drain or source is wired
+  down on metal1 to its track in the channel below, and a gate up to its track in the channel
+  above.
+- Every net has a metal1 spine at the cell's left edge, which joins its tracks. Port labels sit at
+  the feet of the spines, on the bottom edge.
+- A substrate tie column (p+ in an nMOS row, n+ in a pMOS row's well) stands at each end of a row
+  and wherever the row has run 12 um from the last one.
+- Resistors and MIM capacitors are placed above the rows, clear of every channel track. The MIM
+  plates are brought down to metal1 by stepped via stacks outside the MIM.
+
+Each cell's procedure opens with a table of its device sizes, one line a variant, with the
+schematic devices it stands for. A resize on the schematic is an edit of that line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rows from the bottom
+     - Size (um)
+   * - hipsar_comparator
+     - tail mirror, switches and trim resistors; input pair; npn latch; pMOS loads
+     - 70 x 54
+   * - hipsar_trim_dac
+     - six rows of seven 20 um2 units; steering switches; dummy sink and reference copy; bit
+       inverters on vddd; pMOS mirror on vdda
+     - 175 x 94
+   * - hipsar_ff_sense
+     - nMOS tail, input and cross-coupled devices; pMOS loads and precharge
+     - 27 x 28
+   * - hipsar_ff_level
+     - nMOS tail and inputs; pMOS pull-ups on vddd
+     - 25 x 22
+   * - hipsar_bias
+     - diode and mirror nMOS with end dummies; pMOS diode; 38 um rppd and 18 um cap_cmim above
+     - 76 x 57
+   * - hipsar_wavegen
+     - thin-oxide nMOS and pMOS on vddd; two thick-oxide nMOS rows; thick-oxide pMOS on vdda;
+       the pMOS on the vreg and vtr wells; replica rppd and two 23 um cap_cmim above
+     - 208 x 165
+
+Matching
+--------
+
+- The input pair is one row of ten 10 um by 1 um devices, ``D A B B A B A A B D``. A (inp to
+  outn) and B (inn to outp) have their centroids at the row's centre, and the dummies at the ends
+  are tied to vss.
+- The latch is one row of eight kit npn13G2 cells, ``A B B A A B B A``, at a 7.1 um pitch, which
+  keeps their pSD 0.4 um apart. Their emitters share one metal2 line.
+- The pMOS loads are four 2 um devices in one well, ``A B B A``, between the latch's middle
+  collector stubs.
+- In the comparator each side's tracks and spines (outputs, inputs, trim nodes) lie between vss
+  shields, and the tracks of a channel run equally far to the right, so both sides see the same
+  wiring.
+- In the trim DAC the 31 bit units, the half-range unit H, the seven reference units R and three
+  dummies fill six rows of seven. Each group is point symmetric about the array's centre, and bit 0
+  and H sit next to each other at the centre.
+- In the flip-flops the two sides' nets take the outer spines and tracks, with quiet nets between
+  them, so that qp and qn do not couple.
+
+How to run
+----------
+
+.. code-block:: sh
+
+   make layout                                          # build/layout/CELL.gds
+   signoff run signoff/hipsar_core.toml --only drc,lvs,pex
+   make check-layout                                    # own LU.b and wide-metal spacing
+   make layout-plot                                     # doc/core_layout.png
+
+Magic writes rppd without EXTBlock, so ``layout/mend_rppd.py`` draws it into the GDS that signoff
+reads. A drawn cell is compared with its xschem netlist less the estimated wire loads (``Cw*``),
+because extraction now gives the real ones (``build/layout/schematic/``).
+
+Results
+-------
+
+From ``signoff run signoff/hipsar_core.toml --only drc,lvs,pex`` and ``make check-layout``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - KLayout DRC
+     - netgen LVS
+     - LU.b worst (um)
+     - Wide-metal spacing
+   * - hipsar_comparator
+     - clean
+     - match
+     - 16.57
+     - pass
+   * - hipsar_trim_dac
+     - clean
+     - match
+     - 5.73
+     - pass
+   * - hipsar_ff_sense
+     - clean
+     - match
+     - 5.25
+     - pass
+   * - hipsar_ff_level
+     - clean
+     - match
+     - 5.64
+     - pass
+   * - hipsar_bias
+     - clean
+     - match
+     - 5.10
+     - pass
+   * - hipsar_wavegen
+     - clean
+     - match
+     - 5.91
+     - pass
+
+The planted fault ``pair_tie_missing`` leaves out the tie at the right end of the input pair row.
+The own LU.b measure then finds N+ 40.9 um from a tie, and the ``faults`` check counts it caught.
+
+Open points
+-----------
