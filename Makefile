@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup cells test converter trim-steps crossings clean
 
-all: setup cells cosim gates
+all: setup cells cosim gates layout
 
 # SET-UP
 # The simulators come with the PDK tool set; only Python packages are installed here.

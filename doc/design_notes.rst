@@ -161,3 +161,42 @@ Offset and trim
   which needs about 16, and the codes read at trim codes 10 and 12 disagree with the trim step by
   about 5 mV. Each trial now converts twice and reads the second code only, as a tester would after
   a change of trim. That the first conversion after reset is the cause is likely but not confirmed.
+
+Core layout
+-----------
+
+Figures in this section are from the extracted cells (Magic, capacitance only) unless stated.
+
+- A Tcl error in the layout script left the previous run's GDS in place, and the make rule took
+  it for new. The rule now deletes Magic's GDS before each run.
+- The new trim DAC array first held 3, 7, 20 and 6 units of bits 2, 3, 4 and the reference,
+  written as six rows of seven instead of seven rows of six. LVS found the widths; the array was
+  laid out again from its point-symmetric half.
+- The unit array's 21.6 um wide units left N+ far from the tie columns placed every sixth device.
+  Tie columns now go in wherever a row has run 12 um from the last one (LU.b).
+- The bias capacitor's TopMetal1 pad enclosed TopVia1 by 0.19 um on one side (TV1.d, 0.42 um).
+  The pad is centred on the via.
+- In the waveform generator the two top rows start with the same device, so a drain stub of the
+  upper row came 0.115 um from a gate stub of the lower one in their shared channel (M1.b).
+  Devices and ties now step right until their stubs clear the gate stubs below.
+- The comparator's schematic holds the estimated wire loads Cw1 to Cw4, which LVS refuses as
+  ideal elements. Drawn cells are compared with the xschem netlist less its ``Cw*`` lines.
+- With every spine the full cell height and every track as long as its channel, the extracted
+  outputs of the comparator carried 79 fF each against the 3 fF estimate. Spines now end at
+  their net's highest track and tracks at their net's last stub, which brought the outputs to
+  65 to 72 fF. With only the comparator extracted, recovery
+  at tt gave 15 wrong decisions and 130 ps of setup margin, against 12 and 608 ps on the
+  schematic in the same bench.
+- Extracted flip-flops never set decp in the recovery bench at tt, either of them alone. Their
+  0.5 to 2 um devices see 10 to 20 fF of wiring on every node, and in the first cut qp and qn
+  shared 11 fF through adjacent spines. The two sides now take the outer spines and tracks, which
+  removed that coupling but not the failure. The flip-flops need sizes that carry this wiring,
+  or a tighter layout than the spine-and-channel plan, and stay schematic in the converter's
+  configuration until then.
+- With the trim DAC extracted beside the comparator and bias, every decision of the recovery
+  bench at tt had one sign, although the units match by LVS. The cause is not found. The trim
+  DAC stays schematic in the converter's configuration.
+- The extracted waveform generator drew 105 uA from vddd against 45 uA on the schematic, and
+  decp never rose. Its delay line and phase gates are 0.3 to 2 um devices whose nodes carry tens
+  of fF of spine and track, so their edges slow down and the gates conduct through longer
+  transitions. It needs local wiring and stays schematic in the converter's configuration.

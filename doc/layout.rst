@@ -72,8 +72,8 @@ Matching
 - The pMOS loads are four 2 um devices in one well, ``A B B A``, between the latch's middle
   collector stubs.
 - In the comparator each side's tracks and spines (outputs, inputs, trim nodes) lie between vss
-  shields, and the tracks of a channel run equally far to the right, so both sides see the same
-  wiring.
+  shields. The two sides' stubs alternate along the rows, so their tracks end within one device
+  pitch of each other and both sides see nearly the same wiring.
 - In the trim DAC the 31 bit units, the half-range unit H, the seven reference units R and three
   dummies fill six rows of seven. Each group is point symmetric about the array's centre, and bit 0
   and H sit next to each other at the centre.
@@ -143,3 +143,58 @@ The own LU.b measure then finds N+ 40.9 um from a tie, and the ``faults`` check 
 
 Open points
 -----------
+
+Every cell is DRC clean and matches its schematic, but the extracted core does not work yet. We
+ran the recovery bench at tt with one group of cells extracted at a time (``signoff sim`` on a
+copy of the core configuration, the rest schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted
+     - Wrong decisions
+     - Setup margin (ps)
+     - Note
+   * - none (schematic)
+     - 12
+     - 608
+     - the bench on this branch already misses at tt
+   * - comparator
+     - 15
+     - 130
+     - outputs carry 65 to 72 fF each against the 3 fF estimate
+   * - comparator and bias
+     - 15
+     - 131
+     - bias adds nothing
+   * - comparator, bias and trim DAC
+     - 15
+     - 392
+     - every decision of one sign (decp always high)
+   * - ff_sense or ff_level alone
+     - 18
+     - 0
+     - decp never rises
+   * - all but the flip-flops
+     - no value
+     - no value
+     - decp never rises, 105 uA from vddd (45 uA on the schematic)
+
+The cause is the wiring plan. A spine for every net at the left edge and a track in every
+channel suit the large matched devices of the comparator and the trim array, but the
+flip-flops and the waveform generator have 0.3 to 2 um devices whose nodes now carry 10 to 50 fF
+of wire, and the waveform generator couples rgn to trk by 52 fF. These cells need local wiring
+between neighbouring devices, or sizes that carry the wire. The trim DAC's one-sided decisions
+are not explained yet.
+
+Until then only the comparator and the bias have their layout keys in the converter's
+configuration, so that its benches simulate their extracted netlists. The other four cells stay
+schematic there. The drawn core's configuration extracts all six, and its recovery row is
+pending.
+
+Other points:
+
+- The comparator's schematic still holds its estimated wire loads (Cw1 to Cw4). They are
+  dropped for LVS only, and should go from the schematic.
+- The level shifter has no layout of its own. Its instances are flat in the waveform generator.
+- Antenna rules are not run, and there is no LEF abstract.
