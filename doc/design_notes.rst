@@ -194,8 +194,9 @@ Figures in this section are from the extracted cells (Magic, capacitance only) u
   or a tighter layout than the spine-and-channel plan, and stay schematic in the converter's
   configuration until then.
 - With the trim DAC extracted beside the comparator and bias, every decision of the recovery
-  bench at tt had one sign, although the units match by LVS. The cause is not found. The trim
-  DAC stays schematic in the converter's configuration.
+  bench at tt had one sign, although the units match by LVS. The unit drain nodes u2 to u4 carry
+  100 to 185 fF of track, and the charge they give to trimp or trimn when the buses change over is
+  a likely cause, not confirmed. The trim DAC stays schematic in the converter's configuration.
 - The extracted waveform generator drew 105 uA from vddd against 45 uA on the schematic, and
   decp never rose. Its delay line and phase gates are 0.3 to 2 um devices whose nodes carry tens
   of fF of spine and track, so their edges slow down and the gates conduct through longer

@@ -184,8 +184,10 @@ The cause is the wiring plan. A spine for every net at the left edge and a track
 channel suit the large matched devices of the comparator and the trim array, but the
 flip-flops and the waveform generator have 0.3 to 2 um devices whose nodes now carry 10 to 50 fF
 of wire, and the waveform generator couples rgn to trk by 52 fF. These cells need local wiring
-between neighbouring devices, or sizes that carry the wire. The trim DAC's one-sided decisions
-are not explained yet.
+between neighbouring devices, or sizes that carry the wire. In the trim DAC the unit drain nodes
+u2 to u4 carry 100 to 185 fF, because their tracks cross the whole 160 um array in every row. A
+likely cause of its one-sided decisions, not confirmed, is the charge these nodes give to trimp
+or trimn when the buses change over at the start of track.
 
 Until then only the comparator and the bias have their layout keys in the converter's
 configuration, so that its benches simulate their extracted netlists. The other four cells stay
