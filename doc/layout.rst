@@ -1,0 +1,202 @@
+Core layout
+===========
+
+The six leaf cells of the comparator core are drawn by one Magic Tcl script, ``layout/core.tcl``.
+It places the kit's generated devices (sg13_hv and sg13_lv MOS, rppd, cap_cmim) and the kit's own
+npn13G2 cell, and wires them on metal1 and metal2. Nothing is routed automatically. The level
+shifter has no layout of its own, because its five instances are drawn flat inside the waveform
+generator.
+
+.. image:: core_layout.png
+   :width: 100%
+
+The plot is made by ``layout/plot.py`` (``make layout-plot``) from the built GDS. The input pair
+and the npn latch are outlined in red on the comparator, at the bottom left.
+
+Floorplan
+---------
+
+Every cell is built the same way:
+
+- Devices stand in horizontal rows, one finger each, with drain and source strips left and right
+  and the gate contact on top. Parallel fingers of one schematic device are separate devices,
+  which LVS merges.
+- Between two rows lies a channel of metal2 tracks at 0.6 um pitch. A drain or source is wired
+  down on metal1 to its track in the channel below, and a gate up to its track in the channel
+  above.
+- Every net has a metal1 spine at the cell's left edge, which joins its tracks. Port labels sit at
+  the feet of the spines, on the bottom edge.
+- A substrate tie column (p+ in an nMOS row, n+ in a pMOS row's well) stands at each end of a row
+  and wherever the row has run 12 um from the last one.
+- Resistors and MIM capacitors are placed above the rows, clear of every channel track. The MIM
+  plates are brought down to metal1 by stepped via stacks outside the MIM.
+
+Each cell's procedure opens with a table of its device sizes, one line a variant, with the
+schematic devices it stands for. A resize on the schematic is an edit of that line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rows from the bottom
+     - Size (um)
+   * - hipsar_comparator
+     - tail mirror, switches and trim resistors; input pair; npn latch; pMOS loads
+     - 70 x 54
+   * - hipsar_trim_dac
+     - six rows of seven 20 um2 units; steering switches; dummy sink and reference copy; bit
+       inverters on vddd; pMOS mirror on vdda
+     - 175 x 94
+   * - hipsar_ff_sense
+     - nMOS tail, input and cross-coupled devices; pMOS loads and precharge
+     - 27 x 28
+   * - hipsar_ff_level
+     - nMOS tail and inputs; pMOS pull-ups on vddd
+     - 25 x 22
+   * - hipsar_bias
+     - diode and mirror nMOS with end dummies; pMOS diode; 38 um rppd and 18 um cap_cmim above
+     - 76 x 57
+   * - hipsar_wavegen
+     - thin-oxide nMOS and pMOS on vddd; two thick-oxide nMOS rows; thick-oxide pMOS on vdda;
+       the pMOS on the vreg and vtr wells; replica rppd and two 23 um cap_cmim above
+     - 208 x 165
+
+Matching
+--------
+
+- The input pair is one row of ten 10 um by 1 um devices, ``D A B B A B A A B D``. A (inp to
+  outn) and B (inn to outp) have their centroids at the row's centre, and the dummies at the ends
+  are tied to vss.
+- The latch is one row of eight kit npn13G2 cells, ``A B B A A B B A``, at a 7.1 um pitch, which
+  keeps their pSD 0.4 um apart. Their emitters share one metal2 line.
+- The pMOS loads are four 2 um devices in one well, ``A B B A``, between the latch's middle
+  collector stubs.
+- In the comparator each side's tracks and spines (outputs, inputs, trim nodes) lie between vss
+  shields. The two sides' stubs alternate along the rows, so their tracks end within one device
+  pitch of each other and both sides see nearly the same wiring.
+- In the trim DAC the 31 bit units, the half-range unit H, the seven reference units R and three
+  dummies fill six rows of seven. Each group is point symmetric about the array's centre, and bit 0
+  and H sit next to each other at the centre.
+- In the flip-flops the two sides' nets take the outer spines and tracks, with quiet nets between
+  them, so that qp and qn do not couple.
+
+How to run
+----------
+
+.. code-block:: sh
+
+   make layout                                          # build/layout/CELL.gds
+   signoff run signoff/hipsar_core.toml --only drc,lvs,pex
+   make check-layout                                    # own LU.b and wide-metal spacing
+   make layout-plot                                     # doc/core_layout.png
+
+Magic writes rppd without EXTBlock, so ``layout/mend_rppd.py`` draws it into the GDS that signoff
+reads. A drawn cell is compared with its xschem netlist less the estimated wire loads (``Cw*``),
+because extraction now gives the real ones (``build/layout/schematic/``).
+
+Results
+-------
+
+From ``signoff run signoff/hipsar_core.toml --only drc,lvs,pex`` and ``make check-layout``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - KLayout DRC
+     - netgen LVS
+     - LU.b worst (um)
+     - Wide-metal spacing
+   * - hipsar_comparator
+     - clean
+     - match
+     - 16.57
+     - pass
+   * - hipsar_trim_dac
+     - clean
+     - match
+     - 5.73
+     - pass
+   * - hipsar_ff_sense
+     - clean
+     - match
+     - 5.25
+     - pass
+   * - hipsar_ff_level
+     - clean
+     - match
+     - 5.64
+     - pass
+   * - hipsar_bias
+     - clean
+     - match
+     - 5.10
+     - pass
+   * - hipsar_wavegen
+     - clean
+     - match
+     - 5.91
+     - pass
+
+The planted fault ``pair_tie_missing`` leaves out the tie at the right end of the input pair row.
+The own LU.b measure then finds N+ 40.9 um from a tie, and the ``faults`` check counts it caught.
+
+Open points
+-----------
+
+Every cell is DRC clean and matches its schematic, but the extracted core does not work yet. We
+ran the recovery bench at tt with one group of cells extracted at a time (``signoff sim`` on a
+copy of the core configuration, the rest schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted
+     - Wrong decisions
+     - Setup margin (ps)
+     - Note
+   * - none (schematic)
+     - 12
+     - 608
+     - the bench on this branch already misses at tt
+   * - comparator
+     - 15
+     - 130
+     - outputs carry 65 to 72 fF each against the 3 fF estimate
+   * - comparator and bias
+     - 15
+     - 131
+     - bias adds nothing
+   * - comparator, bias and trim DAC
+     - 15
+     - 392
+     - every decision of one sign (decp always high)
+   * - ff_sense or ff_level alone
+     - 18
+     - 0
+     - decp never rises
+   * - all but the flip-flops
+     - no value
+     - no value
+     - decp never rises, 105 uA from vddd (45 uA on the schematic)
+
+The cause is the wiring plan. A spine for every net at the left edge and a track in every
+channel suit the large matched devices of the comparator and the trim array, but the
+flip-flops and the waveform generator have 0.3 to 2 um devices whose nodes now carry 10 to 50 fF
+of wire, and the waveform generator couples rgn to trk by 52 fF. These cells need local wiring
+between neighbouring devices, or sizes that carry the wire. In the trim DAC the unit drain nodes
+u2 to u4 carry 100 to 185 fF, because their tracks cross the whole 160 um array in every row. A
+likely cause of its one-sided decisions, not confirmed, is the charge these nodes give to trimp
+or trimn when the buses change over at the start of track.
+
+Until then only the comparator and the bias have their layout keys in the converter's
+configuration, so that its benches simulate their extracted netlists. The other four cells stay
+schematic there. The drawn core's configuration extracts all six, and its recovery row is
+pending.
+
+Other points:
+
+- The comparator's schematic still holds its estimated wire loads (Cw1 to Cw4). They are
+  dropped for LVS only, and should go from the schematic.
+- The level shifter has no layout of its own. Its instances are flat in the waveform generator.
+- Antenna rules are not run, and there is no LEF abstract.

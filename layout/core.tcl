@@ -1,0 +1,842 @@
+set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout/magic"}]
+file mkdir $output
+
+set pitch 0.6        ;# track and spine pitch
+set generated {}
+set cells {}
+set sizes {}
+set oxides {}
+
+# DEVICES
+# Each cell's procedure opens with its size table, one size line a device variant. Every
+# variant is generated before the kit GDS is read, because reading it first breaks the next
+# generated device. MOS w and l are in um, one finger each; parallel fingers are separate
+# devices, which LVS merges.
+proc size {key type args} {
+    global generated cells sizes oxides
+    set params $args
+    if {[string match sg13_* $type]} {
+        # viagate 0 avoids M2.d, botc 0 avoids M1.d, and no metal2 on the strips
+        set params [concat $params {nf 1 viagate 0 botc 0 viasrc 0 viadrn 0}]
+    }
+    set signature [list $type $params]
+    if {![dict exists $generated $signature]} {
+        load hipsar_scratch
+        box 0 0 0 0
+        set instance [magic::gencell_create $type sg13g2 $params]
+        dict set generated $signature [regsub {_[0-9]+$} $instance ""]
+    }
+    dict set cells $key [dict get $generated $signature]
+    dict set oxides $key [expr {[string match sg13_lv* $type] ? "lv" : "hv"}]
+    dict set sizes $key $params
+}
+
+proc param {key name} {
+    global sizes
+    return [dict get $sizes $key $name]
+}
+
+# Terminal offsets from a MOS origin: drain strip left, source strip right, gate pad on top
+proc terminal {key pin} {
+    set w [param $key w]
+    set l [param $key l]
+    switch $pin {
+        D {return [list [expr {-$l / 2.0 - 0.19}] 0]}
+        S {return [list [expr {$l / 2.0 + 0.19}] 0]}
+        G {return [list 0 [expr {$w / 2.0 + 0.125}]]}
+    }
+}
+
+proc place {key x y} {
+    global cells
+    getcell [dict get $cells $key] child 0 0 parent ${x}um ${y}um
+}
+
+# DRAWING
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y side} {
+    set half [expr {$side / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via {x y} {
+    square via1 $x $y 0.3
+}
+
+proc vertical {x y1 y2} {
+    rect metal1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+# Vias from metal1 at (x, y) up to metal top, stepped 0.8 um to the right a level. Vias 2
+# to 5 are 0.62 um in 1 um pads, and metal6 is 1.64 um wide, as the MIM needs.
+proc riser {x y top} {
+    via $x $y
+    for {set level 2} {$level < $top} {incr level} {
+        set xv [expr {$x + ($level - 1) * 0.8}]
+        rect metal$level [expr {$xv - 1.3}] [expr {$y - 0.5}] [expr {$xv + 0.5}] [expr {$y + 0.5}]
+        set upper [expr {$level + 1}]
+        square metal$upper $xv $y [expr {$upper == 6 ? 1.64 : 1.0}]
+        square via$level $xv $y 0.62
+    }
+    return [expr {$x + ($top - 2) * 0.8}]
+}
+
+# Body tie column of an nMOS row (p+ in the substrate) or a pMOS row (n+ in the well),
+# thick-oxide unless the row holds thin-oxide devices (TGO.b)
+proc tie {kind x y1 y2 {oxide hv}} {
+    set prefix [expr {$oxide eq "hv" ? "hv" : ""}]
+    set diffusion [expr {$kind eq "n" ? "${prefix}psd" : "${prefix}nsd"}]
+    set contact [expr {$kind eq "n" ? "${prefix}psc" : "${prefix}nsc"}]
+    rect $diffusion [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    rect $contact [expr {$x - 0.15}] [expr {$y1 + 0.1}] [expr {$x + 0.15}] [expr {$y2 - 0.1}]
+}
+
+# WIRING
+# A channel stacks one track per entry upwards from y and returns the y above it. A net
+# may come more than once, as a shield; stubs land on its first track. A track runs from
+# its net's spine to the net's last stub in the channel, a shield to the channel's last
+# stub, and a track with no stub is left out.
+proc channel {name nets y} {
+    global tracks channels pitch
+    foreach net $nets {
+        set y [expr {$y + $pitch}]
+        if {![dict exists $tracks $name $net]} {dict set tracks $name $net $y}
+        dict lappend channels $name [list $net $y]
+    }
+    return [expr {$y + $pitch}]
+}
+
+# Metal1 stub from a terminal at (x, y) to the net's track in a channel, with a via
+proc connect {net channel x y} {
+    global tracks rights
+    if {![dict exists $tracks $channel $net]} {error "channel $channel has no track for $net"}
+    set track [dict get $tracks $channel $net]
+    vertical $x $y $track
+    via $x $track
+    foreach key [list $channel [list $channel $net]] {
+        if {![dict exists $rights $key] || [dict get $rights $key] < $x} {
+            dict set rights $key $x
+        }
+    }
+}
+
+proc connect_pin {key pin net channel x y} {
+    lassign [terminal $key $pin] dx dy
+    connect $net $channel [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# A metal2 track at height y outside the channels, run from the net's spine to x
+proc reach {net y x} {
+    global spans
+    set key [list $net $y]
+    if {![dict exists $spans $key] || [dict get $spans $key] < $x} {
+        dict set spans $key $x
+    }
+}
+
+# Spines stand in the given order, a net that comes again being a shield joined to its
+# first spine by metal2 along the bottom. A spine runs from the cell's bottom edge to its
+# net's highest track, and the port labels sit at the feet on plain metal1, clear of the
+# vias.
+proc finish {cell ports internal {order {}}} {
+    global spans channels rights pitch
+    if {$order eq {}} {set order [concat $ports $internal]}
+    foreach net [concat $ports $internal] {
+        if {$net ni $order} {error "$cell: net $net has no spine"}
+    }
+
+    set lines $spans
+    dict for {name entries} $channels {
+        if {![dict exists $rights $name]} {error "$cell: channel $name has no stub"}
+        set seen {}
+        foreach entry $entries {
+            set net [lindex $entry 0]
+            if {$net in $seen} {
+                dict set lines $entry [dict get $rights $name]
+            } elseif {[dict exists $rights [list $name $net]]} {
+                dict set lines $entry [dict get $rights [list $name $net]]
+            }
+            lappend seen $net
+        }
+    }
+    set strap 0.55
+    set heights {}
+    foreach {key right} $lines {
+        lassign $key net y
+        set x [expr {0.5 + [lsearch -exact $order $net] * $pitch}]
+        if {$x < 0.5} {error "$cell: net $net has no spine"}
+        rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+        via $x $y
+        if {![dict exists $heights $net] || [dict get $heights $net] < $y} {dict set heights $net $y}
+    }
+
+    set index 0
+    foreach net $order {
+        set x [expr {0.5 + $index * $pitch}]
+        set first [lsearch -exact $order $net]
+        set top [expr {[dict exists $heights $net] ? [dict get $heights $net] : 1.0}]
+        if {$first == $index} {
+            foreach other [lrange $order $index+1 end] {
+                if {$other eq $net} {
+                    set top [expr {max($top, $strap + 0.3)}]
+                }
+            }
+        }
+        vertical $x 0 $top
+        if {$first < $index} {
+            set x1 [expr {0.5 + $first * $pitch}]
+            rect metal2 [expr {$x1 - 0.15}] [expr {$strap - 0.15}] [expr {$x + 0.15}] [expr {$strap + 0.15}]
+            via $x1 $strap
+            via $x $strap
+        }
+        incr index
+    }
+
+    set index 0
+    foreach net $ports {
+        set x [expr {0.5 + [lsearch -exact $order $net] * $pitch}]
+        box [format %.3fum $x] 0.15um [format %.3fum $x] 0.15um
+        label $net c metal1
+        port make [incr index]
+    }
+}
+
+proc start {cell} {
+    global tracks channels rights spans
+    load $cell
+    set tracks {}
+    set channels {}
+    set rights {}
+    set spans {}
+}
+
+proc save_gds {cell} {
+    global output
+    load $cell
+    select top cell
+    gds write $output/$cell.gds
+}
+
+# Boxes for the plot of the drawn core, in um
+proc mark {cell name x1 y1 x2 y2} {
+    global output
+    set handle [open $output/$cell.marks a]
+    puts $handle [format "%s %.2f %.2f %.2f %.2f" $name $x1 $y1 $x2 $y2]
+    close $handle
+}
+
+# PASSIVES
+# rppd standing upright at (x, y): R1 on a metal2 pad at the top, R2 at the bottom, B on
+# the guard ring. A pin leaves its pad on metal2 to the right, past the ring, and drops to
+# metal1 at the returned x, where it can be wired with connect.
+proc resistor {key x y} {
+    set l [param $key l]
+    place $key $x $y
+    set pads {}
+    foreach {pin sign hop} {R1 1 1.8 R2 -1 2.4} {
+        set yp [expr {$y + $sign * ($l / 2.0 + 0.28)}]
+        rect metal2 [expr {$x - 0.15}] [expr {$yp - 0.15}] [expr {$x + $hop + 0.15}] [expr {$yp + 0.15}]
+        via [expr {$x + $hop}] $yp
+        lappend pads $pin [list [expr {$x + $hop}] $yp]
+    }
+    lappend pads B [list $x [expr {$y - $l / 2.0 - 0.99}]]
+    return $pads
+}
+
+# cap_cmim centred at (x, y): C1 (top plate, metal6) and C2 (bottom plate, metal5) are
+# brought down to metal1 on the left, outside the MIM by more than MIM.i's 0.81 um
+proc capacitor {key x y} {
+    set half [expr {[param $key w] / 2.0}]
+    place $key $x $y
+    set edge [expr {$x - $half - 0.6}]
+
+    set yb [expr {$y - $half + 1.5}]
+    set xb [expr {$edge - 5.0}]
+    rect metal5 [expr {$xb + 2.0}] [expr {$yb - 0.5}] [expr {$edge + 1.0}] [expr {$yb + 0.5}]
+    riser $xb $yb 5
+
+    set yt [expr {$y + $half - 2.0}]
+    set xt [expr {$edge - 8.6}]
+    set right [riser $xt $yt 6]
+    rect metal6 $right [expr {$yt - 0.82}] [expr {$x - $half + 3.0}] [expr {$yt + 0.82}]
+    return [list C1 [list $xt $yt] C2 [list $xb $yb]]
+}
+
+# COMPARATOR
+# Rows from the bottom: tail and trim resistors, input pair, npn latch, pMOS loads.
+proc comparator {} {
+    size pair    sg13_hv_nmos w 10 l 1       ;# XM1, XM2: four a side, 40 um each
+    size tail    sg13_hv_nmos w 8 l 1        ;# XM7: three, 24 um
+    size switch  sg13_hv_nmos w 4 l 0.45     ;# XM5, XM6
+    size sink    sg13_hv_nmos w 1 l 2        ;# XM8 keep-alive
+    size load    sg13_hv_pmos w 2 l 0.45     ;# XM3, XM4: two a side, 4 um each
+    size trim    rppd w 0.5 l 3.6 bar 0      ;# XR1, XR2
+
+    set cell hipsar_comparator
+    set ports {inp inn outp outn cl trk rgn trimp trimn nbias vdda vss}
+    set internal {src tail emit}
+    start $cell
+    file delete $::output/$cell.marks
+    # origin of the device rows, clear of the fifteen spines
+    set x0 14.0
+    set centre [expr {$x0 + 28.0}]
+
+    # tail row
+    set high [expr {[param tail w] / 2.0}]
+    set y [channel below_tail {vss tail src emit} 1.0]
+    set ya [expr {$y + $high + 0.8}]
+    tie n [expr {$x0 + 1.0}] [expr {$ya - $high}] [expr {$ya + $high}]
+    connect vss below_tail [expr {$x0 + 1.0}] [expr {$ya - $high + 0.1}]
+    set y [channel above_tail {nbias trk rgn vss trimp vss trimn vss outn vss outp vss} [expr {$ya + $high + 0.6}]]
+    set x [expr {$x0 + 1.8}]
+    set row {}
+    foreach {key nets} {tail {tail nbias vss} tail {tail nbias vss} tail {tail nbias vss}
+                        switch {src trk tail} switch {emit rgn tail} sink {emit nbias vss}} {
+        set x [expr {$x + [half_width $key] + 0.2}]
+        lappend row $key $x $nets
+        set x [expr {$x + [half_width $key] + 0.2}]
+    }
+    foreach {key xd nets} $row {
+        place $key $xd $ya
+        lassign $nets drain gate source
+        connect_pin $key D $drain below_tail $xd $ya
+        connect_pin $key S $source below_tail $xd $ya
+        connect_pin $key G $gate above_tail $xd $ya
+    }
+    set x [expr {$x + 0.6}]
+    tie n $x [expr {$ya - $high}] [expr {$ya + $high}]
+    connect vss below_tail $x [expr {$ya - $high + 0.1}]
+
+    # trim resistors: pins on metal2 pads inside the guard ring, so their tracks are metal2
+    # at the pad heights, the second resistor one um higher to keep its tracks off the first
+    set x [expr {$x + 2.0}]
+    set reach_pad [expr {[param trim l] / 2.0 + 0.28}]
+    foreach {offset top} {0 trimp 1.0 trimn} {
+        set yr [expr {$ya + $offset}]
+        place trim $x $yr
+        reach $top [expr {$yr + $reach_pad}] $x
+        reach src [expr {$yr - $reach_pad}] $x
+        connect vss below_tail $x [expr {$yr - [param trim l] / 2.0 - 0.99}]
+        set x [expr {$x + 2.6}]
+    }
+
+    # input pair: dummies at both ends, A drives outn from inp, B drives outp from inn
+    set high [expr {[param pair w] / 2.0}]
+    set step [expr {2 * [half_width pair]}]
+    set yb [expr {$y + $high + 0.6}]
+    set x [expr {$centre - 4.5 * $step - 2.0}]
+    tie n $x [expr {$yb - $high}] [expr {$yb + $high}]
+    connect vss above_tail $x [expr {$yb - $high + 0.1}]
+    set x [expr {$x + 2.0}]
+    set left $x
+    set y [channel above_pair {vss inp vss inn vss outp vss outn vss} [expr {$yb + $high + 0.6}]]
+    foreach device {dummy A B B A B A A B dummy} {
+        place pair $x $yb
+        switch $device {
+            A     {set nets {outn inp trimp}}
+            B     {set nets {outp inn trimn}}
+            dummy {set nets {vss vss vss}}
+        }
+        lassign $nets drain gate source
+        connect_pin pair D $drain above_tail $x $yb
+        connect_pin pair S $source above_tail $x $yb
+        connect_pin pair G $gate above_pair $x $yb
+        set x [expr {$x + $step}]
+    }
+    set x [expr {$x - $step + [half_width pair] + 0.6}]
+    tie n $x [expr {$yb - $high}] [expr {$yb + $high}]
+    connect vss above_tail $x [expr {$yb - $high + 0.1}]
+    mark $cell "input pair" [expr {$left - [half_width pair]}] [expr {$yb - $high}] $x [expr {$yb + $high}]
+
+    # npn latch row, collector strip on top, base strip below, emitter on metal2
+    set yc [expr {$y + 3.6}]
+    set latch {}
+    # 7.1 um pitch keeps the npn cells' pSD 0.4 um apart (pSD.b)
+    set x [expr {$centre - 3.5 * 7.1}]
+    foreach device {A B B A A B B A} {
+        lappend latch $device $x
+        set x [expr {$x + 7.1}]
+    }
+    mark $cell "npn latch" [expr {$centre - 4.0 * 7.1}] [expr {$yc - 3.0}] [expr {$centre + 4.0 * 7.1}] [expr {$yc + 3.0}]
+    set y [channel above_latch {vss outp vss outn vss vdda} [expr {$yc + 3.9}]]
+    foreach {device x} $latch {
+        if {$device eq "A"} {set nets {outp outn}} else {set nets {outn outp}}
+        lassign $nets collector base
+        connect $collector above_latch $x [expr {$yc + 1.13}]
+        connect $base above_pair $x [expr {$yc - 1.14}]
+        reach emit $yc $x
+    }
+
+    # pMOS loads in one well, ABBA between the latch's collector stubs
+    # a 1.6 um pitch keeps the four loads between the latch's middle collector stubs
+    set high [expr {[param load w] / 2.0}]
+    set step 1.6
+    set yd [expr {$y + $high + 1.0}]
+    set y [channel above_load {cl} [expr {$yd + $high + 0.5}]]
+    set x [expr {$centre - 1.5 * $step}]
+    foreach device {A B B A} {
+        place load $x $yd
+        set drain [expr {$device eq "A" ? "outp" : "outn"}]
+        connect_pin load D $drain above_latch $x $yd
+        connect_pin load S vdda above_latch $x $yd
+        connect_pin load G cl above_load $x $yd
+        set x [expr {$x + $step}]
+    }
+    set end [expr {2.0 * $step + 1.0}]
+    foreach x [list [expr {$centre - $end}] [expr {$centre + $end}]] {
+        tie p $x [expr {$yd - $high - 0.2}] [expr {$yd + $high + 0.2}]
+        connect vdda above_latch $x [expr {$yd - $high - 0.1}]
+    }
+    rect nwell [expr {$centre - $end - 1.0}] [expr {$yd - $high - 1.1}] [expr {$centre + $end + 1.0}] [expr {$yd + $high + 0.9}]
+
+    # each side of the pair, the latch and the trim inputs between ground shields
+    finish $cell $ports $internal {
+        vss outp vss outn vss inp vss inn vss trimp vss trimn vss
+        cl trk rgn nbias vdda src tail emit
+    }
+    return [list $yc $latch]
+}
+
+# ROW STACKS
+# Rows of devices from the bottom up, each {kind well devices ?extra?}, where a device is
+# {variant drain gate source} and well is the net of the row's body ties. Below each row
+# is a channel with the gates of the row under it, the drains and sources of its own
+# devices and any extra nets. A tie column stands at each end of a row and wherever the
+# row has run 12 um from the last one, so that no diffusion is far from a tie (LU.b): p+
+# to the substrate in an nMOS row, n+ in the well of a pMOS row.
+proc half_width {key} {
+    return [expr {[param $key l] / 2.0 + 0.8}]
+}
+
+proc height {devices} {
+    set tallest 0
+    foreach device $devices {
+        set tallest [expr {max($tallest, [param [lindex $device 0] w])}]
+    }
+    return $tallest
+}
+
+proc nets_of {devices pins} {
+    set nets {}
+    foreach device $devices {
+        lassign $device key drain gate source
+        foreach pin $pins {
+            set net [set $pin]
+            if {$net ni $nets} {lappend nets $net}
+        }
+    }
+    return $nets
+}
+
+# True when a stub at x would come within metal1 spacing of a gate stub of the row below,
+# which lands in the same channel
+proc blocked {x gates} {
+    foreach gate $gates {
+        if {abs([lindex $gate 1] - $x) < 0.5} {return 1}
+    }
+    return 0
+}
+
+# Places a row and wires its drains and sources; returns the row's tie span and its
+# gate terminals, which are wired once the channel above exists. Devices and ties move
+# right in 0.1 um steps until their stubs clear the gate stubs of the row below.
+proc mos_row {devices y below kind tie_net x {under {}}} {
+    global oxides widest
+    set oxide [dict get $oxides [lindex $devices 0 0]]
+    set half [expr {[height $devices] / 2.0}]
+    set gates {}
+    while {[blocked $x $under]} {set x [expr {$x + 0.1}]}
+    set ties [list $x]
+    set last $x
+    set x [expr {$x + 0.6}]
+    foreach device $devices {
+        lassign $device key drain gate source
+        set width [expr {2 * [half_width $key]}]
+        if {$x + $width - $last > 12.0 && $x > $last + 0.6} {
+            set x [expr {$x + 0.2}]
+            while {[blocked $x $under]} {set x [expr {$x + 0.1}]}
+            lappend ties $x
+            set last $x
+            set x [expr {$x + 0.6}]
+        }
+        set reach [expr {[param $key l] / 2.0 + 0.19}]
+        while {[blocked [expr {$x + $width / 2.0 - $reach}] $under] ||
+               [blocked [expr {$x + $width / 2.0 + $reach}] $under]} {
+            set x [expr {$x + 0.1}]
+        }
+        set x [expr {$x + $width / 2.0}]
+        place $key $x $y
+        connect_pin $key D $drain $below $x $y
+        connect_pin $key S $source $below $x $y
+        lassign [terminal $key G] dx dy
+        lappend gates [list $gate [expr {$x + $dx}] [expr {$y + $dy}]]
+        set x [expr {$x + $width / 2.0}]
+    }
+    set x [expr {$x + 0.2}]
+    while {[blocked $x $under]} {set x [expr {$x + 0.1}]}
+    lappend ties $x
+    set widest [expr {max($widest, $x + 1.0)}]
+    foreach xt $ties {
+        tie $kind $xt [expr {$y - $half - 0.2}] [expr {$y + $half}] $oxide
+        connect $tie_net $below $xt [expr {$y - $half - 0.1}]
+    }
+    return [list [lindex $ties 0] [lindex $ties end] $gates]
+}
+
+# Tracks in the order of the cell's spines, so that a cell can keep complementary nets
+# apart with quiet ones between them
+proc arrange {nets order} {
+    set sorted {}
+    foreach net $order {
+        if {$net in $nets && $net ni $sorted} {lappend sorted $net}
+    }
+    foreach net $nets {
+        if {$net ni $sorted} {lappend sorted $net}
+    }
+    return $sorted
+}
+
+# Draws the rows and the channel above the last one, named c0 to cN from the bottom, and
+# returns the height and the width reached; the caller adds its passives and calls finish.
+proc stack {cell ports internal rows {top_extra {}} {order {}}} {
+    global pitch widest
+    start $cell
+    set widest 0
+    set x0 [expr {1.5 + [llength [concat $ports $internal]] * $pitch}]
+    set y 1.0
+    set gates {}
+    set index 0
+    foreach row $rows {
+        lassign $row kind well devices extra
+        set half [expr {[height $devices] / 2.0}]
+        set nets {}
+        foreach net [concat [lmap gate $gates {lindex $gate 0}] $well [nets_of $devices {drain source}] $extra] {
+            if {$net ni $nets} {lappend nets $net}
+        }
+        set y [channel c$index [arrange $nets $order] $y]
+        foreach gate $gates {connect {*}[linsert $gate 1 c$index]}
+        set gap [expr {$kind eq "p" ? 1.2 : 0.6}]
+        set yrow [expr {$y + $half + $gap}]
+        lassign [mos_row $devices $yrow c$index $kind $well $x0 $gates] left right gates
+        if {$kind eq "p"} {
+            rect nwell [expr {$left - 0.9}] [expr {$yrow - $half - 1.0}] [expr {$right + 0.9}] [expr {$yrow + $half + 0.8}]
+        }
+        set y [expr {$yrow + $half + ($kind eq "p" ? 0.8 : 0.4)}]
+        incr index
+    }
+    set nets {}
+    foreach net [concat [lmap gate $gates {lindex $gate 0}] $top_extra] {
+        if {$net ni $nets} {lappend nets $net}
+    }
+    set y [channel c$index [arrange $nets $order] $y]
+    foreach gate $gates {connect {*}[linsert $gate 1 c$index]}
+    return [list $y $widest]
+}
+
+# Every net of a stack but the ports, for the spines
+proc internal_nets {rows extra ports} {
+    set nets {}
+    foreach row $rows {
+        lassign $row kind well devices more
+        foreach net [concat $well [nets_of $devices {drain gate source}] $more] {
+            if {$net ni $nets && $net ni $ports} {lappend nets $net}
+        }
+    }
+    foreach net $extra {
+        if {$net ni $nets && $net ni $ports} {lappend nets $net}
+    }
+    return $nets
+}
+
+# TRIM DAC
+# The 39 units of 20 um2 (31 bit units, the half-range unit H and the seven reference
+# units R) and three dummies D fill six rows of seven. Each group is placed point
+# symmetric about the array's centre, with bit 0 and H side by side at the centre.
+proc trim_dac {} {
+    size unit    sg13_hv_nmos w 1 l 20       ;# XMU*, XMUH, XMR*
+    size steer0  sg13_hv_nmos w 0.5 l 0.45   ;# XMS0*, XMS1*
+    size steer2  sg13_hv_nmos w 1 l 0.45     ;# XMS2*, XMS3*, XMT1 to XMT4
+    size steer4  sg13_hv_nmos w 2 l 0.45     ;# XMS4*
+    size copy    sg13_hv_nmos w 1 l 1        ;# XMNR
+    size sinker  sg13_hv_nmos w 5 l 0.5      ;# XMDD: four, 20 um
+    size small   sg13_hv_nmos w 0.5 l 0.45   ;# XMV1N
+    size mirror  sg13_hv_pmos w 4 l 4        ;# XMPR, XMPU, XMPD*
+    size smallp  sg13_hv_pmos w 0.5 l 0.45   ;# XMV1P
+    size lvn     sg13_lv_nmos w 0.5 l 0.13   ;# XMI*N
+    size lvp     sg13_lv_pmos w 1 l 0.13     ;# XMI*P
+
+    set array {
+        {4 3 4 2 4 R 4}
+        {3 4 R 4 1 4 3}
+        {4 D 2 0 R 3 R}
+        {D 3 R H 2 D 4}
+        {3 4 1 4 R 4 3}
+        {4 R 4 2 4 3 4}
+    }
+    set rows {}
+    foreach order $array {
+        set units {}
+        foreach slot $order {
+            switch $slot {
+                R {lappend units {unit unitbias unitbias vss}}
+                H {lappend units {unit busn unitbias vss}}
+                D {lappend units {unit vss vss vss}}
+                default {lappend units [list unit u$slot unitbias vss]}
+            }
+        }
+        lappend rows [list n vss $units]
+    }
+
+    set steering {}
+    foreach bit {0 1 2 3 4} key {steer0 steer0 steer2 steer2 steer4} {
+        lappend steering [list $key busp trim\[$bit\] u$bit] [list $key busn tb$bit u$bit]
+    }
+    lappend steering {steer2 trimp trk busp} {steer2 trimn trk busn} \
+        {steer2 dummy trkb busp} {steer2 dummy trkb busn} {small trkb trk vss}
+    lappend rows [list n vss $steering]
+    lappend rows [list n vss {
+        {sinker dummy dummy vss} {sinker dummy dummy vss} {copy pref nbias vss}
+        {sinker dummy dummy vss} {sinker dummy dummy vss}
+    }]
+
+    set inverters_n {}
+    set inverters_p {}
+    foreach bit {0 1 2 3 4} {
+        lappend inverters_n [list lvn tb$bit trim\[$bit\] vss]
+        lappend inverters_p [list lvp tb$bit trim\[$bit\] vddd]
+    }
+    lappend rows [list n vss $inverters_n] [list p vddd $inverters_p]
+    # reference and copy of the pMOS mirror between the dummy's sources
+    lappend rows [list p vdda {
+        {mirror dummy pref vdda} {mirror dummy pref vdda} {mirror dummy pref vdda}
+        {mirror pref pref vdda} {mirror unitbias pref vdda}
+        {mirror dummy pref vdda} {mirror dummy pref vdda} {mirror dummy pref vdda}
+        {smallp trkb trk vdda}
+    }]
+
+    set cell hipsar_trim_dac
+    set ports {trim[4] trim[3] trim[2] trim[1] trim[0] trk trimp trimn nbias vdda vddd vss}
+    set internal {tb0 tb1 tb2 tb3 tb4 busp busn u0 u1 u2 u3 u4 unitbias pref dummy trkb}
+    stack $cell $ports $internal $rows
+    finish $cell $ports $internal
+}
+
+# FLIP-FLOPS
+proc ff_sense {} {
+    size tailn   sg13_hv_nmos w 10 l 0.45    ;# XM12: three, 30 um
+    size strobe  sg13_hv_nmos w 4 l 0.45     ;# XM11
+    size input   sg13_hv_nmos w 1 l 0.45     ;# XM1, XM2
+    size crossn  sg13_hv_nmos w 2 l 0.45     ;# XM3, XM4
+    size crossp  sg13_hv_pmos w 1 l 0.45     ;# XM5, XM6
+    size reset   sg13_hv_pmos w 0.5 l 0.45   ;# XM7 to XM10
+
+    set cell hipsar_ff_sense
+    set ports {inp inn strobe qp qn nbias vdda vss}
+    set internal {x1 x2 t ts}
+    # the two sides at either end, quiet nets between them
+    set order {qp x1 inp vss strobe t ts nbias vdda inn x2 qn}
+    stack $cell $ports $internal {
+        {n vss {
+            {tailn ts nbias vss} {tailn ts nbias vss} {tailn ts nbias vss}
+            {strobe t strobe ts}
+            {input x1 inp t} {input x2 inn t}
+            {crossn qp qn x1} {crossn qn qp x2}
+        }}
+        {p vdda {
+            {crossp qp qn vdda} {crossp qn qp vdda}
+            {reset qp strobe vdda} {reset qn strobe vdda}
+            {reset x1 strobe vdda} {reset x2 strobe vdda}
+        }}
+    } {} $order
+    finish $cell $ports $internal $order
+}
+
+proc ff_level {} {
+    size tailn   sg13_hv_nmos w 5 l 1        ;# XM7: two, 10 um
+    size small   sg13_hv_nmos w 0.5 l 0.45   ;# XM3 to XM6, XM9
+    size pull    sg13_hv_pmos w 2 l 0.45     ;# XM1, XM2
+    size smallp  sg13_hv_pmos w 0.5 l 0.45   ;# XM8
+
+    set cell hipsar_ff_level
+    set ports {inp inn strobe qp qn nbias vdda vddd vss}
+    set internal {f sb}
+    set order {qp inp vddd f nbias strobe sb vss vdda inn qn}
+    stack $cell $ports $internal {
+        {n vss {
+            {tailn f nbias vss} {tailn f nbias vss}
+            {small qp inp f} {small qn inn f}
+            {small qp sb f} {small qn sb f}
+            {small sb strobe vss}
+        }}
+        {p vddd {
+            {pull qp inp vddd} {pull qn inn vddd}
+            {smallp sb strobe vddd}
+        }}
+    } {} $order
+    finish $cell $ports $internal $order
+}
+
+# BIAS
+proc bias {} {
+    size mirror  sg13_hv_nmos w 2 l 1        ;# XMN1: five, 10 um; XMN2
+    size load    sg13_hv_pmos w 2 l 1        ;# XMP1
+    size filter  rppd w 0.5 l 38 bar 0       ;# XR1
+    size hold    cap_cmim w 18 l 18          ;# XC1
+
+    set cell hipsar_bias
+    set ports {ibias nbias pbias vdda vss}
+    set internal {}
+    # XMN2 in the middle of the diode's fingers, dummies at the ends
+    lassign [stack $cell $ports $internal {
+        {n vss {
+            {mirror vss vss vss} {mirror ibias ibias vss} {mirror ibias ibias vss}
+            {mirror ibias ibias vss} {mirror pbias nbias vss} {mirror ibias ibias vss}
+            {mirror ibias ibias vss} {mirror vss vss vss}
+        }}
+        {p vdda {{load pbias pbias vdda}}}
+    } {nbias}] y
+
+    # resistor and capacitor above the rows, so that no channel track runs under their pads
+    set x 36.0
+    set yr [expr {$y + [param filter l] / 2.0 + 2.0}]
+    set pins [resistor filter $x $yr]
+    connect ibias c0 {*}[dict get $pins R2]
+    connect nbias c2 {*}[dict get $pins R1]
+    connect vss c0 {*}[dict get $pins B]
+
+    set half [expr {[param hold w] / 2.0}]
+    set pins [capacitor hold [expr {$x + 22.0 + $half}] [expr {$y + $half + 2.6}]]
+    connect nbias c2 {*}[dict get $pins C1]
+    connect vss c0 {*}[dict get $pins C2]
+    finish $cell $ports $internal
+}
+
+# WAVEFORM GENERATOR
+# Rows from the bottom: thin-oxide nMOS and pMOS on vddd (delay line, phase gates and the
+# input inverters of the five level shifters), thick-oxide nMOS in two rows, thick-oxide
+# pMOS on vdda, and the two pMOS whose wells sit on vreg and vtr. The shifters are drawn
+# flat, their inner nodes named inb1 to inb5.
+proc wavegen {} {
+    size lvn03   sg13_lv_nmos w 0.3 l 0.13   ;# XMD*N, XMI2N, XMI3N, XMI5N
+    size lvn05   sg13_lv_nmos w 0.5 l 0.13   ;# XMI1N, XMN*N*, shifter M2
+    size lvp03   sg13_lv_pmos w 0.3 l 0.13   ;# XMD*P
+    size lvp05   sg13_lv_pmos w 0.5 l 0.13   ;# XMI2P, XMI3P, XMI5P, XMN3P*
+    size lvp1    sg13_lv_pmos w 1 l 0.13     ;# XMI1P, shifter M1
+    size lvp2    sg13_lv_pmos w 2 l 0.13     ;# XMN1P*, XMN2P*, XMN4P*, XMN5P*
+    size starve  sg13_hv_nmos w 2 l 1        ;# XMD*S: two each, 4 um
+    size rep3    sg13_hv_nmos w 3 l 1        ;# XMR2
+    size rep25   sg13_hv_nmos w 2.5 l 1      ;# XMR4
+    size keepn   sg13_hv_nmos w 0.3 l 1      ;# XMK1N, XMK2N
+    size hvn05   sg13_hv_nmos w 0.5 l 0.45   ;# XMV6N
+    size hvn1    sg13_hv_nmos w 1 l 0.45     ;# XMV1N, XMV2N, XMT4, XMV7N, XMV8N, XMC4
+    size hvn2    sg13_hv_nmos w 2 l 0.45     ;# XMT3, XMV5N*, XMC2, XMC3, XMC5, XMC6, XMC9
+    size hvn4    sg13_hv_nmos w 4 l 0.45     ;# XMT7, XMT8, shifter M3 and M4
+    size keepp   sg13_hv_pmos w 0.3 l 1      ;# XMK1P, XMK2P
+    size hvp1    sg13_hv_pmos w 1 l 0.45     ;# XMT6, XMV6P, XMV8P, XMR1, XMR3, shifter M5 and M6
+    size hvp2    sg13_hv_pmos w 2 l 0.45     ;# XMV1P, XMV2P, XMV5P*, XMC1, XMC7, XMC8
+    size hvp3    sg13_hv_pmos w 3 l 0.45     ;# XMV7P
+    size hvp4    sg13_hv_pmos w 4 l 0.45     ;# XMT1, XMT2, XMT5
+    size degen   rppd w 0.5 l 2 bar 0        ;# XRR1
+    size level   cap_cmim w 23 l 23          ;# XCR1, XCR2
+
+    # shifter k: input, out, outb
+    set shifters {1 {prise prv setb} 2 {pfall pfv resb} 3 {trw trwv trwb} 4 {sin sinv sinb} 5 {park parkv nparkv}}
+
+    set lvn {}
+    set lvp {}
+    set previous clk
+    foreach stage {1 2 3 4 5 6 7} {
+        lappend lvn [list lvn03 dl$stage $previous dn$stage]
+        lappend lvp [list lvp03 dl$stage $previous vddd]
+        set previous dl$stage
+    }
+    lappend lvn {lvn05 clkb clk vss} {lvn03 d1b dl4 vss} {lvn03 d2 dl7 vss} \
+        {lvn05 prise clkb vss} {lvn05 prise dl4 vss} {lvn05 pfall clk vss} {lvn05 pfall d1b vss} \
+        {lvn03 s1b dl2 vss} {lvn05 sin dl1 N3_x} {lvn05 N3_x s1b vss} \
+        {lvn05 rst clkb vss} {lvn05 rst d2 vss} {lvn05 trw dl7 vss} {lvn05 trw park vss}
+    lappend lvp {lvp1 clkb clk vddd} {lvp05 d1b dl4 vddd} {lvp05 d2 dl7 vddd} \
+        {lvp2 N1_x clkb vddd} {lvp2 prise dl4 N1_x} {lvp2 N2_x clk vddd} {lvp2 pfall d1b N2_x} \
+        {lvp05 s1b dl2 vddd} {lvp05 sin dl1 vddd} {lvp05 sin s1b vddd} \
+        {lvp2 N4_x clkb vddd} {lvp2 rst d2 N4_x} {lvp2 N5_x dl7 vddd} {lvp2 trw park N5_x}
+
+    set starved {}
+    foreach stage {1 2 3 4 5 6 7} {
+        lappend starved [list starve dn$stage nbias vss] [list starve dn$stage nbias vss]
+    }
+    set hvp {}
+    foreach {k nets} $shifters {
+        lassign $nets in out outb
+        lappend lvn [list lvn05 inb$k $in vss]
+        lappend lvp [list lvp1 inb$k $in vddd]
+        lappend starved [list hvn4 $outb $in vss] [list hvn4 $out inb$k vss]
+        lappend hvp [list hvp1 $outb $out vdda] [list hvp1 $out $outb vdda]
+    }
+    set phases {
+        {hvn1 setp setb vss} {hvn1 resp resb vss} {hvn2 trk resp vss} {hvn1 trk parkv vss}
+        {hvn4 rgn setp rx} {hvn4 rx nparkv vss} {keepn rgn trk vss} {keepn trk rgn vss}
+        {hvn2 pg rgn V5_x} {hvn2 V5_x nparkv vss} {hvn05 ag trwb vss} {hvn1 strobe sinv vss}
+        {hvn2 cl pgb vreg} {hvn1 pgb pg vss} {hvn2 cl pg cg} {hvn2 cg rst vss} {hvn1 cl park vss}
+        {hvn2 vtr ag cm} {hvn2 cm trk cl} {rep3 vtr nbias vss} {rep25 vreg nbias vss}
+    }
+    lappend hvp {hvp2 setp setb vdda} {hvp2 resp resb vdda} {hvp4 tu setb vdda} {hvp4 trk parkv tu} \
+        {hvp4 rgn resb vdda} {hvp1 rgn nparkv vdda} {keepp rgn trk vdda} {keepp trk rgn vdda} \
+        {hvp2 pg rgn vdda} {hvp2 pg nparkv vdda} {hvp1 ag trwb vdda} {hvp3 strobe sinv vdda} \
+        {hvp1 pgb pg vdda} {hvp1 vtrd vtr vdda} {hvp1 vreg vreg vdda}
+
+    set rows [list [list n vss $lvn] [list p vddd $lvp] [list n vss $starved] [list n vss $phases] \
+        [list p vdda $hvp] {p vreg {{hvp2 cl pg vreg}}} {p vtr {{hvp2 cp trwb vtr} {hvp2 cl rgn cp}}}]
+    set top {vtrd vtr vreg vdda vss}
+
+    set cell hipsar_wavegen
+    set ports {clk park cl trk rgn strobe nbias vdda vddd vss}
+    set internal [internal_nets $rows $top $ports]
+    lassign [stack $cell $ports $internal $rows $top] y right
+    set last c[llength $rows]
+
+    # replica resistor and level capacitors above the rows
+    set x [expr {$right + 4.0}]
+    set yr [expr {$y + [param degen l] / 2.0 + 2.0}]
+    set pins [resistor degen $x $yr]
+    connect vtrd $last {*}[dict get $pins R1]
+    connect vtr $last {*}[dict get $pins R2]
+    connect vss $last {*}[dict get $pins B]
+
+    set half [expr {[param level w] / 2.0}]
+    set xc [expr {$x + 22.0 + $half}]
+    foreach net {vtr vreg} {
+        set pins [capacitor level $xc [expr {$y + $half + 2.6}]]
+        connect $net $last {*}[dict get $pins C1]
+        connect vdda $last {*}[dict get $pins C2]
+        set xc [expr {$xc + 2 * $half + 13.0}]
+    }
+    finish $cell $ports $internal
+}
+
+# Kit npn cells go in last, after the kit GDS is read
+proc place_npn {cell x y} {
+    load $cell
+    getcell npn13G2 child 0 0 parent ${x}um ${y}um
+}
+
+# MAIN
+lassign [comparator] latch_y latch
+trim_dac
+ff_sense
+ff_level
+bias
+wavegen
+
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+foreach {device x} $latch {
+    place_npn hipsar_comparator $x $latch_y
+}
+foreach cell {hipsar_comparator hipsar_trim_dac hipsar_ff_sense hipsar_ff_level hipsar_bias hipsar_wavegen} {
+    save_gds $cell
+}
+quit -noprompt
