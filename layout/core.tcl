@@ -238,7 +238,8 @@ proc resistor {key x y} {
     set l [param $key l]
     place $key $x $y
     set pads {}
-    foreach {pin sign hop} {R1 1 1.8 R2 -1 2.4} {
+    set clear [expr {[param $key w] / 2.0}]
+    foreach {pin sign hop} [list R1 1 [expr {$clear + 1.55}] R2 -1 [expr {$clear + 2.15}]] {
         set yp [expr {$y + $sign * ($l / 2.0 + 0.28)}]
         rect metal2 [expr {$x - 0.15}] [expr {$yp - 0.15}] [expr {$x + $hop + 0.15}] [expr {$yp + 0.15}]
         via [expr {$x + $hop}] $yp
@@ -272,13 +273,13 @@ proc capacitor {key x y} {
 proc comparator {} {
     size pair    sg13_hv_nmos w 10 l 1       ;# XM1, XM2: four a side, 40 um each
     size tail    sg13_hv_nmos w 8 l 1        ;# XM7: three, 24 um
-    size switch  sg13_hv_nmos w 4 l 0.45     ;# XM5, XM6
+    size switch  sg13_hv_nmos w 4 l 0.45     ;# XM5, XM6, XM9
     size sink    sg13_hv_nmos w 1 l 2        ;# XM8 keep-alive
     size load    sg13_hv_pmos w 2 l 0.45     ;# XM3, XM4: two a side, 4 um each
     size trim    rppd w 0.5 l 3.6 bar 0      ;# XR1, XR2
 
     set cell hipsar_comparator
-    set ports {inp inn outp outn cl trk rgn trimp trimn nbias vdda vss}
+    set ports {inp inn outp outn cl trk rgn dump trimp trimn nbias vdda vss}
     set internal {src tail emit}
     start $cell
     file delete $::output/$cell.marks
@@ -288,15 +289,16 @@ proc comparator {} {
 
     # tail row
     set high [expr {[param tail w] / 2.0}]
-    set y [channel below_tail {vss tail src emit} 1.0]
+    set y [channel below_tail {vss tail src emit vdda} 1.0]
     set ya [expr {$y + $high + 0.8}]
     tie n [expr {$x0 + 1.0}] [expr {$ya - $high}] [expr {$ya + $high}]
     connect vss below_tail [expr {$x0 + 1.0}] [expr {$ya - $high + 0.1}]
-    set y [channel above_tail {nbias trk rgn vss trimp vss trimn vss outn vss outp vss} [expr {$ya + $high + 0.6}]]
+    set y [channel above_tail {nbias trk rgn dump vss trimp vss trimn vss outn vss outp vss} [expr {$ya + $high + 0.6}]]
     set x [expr {$x0 + 1.8}]
     set row {}
     foreach {key nets} {tail {tail nbias vss} tail {tail nbias vss} tail {tail nbias vss}
-                        switch {src trk tail} switch {emit rgn tail} sink {emit nbias vss}} {
+                        switch {src trk tail} switch {emit rgn tail} sink {emit nbias vss}
+                        switch {vdda dump tail}} {
         set x [expr {$x + [half_width $key] + 0.2}]
         lappend row $key $x $nets
         set x [expr {$x + [half_width $key] + 0.2}]
@@ -397,7 +399,7 @@ proc comparator {} {
     # each side of the pair, the latch and the trim inputs between ground shields
     finish $cell $ports $internal {
         vss outp vss outn vss inp vss inn vss trimp vss trimn vss
-        cl trk rgn nbias vdda src tail emit
+        cl trk rgn dump nbias vdda src tail emit
     }
     return [list $yc $latch]
 }
@@ -559,9 +561,10 @@ proc internal_nets {rows extra ports} {
 # symmetric about the array's centre, with bit 0 and H side by side at the centre.
 proc trim_dac {} {
     size unit    sg13_hv_nmos w 1 l 20       ;# XMU*, XMUH, XMR*
-    size steer0  sg13_hv_nmos w 0.5 l 0.45   ;# XMS0*, XMS1*
-    size steer2  sg13_hv_nmos w 1 l 0.45     ;# XMS2*, XMS3*, XMT1 to XMT4
-    size steer4  sg13_hv_nmos w 2 l 0.45     ;# XMS4*
+    size steer0  sg13_hv_nmos w 0.3 l 0.45   ;# XMS0*
+    size steer1  sg13_hv_nmos w 0.6 l 0.45   ;# XMS1*
+    size steer2  sg13_hv_nmos w 1.2 l 0.45   ;# XMS2*, XMS3* and XMS4* as two and four
+    size gate    sg13_hv_nmos w 1 l 0.45     ;# XMT1 to XMT4
     size copy    sg13_hv_nmos w 1 l 1        ;# XMNR
     size sinker  sg13_hv_nmos w 5 l 0.5      ;# XMDD: four, 20 um
     size small   sg13_hv_nmos w 0.5 l 0.45   ;# XMV1N
@@ -593,11 +596,13 @@ proc trim_dac {} {
     }
 
     set steering {}
-    foreach bit {0 1 2 3 4} key {steer0 steer0 steer2 steer2 steer4} {
-        lappend steering [list $key busp trim\[$bit\] u$bit] [list $key busn tb$bit u$bit]
+    foreach bit {0 1 2 3 4} key {steer0 steer1 steer2 steer2 steer2} fingers {1 1 1 2 4} {
+        for {set i 0} {$i < $fingers} {incr i} {
+            lappend steering [list $key busp trim\[$bit\] u$bit] [list $key busn tb$bit u$bit]
+        }
     }
-    lappend steering {steer2 trimp trk busp} {steer2 trimn trk busn} \
-        {steer2 dummy trkb busp} {steer2 dummy trkb busn} {small trkb trk vss}
+    lappend steering {gate trimp trk busp} {gate trimn trk busn} \
+        {gate dummy trkb busp} {gate dummy trkb busn} {small trkb trk vss}
     lappend rows [list n vss $steering]
     lappend rows [list n vss {
         {sinker dummy dummy vss} {sinker dummy dummy vss} {copy pref nbias vss}
@@ -628,12 +633,13 @@ proc trim_dac {} {
 
 # FLIP-FLOPS
 proc ff_sense {} {
-    size tailn   sg13_hv_nmos w 10 l 0.45    ;# XM12: three, 30 um
-    size strobe  sg13_hv_nmos w 4 l 0.45     ;# XM11
+    size tailn   sg13_hv_nmos w 9 l 0.45     ;# XM12: five, 45 um
+    size strobe  sg13_hv_nmos w 6 l 0.45     ;# XM11
     size input   sg13_hv_nmos w 1 l 0.45     ;# XM1, XM2
     size crossn  sg13_hv_nmos w 2 l 0.45     ;# XM3, XM4
     size crossp  sg13_hv_pmos w 1 l 0.45     ;# XM5, XM6
-    size reset   sg13_hv_pmos w 0.5 l 0.45   ;# XM7 to XM10
+    size reset   sg13_hv_pmos w 0.5 l 0.45   ;# XM7, XM8
+    size resetx  sg13_hv_pmos w 1 l 0.45     ;# XM9, XM10
 
     set cell hipsar_ff_sense
     set ports {inp inn strobe qp qn nbias vdda vss}
@@ -643,6 +649,7 @@ proc ff_sense {} {
     stack $cell $ports $internal {
         {n vss {
             {tailn ts nbias vss} {tailn ts nbias vss} {tailn ts nbias vss}
+            {tailn ts nbias vss} {tailn ts nbias vss}
             {strobe t strobe ts}
             {input x1 inp t} {input x2 inn t}
             {crossn qp qn x1} {crossn qn qp x2}
@@ -650,33 +657,32 @@ proc ff_sense {} {
         {p vdda {
             {crossp qp qn vdda} {crossp qn qp vdda}
             {reset qp strobe vdda} {reset qn strobe vdda}
-            {reset x1 strobe vdda} {reset x2 strobe vdda}
+            {resetx x1 strobe vdda} {resetx x2 strobe vdda}
         }}
     } {} $order
     finish $cell $ports $internal $order
 }
 
+# Two inverter chains, one a side: thick-oxide nMOS, thin-oxide nMOS, then the pMOS rows
+# on vdda, on vddd thick and on vddd thin. strobe and nbias are ports with no device.
 proc ff_level {} {
-    size tailn   sg13_hv_nmos w 5 l 1        ;# XM7: two, 10 um
-    size small   sg13_hv_nmos w 0.5 l 0.45   ;# XM3 to XM6, XM9
-    size pull    sg13_hv_pmos w 2 l 0.45     ;# XM1, XM2
-    size smallp  sg13_hv_pmos w 0.5 l 0.45   ;# XM8
+    size firstn  sg13_hv_nmos w 0.3 l 0.45   ;# XMApN, XMAnN
+    size secondn sg13_hv_nmos w 2 l 0.45     ;# XMBpN, XMBnN
+    size thirdn  sg13_lv_nmos w 1 l 0.13     ;# XMCpN, XMCnN
+    size firstp  sg13_hv_pmos w 4 l 0.45     ;# XMApP, XMAnP
+    size secondp sg13_hv_pmos w 3 l 0.45     ;# XMBpP, XMBnP
+    size thirdp  sg13_lv_pmos w 2 l 0.13     ;# XMCpP, XMCnP
 
     set cell hipsar_ff_level
     set ports {inp inn strobe qp qn nbias vdda vddd vss}
-    set internal {f sb}
-    set order {qp inp vddd f nbias strobe sb vss vdda inn qn}
+    set internal {ap an bp bn}
+    set order {qp bp ap inp vddd vss strobe nbias vdda inn an bn qn}
     stack $cell $ports $internal {
-        {n vss {
-            {tailn f nbias vss} {tailn f nbias vss}
-            {small qp inp f} {small qn inn f}
-            {small qp sb f} {small qn sb f}
-            {small sb strobe vss}
-        }}
-        {p vddd {
-            {pull qp inp vddd} {pull qn inn vddd}
-            {smallp sb strobe vddd}
-        }}
+        {n vss {{firstn ap inp vss} {secondn bp ap vss} {secondn bn an vss} {firstn an inn vss}}}
+        {n vss {{thirdn qp bp vss} {thirdn qn bn vss}}}
+        {p vdda {{firstp ap inp vdda} {firstp an inn vdda}}}
+        {p vddd {{secondp bp ap vddd} {secondp bn an vddd}}}
+        {p vddd {{thirdp qp bp vddd} {thirdp qn bn vddd}}}
     } {} $order
     finish $cell $ports $internal $order
 }
@@ -717,83 +723,107 @@ proc bias {} {
 }
 
 # WAVEFORM GENERATOR
-# Rows from the bottom: thin-oxide nMOS and pMOS on vddd (delay line, phase gates and the
-# input inverters of the five level shifters), thick-oxide nMOS in two rows, thick-oxide
-# pMOS on vdda, and the two pMOS whose wells sit on vreg and vtr. The shifters are drawn
-# flat, their inner nodes named inb1 to inb5.
+# Rows from the bottom: thin-oxide nMOS and pMOS on vddd (delay line, phase gates, the
+# shifters' input inverters and pull-downs), thick-oxide nMOS in two rows (starved delay
+# sinks and shifter cascodes, then the phase logic and the replicas), thick-oxide pMOS on
+# vdda, and the two pMOS whose well sits on vtr. The four shifters are drawn flat, their
+# inner nodes named Lk_inb, Lk_na and Lk_nb. Devices wider than 4 um are split into fingers.
 proc wavegen {} {
-    size lvn03   sg13_lv_nmos w 0.3 l 0.13   ;# XMD*N, XMI2N, XMI3N, XMI5N
-    size lvn05   sg13_lv_nmos w 0.5 l 0.13   ;# XMI1N, XMN*N*, shifter M2
+    size lvn03   sg13_lv_nmos w 0.3 l 0.13   ;# XMD*N
+    size lvn05   sg13_lv_nmos w 0.5 l 0.13   ;# XMI1N, XMN*N*, XML*IN, XMI3N
+    size lvn2    sg13_lv_nmos w 2 l 0.13     ;# XML4DB
+    size lvn25   sg13_lv_nmos w 2.5 l 0.13   ;# XML2DB: two
+    size lvn3    sg13_lv_nmos w 3 l 0.13     ;# XML1DB, XML3DB, XML*DA
     size lvp03   sg13_lv_pmos w 0.3 l 0.13   ;# XMD*P
-    size lvp05   sg13_lv_pmos w 0.5 l 0.13   ;# XMI2P, XMI3P, XMI5P, XMN3P*
-    size lvp1    sg13_lv_pmos w 1 l 0.13     ;# XMI1P, shifter M1
-    size lvp2    sg13_lv_pmos w 2 l 0.13     ;# XMN1P*, XMN2P*, XMN4P*, XMN5P*
+    size lvp05   sg13_lv_pmos w 0.5 l 0.13   ;# XMI3P
+    size lvp1    sg13_lv_pmos w 1 l 0.13     ;# XMI1P, XMN1P*, XML*IP
+    size lvp2    sg13_lv_pmos w 2 l 0.13     ;# XMN2P*
     size starve  sg13_hv_nmos w 2 l 1        ;# XMD*S: two each, 4 um
-    size rep3    sg13_hv_nmos w 3 l 1        ;# XMR2
-    size rep25   sg13_hv_nmos w 2.5 l 1      ;# XMR4
+    size sink    sg13_hv_nmos w 4 l 1        ;# XMS3, XMR2: six each, 24 um
+    size rep     sg13_hv_nmos w 2.5 l 1      ;# XMR4: two, 5 um
     size keepn   sg13_hv_nmos w 0.3 l 1      ;# XMK1N, XMK2N
-    size hvn05   sg13_hv_nmos w 0.5 l 0.45   ;# XMV6N
-    size hvn1    sg13_hv_nmos w 1 l 0.45     ;# XMV1N, XMV2N, XMT4, XMV7N, XMV8N, XMC4
-    size hvn2    sg13_hv_nmos w 2 l 0.45     ;# XMT3, XMV5N*, XMC2, XMC3, XMC5, XMC6, XMC9
-    size hvn4    sg13_hv_nmos w 4 l 0.45     ;# XMT7, XMT8, shifter M3 and M4
+    size holdn   sg13_hv_nmos w 0.3 l 2      ;# XMH3, XMH6
+    size hvn05   sg13_hv_nmos w 0.5 l 0.45   ;# XMV6N, XMV9N
+    size hvn1    sg13_hv_nmos w 1 l 0.45     ;# XMV2N, XMF3, XMT4, XMT8, XMS2, XMV7N, XMV5N, XMV8N
+    size hvn2    sg13_hv_nmos w 2 l 0.45     ;# XMV1N, XMF7, XMT3, XMV8S, XMC3, XMC2, XMC9
+    size hvn3    sg13_hv_nmos w 3 l 0.45     ;# XMT7: two, 6 um
+    size hvn4    sg13_hv_nmos w 4 l 0.45     ;# XMC10, XMC5, XMC6, shifter cascodes in 4 um fingers
     size keepp   sg13_hv_pmos w 0.3 l 1      ;# XMK1P, XMK2P
-    size hvp1    sg13_hv_pmos w 1 l 0.45     ;# XMT6, XMV6P, XMV8P, XMR1, XMR3, shifter M5 and M6
-    size hvp2    sg13_hv_pmos w 2 l 0.45     ;# XMV1P, XMV2P, XMV5P*, XMC1, XMC7, XMC8
-    size hvp3    sg13_hv_pmos w 3 l 0.45     ;# XMV7P
-    size hvp4    sg13_hv_pmos w 4 l 0.45     ;# XMT1, XMT2, XMT5
-    size degen   rppd w 0.5 l 2 bar 0        ;# XRR1
+    size hvp1    sg13_hv_pmos w 1 l 0.45     ;# XMH4, XMH5, XMV6P, XMV8P, XMV9P
+    size hvp13   sg13_hv_pmos w 1.3 l 0.45   ;# shifter loads
+    size hvp2    sg13_hv_pmos w 2 l 0.45     ;# XMV2P, XMF1, XMH1, XMH2, XMS1, XMV5P, XMR3
+    size hvp4    sg13_hv_pmos w 4 l 0.45     ;# XMV1P, XMF5, XMT1, XMT2, XMV7P, XMC7, XMC8; XMT5, XMT6 as four, XMR1 as two
+    size degen   rppd w 4 l 2 bar 0          ;# XRR1
     size level   cap_cmim w 23 l 23          ;# XCR1, XCR2
 
-    # shifter k: input, out, outb
-    set shifters {1 {prise prv setb} 2 {pfall pfv resb} 3 {trw trwv trwb} 4 {sin sinv sinb} 5 {park parkv nparkv}}
-
+    # delay line and phase gates
     set lvn {}
     set lvp {}
     set previous clk
-    foreach stage {1 2 3 4 5 6 7} {
+    foreach stage {1 2 3 4 5 6} {
         lappend lvn [list lvn03 dl$stage $previous dn$stage]
         lappend lvp [list lvp03 dl$stage $previous vddd]
         set previous dl$stage
     }
-    lappend lvn {lvn05 clkb clk vss} {lvn03 d1b dl4 vss} {lvn03 d2 dl7 vss} \
-        {lvn05 prise clkb vss} {lvn05 prise dl4 vss} {lvn05 pfall clk vss} {lvn05 pfall d1b vss} \
-        {lvn03 s1b dl2 vss} {lvn05 sin dl1 N3_x} {lvn05 N3_x s1b vss} \
-        {lvn05 rst clkb vss} {lvn05 rst d2 vss} {lvn05 trw dl7 vss} {lvn05 trw park vss}
-    lappend lvp {lvp1 clkb clk vddd} {lvp05 d1b dl4 vddd} {lvp05 d2 dl7 vddd} \
-        {lvp2 N1_x clkb vddd} {lvp2 prise dl4 N1_x} {lvp2 N2_x clk vddd} {lvp2 pfall d1b N2_x} \
-        {lvp05 s1b dl2 vddd} {lvp05 sin dl1 vddd} {lvp05 sin s1b vddd} \
-        {lvp2 N4_x clkb vddd} {lvp2 rst d2 N4_x} {lvp2 N5_x dl7 vddd} {lvp2 trw park N5_x}
+    lappend lvn {lvn05 clkb clk vss} {lvn05 prise clkb vss} {lvn05 prise dl4 vss} \
+        {lvn05 pfall clk vss} {lvn05 pfall dl5 vss} {lvn05 trwn dl6 vss}
+    lappend lvp {lvp1 clkb clk vddd} {lvp1 N1_x clkb vddd} {lvp1 prise dl4 N1_x} \
+        {lvp2 N2_x clk vddd} {lvp2 pfall dl5 N2_x} {lvp05 trwn dl6 vddd}
 
+    # shifter k: input, out a, out b, cascode fingers of a and b, pull-down of b
+    set shifters {
+        1 {prise prv setb 3 3 {lvn3}}
+        2 {pfall pfv resb 3 5 {lvn25 lvn25}}
+        3 {trwn trwb trwv 3 3 {lvn3}}
+        4 {park parkv nparkv 3 2 {lvn2}}
+    }
     set starved {}
-    foreach stage {1 2 3 4 5 6 7} {
+    foreach stage {1 2 3 4 5 6} {
         lappend starved [list starve dn$stage nbias vss] [list starve dn$stage nbias vss]
     }
     set hvp {}
-    foreach {k nets} $shifters {
-        lassign $nets in out outb
-        lappend lvn [list lvn05 inb$k $in vss]
-        lappend lvp [list lvp1 inb$k $in vddd]
-        lappend starved [list hvn4 $outb $in vss] [list hvn4 $out inb$k vss]
-        lappend hvp [list hvp1 $outb $out vdda] [list hvp1 $out $outb vdda]
+    foreach {k spec} $shifters {
+        lassign $spec in a b fingers_a fingers_b pulldown
+        lappend lvn [list lvn05 L${k}_inb $in vss] [list lvn3 L${k}_na L${k}_inb vss]
+        foreach key $pulldown {lappend lvn [list $key L${k}_nb $in vss]}
+        lappend lvp [list lvp1 L${k}_inb $in vddd]
+        for {set i 0} {$i < $fingers_a} {incr i} {lappend starved [list hvn4 $a vddd L${k}_na]}
+        for {set i 0} {$i < $fingers_b} {incr i} {lappend starved [list hvn4 $b vddd L${k}_nb]}
+        lappend hvp [list hvp13 $b $a vdda] [list hvp13 $a $b vdda]
     }
+
     set phases {
-        {hvn1 setp setb vss} {hvn1 resp resb vss} {hvn2 trk resp vss} {hvn1 trk parkv vss}
-        {hvn4 rgn setp rx} {hvn4 rx nparkv vss} {keepn rgn trk vss} {keepn trk rgn vss}
-        {hvn2 pg rgn V5_x} {hvn2 V5_x nparkv vss} {hvn05 ag trwb vss} {hvn1 strobe sinv vss}
-        {hvn2 cl pgb vreg} {hvn1 pgb pg vss} {hvn2 cl pg cg} {hvn2 cg rst vss} {hvn1 cl park vss}
-        {hvn2 vtr ag cm} {hvn2 cm trk cl} {rep3 vtr nbias vss} {rep25 vreg nbias vss}
+        {hvn2 setp setb vss} {hvn1 resp resb vss} {hvn1 trkf resp vss} {hvn2 rgnf setp vss}
+        {keepn rgnf trkf vss} {keepn trkf rgnf vss} {hvn2 trk resp vss} {hvn1 trk parkv vss}
+        {holdn trk rgnf vss} {hvn3 rgn setp vss} {hvn3 rgn setp vss} {hvn1 rgn parkv vss}
+        {holdn rgn trkf vss} {hvn1 sd rgn sn} {hvn1 strobe sd vss} {hvn1 pg rgnf vss}
+        {hvn05 ag trwb vss} {hvn1 pgb pg vss} {hvn2 pgb setp vss} {hvn05 dump nparkv vss}
+        {hvn2 cl pgb vreg} {hvn2 cl pg cg} {hvn4 cl setp cg} {hvn2 cg trwb vss}
+        {hvn4 vtr ag cm} {hvn4 cm trkf cl}
+        {rep vreg nbias vss} {rep vreg nbias vss}
     }
-    lappend hvp {hvp2 setp setb vdda} {hvp2 resp resb vdda} {hvp4 tu setb vdda} {hvp4 trk parkv tu} \
-        {hvp4 rgn resb vdda} {hvp1 rgn nparkv vdda} {keepp rgn trk vdda} {keepp trk rgn vdda} \
-        {hvp2 pg rgn vdda} {hvp2 pg nparkv vdda} {hvp1 ag trwb vdda} {hvp3 strobe sinv vdda} \
-        {hvp1 pgb pg vdda} {hvp1 vtrd vtr vdda} {hvp1 vreg vreg vdda}
+    foreach i {1 2 3 4 5 6} {
+        lappend phases {sink sn nbias vss}
+    }
+    foreach i {1 2 3 4 5 6} {
+        lappend phases {sink vtr nbias vss}
+    }
+    lappend hvp {hvp4 setp setb vdda} {hvp2 resp resb vdda} {hvp2 trkf setb vdda} {hvp4 rgnf resb vdda} \
+        {keepp rgnf trkf vdda} {keepp trkf rgnf vdda} {hvp4 tu setb vdda} {hvp4 trk parkv tu} \
+        {hvp2 hu rgnf vdda} {hvp2 trk parkv hu} {hvp1 hr trkf vdda} {hvp1 rgn parkv hr}
+    foreach i {1 2 3 4} {
+        lappend hvp {hvp4 ru resb vdda} {hvp4 rgn parkv ru}
+    }
+    lappend hvp {hvp2 sd rgn vdda} {hvp4 strobe sd vdda} {hvp2 pg rgnf vdda} {hvp1 ag trwb vdda} \
+        {hvp1 pgb pg vdda} {hvp1 dump nparkv vdda} {hvp4 vtrd vtr vdda} {hvp4 vtrd vtr vdda} \
+        {hvp2 vreg vreg vdda}
 
     set rows [list [list n vss $lvn] [list p vddd $lvp] [list n vss $starved] [list n vss $phases] \
-        [list p vdda $hvp] {p vreg {{hvp2 cl pg vreg}}} {p vtr {{hvp2 cp trwb vtr} {hvp2 cl rgn cp}}}]
+        [list p vdda $hvp] {p vtr {{hvp4 cp trwb vtr} {hvp4 cl rgnf cp}}}]
     set top {vtrd vtr vreg vdda vss}
 
     set cell hipsar_wavegen
-    set ports {clk park cl trk rgn strobe nbias vdda vddd vss}
+    set ports {clk park cl trk rgn strobe dump nbias vdda vddd vss}
     set internal [internal_nets $rows $top $ports]
     lassign [stack $cell $ports $internal $rows $top] y right
     set last c[llength $rows]
