@@ -113,7 +113,7 @@ proc channel {name nets y} {
 
 # Metal1 stub from a terminal at (x, y) to the net's track in a channel, with a via
 proc connect {net channel x y} {
-    global tracks rights
+    global tracks rights lefts
     if {![dict exists $tracks $channel $net]} {error "channel $channel has no track for $net"}
     set track [dict get $tracks $channel $net]
     vertical $x $y $track
@@ -122,6 +122,9 @@ proc connect {net channel x y} {
         if {![dict exists $rights $key] || [dict get $rights $key] < $x} {
             dict set rights $key $x
         }
+    }
+    if {![dict exists $lefts $net] || [dict get $lefts $net] > $x} {
+        dict set lefts $net $x
     }
 }
 
@@ -144,7 +147,7 @@ proc reach {net y x} {
 # net's highest track, and the port labels sit at the feet on plain metal1, clear of the
 # vias.
 proc finish {cell ports internal {order {}}} {
-    global spans channels rights pitch
+    global spans channels rights lefts local pitch
     if {$order eq {}} {set order [concat $ports $internal]}
     foreach net [concat $ports $internal] {
         if {$net ni $order} {error "$cell: net $net has no spine"}
@@ -164,10 +167,44 @@ proc finish {cell ports internal {order {}}} {
             lappend seen $net
         }
     }
+    # local risers, moved left past any riser they would meet
+    set risers {}
+    foreach net $local {
+        if {![dict exists $lefts $net]} {error "$cell: local net $net has no stub"}
+        set heights {}
+        foreach {key right} $lines {
+            if {[lindex $key 0] eq $net} {lappend heights [lindex $key 1]}
+        }
+        set low [tcl::mathfunc::min {*}$heights]
+        set high [tcl::mathfunc::max {*}$heights]
+        set x [expr {[dict get $lefts $net] - 0.6}]
+        set moved 1
+        while {$moved} {
+            set moved 0
+            foreach {other entry} $risers {
+                lassign $entry xo lo hi
+                if {abs($xo - $x) < 0.59 && $low < $hi + 0.6 && $high > $lo - 0.6} {
+                    set x [expr {$xo - 0.6}]
+                    set moved 1
+                }
+            }
+        }
+        dict set risers $net [list $x $low $high]
+        if {$high > $low} {
+            rect metal3 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
+        }
+    }
+
     set strap 0.55
     set heights {}
     foreach {key right} $lines {
         lassign $key net y
+        if {[dict exists $risers $net]} {
+            set x [lindex [dict get $risers $net] 0]
+            rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+            square via2 $x $y 0.3
+            continue
+        }
         set x [expr {0.5 + [lsearch -exact $order $net] * $pitch}]
         if {$x < 0.5} {error "$cell: net $net has no spine"}
         rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
@@ -177,6 +214,10 @@ proc finish {cell ports internal {order {}}} {
 
     set index 0
     foreach net $order {
+        if {[dict exists $risers $net]} {
+            incr index
+            continue
+        }
         set x [expr {0.5 + $index * $pitch}]
         set first [lsearch -exact $order $net]
         set top [expr {[dict exists $heights $net] ? [dict get $heights $net] : 1.0}]
@@ -199,20 +240,38 @@ proc finish {cell ports internal {order {}}} {
 
     set index 0
     foreach net $ports {
-        set x [expr {0.5 + [lsearch -exact $order $net] * $pitch}]
-        box [format %.3fum $x] 0.15um [format %.3fum $x] 0.15um
-        label $net c metal1
+        if {[dict exists $risers $net]} {
+            lassign [dict get $risers $net] x low
+            set x [expr {$x + 0.3}]
+            box [format %.3fum $x] [format %.3fum $low] [format %.3fum $x] [format %.3fum $low]
+            label $net c metal2
+        } else {
+            set x [expr {0.5 + [lsearch -exact $order $net] * $pitch}]
+            box [format %.3fum $x] 0.15um [format %.3fum $x] 0.15um
+            label $net c metal1
+        }
         port make [incr index]
     }
 }
 
 proc start {cell} {
-    global tracks channels rights spans
+    global tracks channels rights lefts spans local
     load $cell
     set tracks {}
     set channels {}
     set rights {}
+    set lefts {}
     set spans {}
+    set local {}
+}
+
+# Nets wired where their devices are instead of on a spine at the cell's edge: each track
+# starts just left of the net's leftmost stub, and a metal3 riser there joins the tracks.
+# Meant for the fast nets, whose spine and long tracks were most of their capacitance.
+# A port label sits on the lowest track, beside the riser's via.
+proc local {nets} {
+    global local
+    set local $nets
 }
 
 proc save_gds {cell} {
@@ -282,6 +341,7 @@ proc comparator {} {
     set ports {inp inn outp outn cl trk rgn dump trimp trimn nbias vdda vss}
     set internal {src tail emit}
     start $cell
+    local {outp outn}
     file delete $::output/$cell.marks
     # origin of the device rows, clear of the fifteen spines
     set x0 14.0
@@ -628,6 +688,7 @@ proc trim_dac {} {
     set ports {trim[4] trim[3] trim[2] trim[1] trim[0] trk trimp trimn nbias vdda vddd vss}
     set internal {tb0 tb1 tb2 tb3 tb4 busp busn u0 u1 u2 u3 u4 unitbias pref dummy trkb}
     stack $cell $ports $internal $rows
+    local {u0 u1 u2 u3 u4}
     finish $cell $ports $internal
 }
 
@@ -660,6 +721,7 @@ proc ff_sense {} {
             {resetx x1 strobe vdda} {resetx x2 strobe vdda}
         }}
     } {} $order
+    local {qp qn x1 x2}
     finish $cell $ports $internal $order
 }
 
@@ -684,6 +746,7 @@ proc ff_level {} {
         {p vddd {{secondp bp ap vddd} {secondp bn an vddd}}}
         {p vddd {{thirdp qp bp vddd} {thirdp qn bn vddd}}}
     } {} $order
+    local {qp qn ap an bp bn}
     finish $cell $ports $internal $order
 }
 
@@ -844,6 +907,7 @@ proc wavegen {} {
         connect vdda $last {*}[dict get $pins C2]
         set xc [expr {$xc + 2 * $half + 13.0}]
     }
+    local {trk rgn cl trkf rgnf}
     finish $cell $ports $internal
 }
 
