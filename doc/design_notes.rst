@@ -162,6 +162,28 @@ Offset and trim
   about 5 mV. Each trial now converts twice and reads the second code only, as a tester would after
   a change of trim. That the first conversion after reset is the cause is likely but not confirmed.
 
+- The first-cut trim DAC switched its units off outside track, so the units' drains discharged
+  every period and the step from code 15 to 16 was 1.5 mV against 0.5 mV from 16 to 17. The units
+  are now steered to a dummy node outside track and never switch off (cells/gen_trim_dac.py).
+- With that DAC the steps at the bit-3 carries (7 to 8, 15 to 16, 23 to 24) were 16% above the
+  mean on the nominal die and up to 27% on a mismatch sample, because the steering switches were
+  0.5, 0.5, 1, 1 and 2 um wide for groups of 1 to 16 units, so each group's node carried another
+  capacitance per unit into the buses at the start of track. The switches are now 0.3, 0.6, 1.2,
+  2.4 and 4.8 um, and the largest nominal step error is 7% (DAC charge per code from
+  ``benches/trim_steps.py``'s deck, tt, schematic). A lower dummy level changed nothing.
+- One mismatch sample of the DAC deck had no initial operating point. The deck sets
+  ``rshunt=1e10`` as the core decks do.
+- On the fourth core the trip point at trim code 0 still moves by 0.1 to 0.2 mV from one settled
+  period to the next after park, because V_tr steps by about 1 mV across park and the trim current
+  is largest there. Two frames then split their settled decisions, and the bisection stopped with
+  no majority. Such frames are now read by the majority of their resolved decisions, and a tie by
+  the later period.
+- A sample of the offset bench cost about 150 s at tt in one ngspice session (about 30 frames of
+  five periods, 0.13 s a simulated ns, most of it in device evaluation: 1631 equations). A looser
+  ``reltol=2e-3`` made the latch's npn13G2 fail with a time step too small, so the tolerances stay
+  at the defaults and the readings take coarser resolutions where the figure allows: 0.2 mV in the
+  search's comparison of two codes, 0.15 mV after trim and 0.8 mV before trim.
+
 Fourth waveform generator
 -------------------------
 

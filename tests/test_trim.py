@@ -74,10 +74,12 @@ def test_known_codes_both_signs():
 
 
 def test_input_is_half_step_against_the_code():
-    result = trim.search(converter_stub(1.0))
+    result = trim.search(converter_stub(1.0), step_mv=0.8)
     assert {input_mv for _, input_mv, _ in result.trials[:5]} == {-0.4}
-    result = trim.search(converter_stub(1.0, polarity=-1), polarity=-1)
+    result = trim.search(converter_stub(1.0, polarity=-1), step_mv=0.8, polarity=-1)
     assert {input_mv for _, input_mv, _ in result.trials[:5]} == {0.4}
+    result = trim.search(converter_stub(1.0))
+    assert {input_mv for _, input_mv, _ in result.trials[:5]} == {-trim.STEP_MV / 2}
 
 
 def test_binary_search_alone_takes_five_trials():
