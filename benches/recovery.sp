@@ -372,6 +372,8 @@ let trip0_mv = trips[0] * 1e3
 let trip16_mv = trips[2] * 1e3
 let trip31_mv = trips[1] * 1e3
 let mid_code_error_mv = (trips[2] - (trips[0] + trips[1]) / 2) * 1e3
+* A trip that no staircase crossed prints as 0 mV, so the count of those found goes beside it.
+let trips_found = found[0] + found[1] + found[2]
 let vtr_settle_ns = (edges[settle_tr] - edges[0]) * 1e9
 let nbias_settle_ns = (edges[settle_nb] - edges[0]) * 1e9
 let vtr_park_step_mv = step * 1e3
@@ -385,6 +387,7 @@ echo "trip0_mv = $&trip0_mv"
 echo "trip16_mv = $&trip16_mv"
 echo "trip31_mv = $&trip31_mv"
 echo "mid_code_error_mv = $&mid_code_error_mv"
+echo "trips_found = $&trips_found"
 echo "vtr_settle_ns = $&vtr_settle_ns"
 echo "nbias_settle_ns = $&nbias_settle_ns"
 echo "vtr_park_step_mv = $&vtr_park_step_mv"

@@ -87,6 +87,7 @@ def test_trip_points_from_the_staircases(ideal):
     assert ideal['trip31_mv'] == pytest.approx(-14.0, abs=0.01)
     assert ideal['trip16_mv'] == pytest.approx(-2.0, abs=0.01)
     assert ideal['mid_code_error_mv'] == pytest.approx(-1.0, abs=0.01)
+    assert ideal['trips_found'] == 3
 
 
 def test_margin_and_hold_follow_the_decision_window(ideal):
@@ -110,6 +111,7 @@ def test_settling_of_an_exponential_replica(ideal):
 def test_reversed_trim_bus_fails(tmp_path):
     figures = run_bench(tmp_path, code='reversed')
     assert figures['errors'] >= 4
+    assert figures['trips_found'] == 2
     assert figures['trip0_mv'] == pytest.approx(12.0, abs=0.01)
 
 
