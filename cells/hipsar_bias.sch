@@ -19,7 +19,7 @@ T {nbias diode: 5 fingers of 2u/1u, 2 uA each} 40 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=R1 w=0.5e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 420 30 0 1 {name=l6 sig_type=std_logic lab=nbias}
-T {filter 5k: 20k with the mirror gates held nbias off by 0.1 mV for 50 ns at fast} 460 45 0 0 0.15 0.15 {}
+T {filter 5k: with 20k nbias took 50 ns to settle to 0.1 mV at fast} 460 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 1 {name=l7 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 840 30 0 1 {name=l8 sig_type=std_logic lab=vss}

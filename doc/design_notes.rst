@@ -197,3 +197,54 @@ park. Park takes the tail off the input pair and the latch. The figures below ar
   gave one error at slow and ten at fast. At fast the reset became too short for the outputs and
   the flip-flop precharge, and the trip points moved to 18 and 0 mV. It was taken out, and track
   still starts about 1.7 ns after clk at slow.
+- With the 20 kOhm bias filter, nbias and the mirror gates on it (about 1.1 pF) had a time
+  constant near 25 ns, so at fast nbias and V_tr were still 0.13 to 0.15 mV from their final
+  values ten periods after the clock started. The filter is 5 kOhm now, and both settle to
+  0.1 mV within 15 to 30 ns at every corner, with no change to recovery.
+
+Recovery figures of this version (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - errors
+     - 0
+     - 0
+     - 0
+   * - setup_margin_ps
+     - 823
+     - 438
+     - 1070
+   * - vce_max_v
+     - 0.85
+     - 0.91
+     - 0.80
+   * - energy_pj (row scope, whole core)
+     - 2.65 (2.80)
+     - 2.24 (2.36)
+     - 3.18 (3.36)
+   * - trip0, trip16, trip31 (mV)
+     - 12, 0, -11
+     - 14, 0, -14
+     - 10, 0, -10
+   * - vtr_settle_ns, nbias_settle_ns
+     - 25, 15
+     - 25, 15
+     - 20, 30
+   * - vtr_park_step_mv
+     - 1.2
+     - 0.7
+     - 1.4
+   * - decp_hold_ps
+     - 2347
+     - 3201
+     - 1970
+
+The slow margin misses the 550 ps that the logic's input constraint of 4.45 ns assumes, although
+it meets the 400 ps limit. Track starts about 1.7 ns after clk at slow, later than the 1.5 ns
+planned, and the energy is about 2.5 times the plan's 1.05 pJ, because the shifters are still
+cross-coupled and the drivers were not resized.
