@@ -33,14 +33,14 @@ comes from the schematic run of ``signoff/hipsar.toml`` listed in the README.
      - serious
      - ff_level follows the monotonic outputs of ff_sense and does not regenerate on its own.
      - recovery (errors, setup_margin_ps), every corner
-     - met at tt and fast, open at slow (18 errors)
+     - met at tt, slow and fast (0 errors)
    * - DR3
      - A strobe at clk falling plus T/4 left 0.74 ns for both flip-flops at slow, less than the kit
        flip-flop's setup with a slow data edge.
      - serious
      - The strobe is clk falling plus t1, and decp must be valid 400 ps before the edge.
      - recovery.setup_margin_ps >= 400 ps, every corner
-     - met at tt and fast (607 and 846 ps), open at slow (0 ps)
+     - met at tt, slow and fast (823, 438 and 1070 ps)
    * - DR4
      - The strobe ended in the next track phase, and ff_sense's precharge kicked a tracking output
        by up to 1.1 mV input-referred, with the sign of the previous decision.
@@ -48,7 +48,7 @@ comes from the schematic run of ``signoff/hipsar.toml`` listed in the README.
      - The flip-flops precharge at clk rising plus t1, inside the reset that ends at t2, both taps
        from one delay line.
      - recovery errors after 128-LSB decisions, every corner
-     - met at tt and fast, open at slow
+     - met at tt, slow and fast
    * - DR5
      - The trim current flowed in every phase, so its weight and temperature law changed in
        regeneration, and at end codes it took more than I_Lmin from one output.
@@ -56,7 +56,7 @@ comes from the schematic run of ``signoff/hipsar.toml`` listed in the README.
      - The trim current flows only while trk is high. I_L is set above I_Lmin plus the largest
        trim current. The step is sized from its measured weight.
      - offset with 20 samples at every corner; recovery at trim codes 0, 16 and 31
-     - recovery met at codes 0 and 31 at tt and fast; offset open
+     - recovery met at codes 0, 16 and 31 at tt, slow and fast; offset open
    * - DR6
      - With two npn13G2 a side the latch gave 1.75 mV of offset, and its drift over temperature
        broke the 1.95 mV budget.
