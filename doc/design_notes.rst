@@ -248,3 +248,9 @@ The slow margin misses the 550 ps that the logic's input constraint of 4.45 ns a
 it meets the 400 ps limit. Track starts about 1.7 ns after clk at slow, later than the 1.5 ns
 planned, and the energy is about 2.5 times the plan's 1.05 pJ, because the shifters are still
 cross-coupled and the drivers were not resized.
+
+In the whole converter at tt (``signoff sim signoff/hipsar.toml converter_sine --corner tt``) this
+version read 17 codes with an amplitude of 112.8 LSB and 0.94 LSB of largest error, against
+0.18 LSB for the first cut and 34.7 LSB for the third version. The first decision after park is
+no longer stale, but the margin to the 1 LSB row is small and the cause of the larger error is not
+known yet. Linearity, offset and ripple have not been run with this version.
