@@ -9,16 +9,16 @@ xin_decp decp_buffered decp vddd vss sg13g2_buf_1
 
 * BRIDGES AND LOGIC
 * Each bridge and the logic model carry their delay explicitly, because the
-* XSPICE default of 1 ns would take a fifth of the clock period. The 150 ps of
-* the logic model stands for the registers' clock-to-output, so that clk to a
-* buffered output takes 0.27 ns at tt, as in the gate netlist (0.25 ns).
+* XSPICE default of 1 ns would take a fifth of the clock period. The deck sets
+* logic_delay for its corner, so that clk to a buffered output takes the SAR
+* logic timing budget of that corner (tt 0.35 ns, slow 0.6 ns, fast 0.25 ns).
 ainputs [%vd(clk vss) %vd(rst_n_buffered vss) %vd(decp_buffered vss) %vd(decn vss)]
 + [clk_d rst_n_d decp_d decn_d] hipsar_sar_threshold
 .model hipsar_sar_threshold adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
 alogic [clk_d rst_n_d decp_d decn_d]
 + [sample_d up_p6_d up_p5_d up_p4_d up_p3_d up_p2_d up_p1_d up_p0_d up_n6_d up_n5_d up_n4_d up_n3_d up_n2_d up_n1_d up_n0_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d] hipsar_sar_logic
-.model hipsar_sar_logic d_cosim simulation="$ROOT/build/cosim/hipsar_sar_cosim.so" delay=150p
+.model hipsar_sar_logic d_cosim simulation="$ROOT/build/cosim/hipsar_sar_cosim.so" delay={logic_delay}
 
 aoutputs [sample_d up_p6_d up_p5_d up_p4_d up_p3_d up_p2_d up_p1_d up_p0_d up_n6_d up_n5_d up_n4_d up_n3_d up_n2_d up_n1_d up_n0_d data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d]
 + [sample_logic up_p6_logic up_p5_logic up_p4_logic up_p3_logic up_p2_logic up_p1_logic up_p0_logic up_n6_logic up_n5_logic up_n4_logic up_n3_logic up_n2_logic up_n1_logic up_n0_logic data7_logic data6_logic data5_logic data4_logic data3_logic data2_logic data1_logic data0_logic valid_logic] hipsar_sar_level

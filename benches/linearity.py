@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'model'))
 
@@ -13,17 +14,43 @@ LSB = measure.LSB_V
 # Code centres inside the smallest full scale: the ends, mid-scale at +-0.5 and +-1.5 LSB, and
 # 1.5 LSB either side of the 63/64 and 191/192 transitions, which follow the largest DAC step.
 INPUTS = [k * LSB for k in (-115.5, -65.5, -62.5, -32.5, -1.5, -0.5, 0.5, 1.5, 32.5, 62.5, 65.5, 115.5)]
+INPUTS_A_RUN = 3
+PARALLEL_RUNS = 4
+
+
+def input_groups(inputs, size=INPUTS_A_RUN):
+    """Inputs split into runs; each run repeats its first input once, because the first code after reset is not read."""
+    if size < 1:
+        raise ValueError('a run needs at least one input')
+    return [[inputs[start]] + inputs[start:start + size] for start in range(0, len(inputs), size)]
+
+
+def convert_inputs(corner, code, delay_ns):
+    groups = input_groups(INPUTS)
+
+    def one(index):
+        codes = converterbench.convert(corner.directory, 'inputs%d' % index, corner.header, corner.netlist,
+                                       corner.vddd, groups[index], code, delay_ns)
+        return codes[1:]
+
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        results = list(pool.map(one, range(len(groups))))
+    return [value for codes in results for value in codes]
 
 
 def main():
     try:
         corner = spicerun.Corner()
-        result = trim.search(converterbench.trim_measure(corner.directory, corner.search_header(), corner.netlist,
-                                                         spicerun.SEARCH_VDDD))
+        delay_ns = converterbench.logic_delay_ns(corner.name)
+        search = converterbench.ConverterSession(corner.directory, 'search', corner.search_header(), corner.netlist,
+                                                 spicerun.SEARCH_VDDD, delay_ns)
+        try:
+            result = trim.search(converterbench.trim_measure(search))
+        finally:
+            search.close()
         print(result.report())
 
-        codes = converterbench.convert(corner.directory, 'inputs', corner.header, corner.netlist, corner.vddd,
-                                       INPUTS, result.code)
+        codes = convert_inputs(corner, result.code, delay_ns)
         print('# inputs_lsb %s' % ' '.join('%.1f' % (value / LSB) for value in INPUTS))
         print('# codes %s' % ' '.join(str(code) for code in codes))
         error = measure.endpoint_error(INPUTS, codes)

@@ -5,6 +5,7 @@ COSIM_DIR := $(RTL_ROOT)/build/cosim
 GATES_DIR := $(RTL_ROOT)/build/rtl
 COSIM_LIB := $(COSIM_DIR)/hipsar_sar_cosim.so
 GATES_SPICE := $(GATES_DIR)/hipsar_sar_gates.spice
+GATES_MODELS := $(GATES_DIR)/sg13g2_stdcell_functional.v
 
 RTL_SOURCES := $(RTL_ROOT)/rtl/hipsar_sar.sv
 COSIM_SOURCES := $(RTL_ROOT)/benches/hipsar_sar_cosim.sv $(RTL_SOURCES)
@@ -13,7 +14,7 @@ COSIM_SOURCES := $(RTL_ROOT)/benches/hipsar_sar_cosim.sv $(RTL_SOURCES)
 
 cosim: $(COSIM_LIB)
 
-gates: $(GATES_SPICE)
+gates: $(GATES_SPICE) $(GATES_MODELS)
 
 # COSIMULATION LIBRARY
 # vlnggen names its library after a .v source only and leaves ".so" for a
@@ -34,3 +35,11 @@ $(GATES_DIR)/hipsar_sar_gates.json: $(RTL_SOURCES) $(RTL_ROOT)/rtl/synth.tcl
 
 $(GATES_SPICE): $(GATES_DIR)/hipsar_sar_gates.json $(RTL_ROOT)/rtl/gates_to_spice.py
 	python3 $(RTL_ROOT)/rtl/gates_to_spice.py $< $(RTL_KIT)/spice/sg13g2_stdcell.spice $@
+
+# FUNCTIONAL CELL MODELS
+# Icarus rejects the kit's ifnone path delays, which are all zero, so a copy
+# without them serves the gate-netlist checks.
+$(GATES_MODELS): $(RTL_KIT)/verilog/sg13g2_stdcell.v $(RTL_ROOT)/rtl/rtl.mk
+	mkdir -p $(GATES_DIR)
+	sed '/^[[:space:]]*ifnone[[:space:]]*$$/{N;d}' $< > $@
+	! grep -q ifnone $@

@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'benches'))
 import corebench  # noqa: E402
 import converterbench  # noqa: E402
+import linearity  # noqa: E402
 import spicerun  # noqa: E402
 
 HEADER = """* tt
@@ -109,6 +110,192 @@ def test_converter_inputs_change_before_sampling():
     values = text.split()
     assert values[:2] == ['0', '1.300000']
     assert values[-2:] == ['55.100n', '1.150000']
+
+
+def test_converter_deck_stops_after_the_last_valid_pulse():
+    text = converterbench.deck('* header', '* cells', [0.0, 0.1, 0.2], 16, 0.45)
+    assert '.tran 20p 172.00n' in text
+    assert '.param logic_delay=0.45n' in text
+    assert '.param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0' in text
+
+
+def test_logic_delay_follows_the_corner():
+    delays = [converterbench.logic_delay_ns(corner) for corner in ('fast', 'tt', 'slow')]
+    assert delays == sorted(delays) and delays[0] < delays[-1]
+    with pytest.raises(spicerun.RunError):
+        converterbench.logic_delay_ns('nokit')
+
+
+@pytest.mark.parametrize('code', [-1, 32])
+def test_trim_code_outside_range_fails(code):
+    with pytest.raises(spicerun.RunError):
+        converterbench.trim_bits(code)
+
+
+def test_input_groups_repeat_their_first_input():
+    inputs = list(range(12))
+    groups = linearity.input_groups(inputs)
+    assert len(groups) == 4 and len(groups) <= linearity.PARALLEL_RUNS
+    assert groups[0] == [0, 0, 1, 2] and groups[-1] == [9, 9, 10, 11]
+    assert [value for group in groups for value in group[1:]] == inputs
+    assert linearity.input_groups([5, 6, 7, 8, 9], 3) == [[5, 5, 6, 7], [8, 8, 9]]
+
+
+# CONVERTER SESSION
+class FakeSession:
+    def __init__(self, directory, name, deck_text):
+        self.deck = deck_text
+        self.log = []
+        self.now_ns = 0.0
+
+    def run_to(self, stop_ns, first=False):
+        assert stop_ns > self.now_ns
+        self.now_ns = stop_ns
+        self.log.append(('run' if first else 'resume', round(stop_ns, 3)))
+
+    def alter(self, source, value):
+        self.log.append((source, round(value, 4), round(self.now_ns, 3)))
+
+    def command(self, lines):
+        self.log.append(('command',))
+        return []
+
+    def close(self):
+        self.log.append(('close',))
+
+
+@pytest.fixture
+def converter_session(monkeypatch):
+    sessions = []
+
+    def fake_session(directory, name, deck_text):
+        sessions.append(FakeSession(directory, name, deck_text))
+        return sessions[-1]
+
+    made = {}
+
+    def fake_codes(path, vddd):
+        # one code a conversion read so far, each conversion's own index
+        conversion = int((sessions[-1].now_ns - converterbench.FIRST_VALID_NS) // converterbench.CONVERSION_NS)
+        return made.get('codes', list(range(conversion + 1)))
+
+    monkeypatch.setattr(converterbench, 'Session', fake_session)
+    monkeypatch.setattr(converterbench, 'read_codes', fake_codes)
+    converter = converterbench.ConverterSession('/tmp', 'search', '* header', '* cells', 1.2, 0.35)
+    return converter, sessions, made
+
+
+def test_session_reads_one_conversion_a_trial_after_the_first(converter_session):
+    converter, sessions, _ = converter_session
+    assert converter.convert(16, -0.4e-3) == 1
+    assert converter.convert(24, -0.4e-3) == 2
+    log = sessions[0].log
+    assert log[0] == ('run', 72.0) and log[1] == ('resume', 122.0)
+    # the new trim code is set right after the previous code is read, while the comparator is parked
+    trims = [entry for entry in log if entry[0].startswith('vtrim')]
+    assert trims == [('vtrim4', 1.2, 122.0), ('vtrim3', 1.2, 122.0), ('vtrim2', 0.0, 122.0),
+                     ('vtrim1', 0.0, 122.0), ('vtrim0', 0.0, 122.0)]
+    assert log[-2] == ('resume', 172.0)
+    assert '.param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0' in sessions[0].deck
+    assert 'vinp_source vinp_source 0 dc 1.249800' in sessions[0].deck
+
+
+def test_session_same_code_alters_nothing(converter_session):
+    converter, sessions, _ = converter_session
+    converter.convert(16, 0.0)
+    converter.convert(16, 0.0)
+    assert not [entry for entry in sessions[0].log if entry[0].startswith('v')]
+
+
+def test_session_new_input_skips_one_conversion(converter_session):
+    converter, sessions, _ = converter_session
+    converter.convert(16, 0.0)
+    assert converter.convert(16, 0.1) == 3
+    log = sessions[0].log
+    # conversion 2 samples while the input would change, so conversion 3 is read
+    assert ('resume', 155.0) in log
+    assert ('vinp_source', 1.3, 155.0) in log and ('vinn_source', 1.2, 155.0) in log
+    assert log[-2] == ('resume', 222.0)
+
+
+def test_session_wrong_code_count_fails(converter_session):
+    converter, _, made = converter_session
+    made['codes'] = [7]
+    with pytest.raises(spicerun.RunError):
+        converter.convert(16, 0.0)
+
+
+def test_trim_measure_gives_one_code_a_trial(converter_session):
+    converter, sessions, _ = converter_session
+    measure_codes = converterbench.trim_measure(converter)
+    assert measure_codes(8, -0.4) == [1]
+    assert measure_codes(12, -0.4) == [2]
+    assert 'vinp_source vinp_source 0 dc 1.249800' in sessions[0].deck
+
+
+RC_DECK = """rc
+vin in 0 dc 0
+r1 in out 10k
+c1 out 0 1p
+.save v(out)
+.tran 50p 100n
+.end
+"""
+
+
+def test_ngspice_session_alters_and_stops(tmp_path):
+    session = converterbench.Session(str(tmp_path), 'rc', RC_DECK)
+    try:
+        session.run_to(10, first=True)
+        session.alter('vin', 1.0)
+        session.run_to(20)
+        answer = session.command(['print v(out)[length(v(out))-1] time[length(time)-1]'])
+    finally:
+        session.close()
+    values = dict(line.split(' = ') for line in answer if ' = ' in line)
+    assert float(values['time[length(time)-1]']) == pytest.approx(20e-9, rel=1e-6)
+    assert float(values['v(out)[length(v(out))-1]']) == pytest.approx(1 - 2.718281828 ** -1, abs=0.01)
+
+
+def test_ngspice_session_error_fails(tmp_path):
+    session = converterbench.Session(str(tmp_path), 'rc', RC_DECK)
+    try:
+        with pytest.raises(spicerun.RunError):
+            session.command(['alter nothing dc = 1'])
+    finally:
+        session.close()
+
+
+def test_ngspice_session_stop_must_advance(tmp_path):
+    session = converterbench.Session(str(tmp_path), 'rc', RC_DECK)
+    try:
+        session.run_to(10, first=True)
+        with pytest.raises(spicerun.RunError):
+            session.run_to(5)
+    finally:
+        session.close()
+
+
+def test_ngspice_session_stop_past_the_end_fails(tmp_path):
+    session = converterbench.Session(str(tmp_path), 'rc', RC_DECK)
+    try:
+        with pytest.raises(spicerun.RunError):
+            session.run_to(200, first=True)
+    finally:
+        session.close()
+
+
+def test_ngspice_session_times_out(tmp_path):
+    session = converterbench.Session(str(tmp_path), 'rc', RC_DECK.replace('.tran 50p 100n', '.tran 1f 1m 0 1f'),
+                                     timeout=2)
+    with pytest.raises(spicerun.RunError):
+        session.run_to(1e6, first=True)
+    assert session.process.poll() is not None
+
+
+def test_missing_simulator_fails(tmp_path):
+    with pytest.raises(spicerun.RunError):
+        converterbench.Session(str(tmp_path), 'rc', RC_DECK, program=('no-such-simulator',))
 
 
 @pytest.mark.parametrize('line', [

@@ -3,23 +3,35 @@ import random
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import converterbench  # noqa: E402
+
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+CELL_MODELS = KIT / "libs.ref" / "sg13g2_stdcell" / "verilog"
 CASE = ROOT / "tests" / "cases" / "logic_conversion.sp"
+BENCH = ROOT / "tests" / "cases" / "logic_bench.sv"
 RUNS = ROOT / "build" / "tests" / "logic"
 
 NETLISTS = {
     "cosim": (ROOT / "benches" / "hipsar_sar_cosim.spice", "hipsar_sar_cosim"),
     "gates": (ROOT / "build" / "rtl" / "hipsar_sar_gates.spice", "hipsar_sar_gates"),
 }
+VERILOG = {
+    "rtl": [ROOT / "rtl" / "hipsar_sar.sv"],
+    "gates": [ROOT / "build" / "rtl" / "hipsar_sar_gates.v", ROOT / "build" / "rtl" / "sg13g2_stdcell_functional.v",
+              CELL_MODELS / "sg13g2_udp.v"],
+}
 CORNERS = {
     "tt": {"mos": "mos_tt", "temp": 27, "vddd": 1.2},
     "slow": {"mos": "mos_ss", "temp": -40, "vddd": 1.08},
+    "fast": {"mos": "mos_ff", "temp": 85, "vddd": 1.32},
 }
 
 PERIOD_NS = 5.0
@@ -28,10 +40,12 @@ EDGE_NS = 0.05
 RESET_EDGES = 2
 PERIODS = 10
 CODES = (0xA5, 0x5A, 0xFF, 0x00)
-# Every group raised on either side and every data bit at either level at tt.
-# The slow corner simulates about four times slower, so it gets one conversion.
-GATE_CODES = {"tt": (0xA5, 0x5A), "slow": (0x5A,)}
 SEED = 7
+# Every group raised on either side and every data bit at either level, then random codes
+FUNCTIONAL_CODES = CODES + tuple(random.Random(SEED).randrange(256) for _ in range(12))
+# One gate-level transistor run, at the slow library where the clock-to-output paths are longest
+GATE_CORNER = "slow"
+GATE_CODES = (0x5A,)
 
 DAC = [f"up_p{i}" for i in range(6, -1, -1)] + [f"up_n{i}" for i in range(6, -1, -1)]
 DATA = [f"data{i}" for i in range(7, -1, -1)]
@@ -39,6 +53,9 @@ OUTPUTS = ["sample"] + DAC + DATA + ["valid"]
 
 POWER_BUDGET_UW = 250.0
 DAC_DELAY_LIMIT_NS = {"tt": 0.3, "slow": 0.45}
+# clk to up_p, up_n and sample at the pins, from the SAR logic timing of the architecture
+COSIM_DELAY_NS = {"tt": 0.35, "slow": 0.6, "fast": 0.25}
+COSIM_DELAY_TOLERANCE_NS = 0.03
 
 
 # REFERENCE SEQUENCE
@@ -169,7 +186,7 @@ def check_waves(waves, codes, vddd):
 
 # SIMULATION
 def tools_present():
-    for tool in ("ngspice", "verilator", "yosys", "make"):
+    for tool in ("ngspice", "verilator", "yosys", "make", "iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     assert (KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").is_file(), "kit cells missing"
 
@@ -223,6 +240,7 @@ def run_conversions(netlist, corner, codes=CODES):
         f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         f".temp {settings['temp']}",
         f".param vddd={vddd}",
+        f".param logic_delay={converterbench.logic_delay_ns(corner)}n",
         "",
     ])
     (folder / "deck.sp").write_text(f"{title}\n{header}{body}")
@@ -258,25 +276,182 @@ def report(label, delays, power):
     print(f"\n{label}: clk to {timing}; vddd {power['power_uw']:.1f} uW, clock source {power['clock_power_uw']:.1f} uW")
 
 
-def test_cosim_conversions(built):
-    waves, power, vddd = run_conversions("cosim", "tt")
-    failures, delays = check_waves(waves, CODES, vddd)
-    report("cosim tt", delays, power)
-    assert not failures, "\n".join(failures[:20])
-    assert delays["dac"] < DAC_DELAY_LIMIT_NS["tt"]
-
-
-@pytest.mark.parametrize("corner", ["tt", "slow"])
-def test_gate_conversions(built, corner):
-    codes = GATE_CODES[corner]
-    waves, power, vddd = run_conversions("gates", corner, codes)
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_cosim_delay_follows_corner(built, corner):
+    codes = (0xA5,)
+    waves, power, vddd = run_conversions("cosim", corner, codes)
     failures, delays = check_waves(waves, codes, vddd)
-    report(f"gates {corner}", delays, power)
+    report(f"cosim {corner}", delays, power)
     assert not failures, "\n".join(failures[:20])
-    assert delays["dac"] < DAC_DELAY_LIMIT_NS[corner]
-    assert delays["sample"] < DAC_DELAY_LIMIT_NS[corner]
-    if corner == "tt":
-        assert 0 < power["power_uw"] < POWER_BUDGET_UW
+    for group in ("dac", "sample"):
+        assert delays[group] == pytest.approx(COSIM_DELAY_NS[corner], abs=COSIM_DELAY_TOLERANCE_NS), group
+
+
+def test_gate_conversions(built):
+    waves, power, vddd = run_conversions("gates", GATE_CORNER, GATE_CODES)
+    failures, delays = check_waves(waves, GATE_CODES, vddd)
+    report(f"gates {GATE_CORNER}", delays, power)
+    assert not failures, "\n".join(failures[:20])
+    assert delays["dac"] < DAC_DELAY_LIMIT_NS[GATE_CORNER]
+    assert delays["sample"] < DAC_DELAY_LIMIT_NS[GATE_CORNER]
+    assert 0 < power["power_uw"] < POWER_BUDGET_UW
+
+
+# FUNCTIONAL CONVERSIONS IN ICARUS
+def read_trace(text):
+    """Output changes printed by logic_bench.sv: time in ns and the level of every output and clk."""
+    events = []
+    finished = False
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or "$finish" in line:
+            continue
+        if fields[0] == "end":
+            finished = True
+            continue
+        if len(fields) != 7 or not fields[0].isdigit():
+            raise ValueError(f"trace line {number} is garbled: {line!r}")
+        clk, sample, up_p, up_n, data, valid = fields[1:]
+        bits = clk + sample + up_p + up_n + data + valid
+        if [len(clk), len(sample), len(up_p), len(up_n), len(data), len(valid)] != [1, 1, 7, 7, 8, 1] \
+                or set(bits) - set("01xz"):
+            raise ValueError(f"trace line {number} is garbled: {line!r}")
+        state = {"clk": clk, "sample": sample, "valid": valid}
+        state.update({f"up_p{6 - i}": level for i, level in enumerate(up_p)})
+        state.update({f"up_n{6 - i}": level for i, level in enumerate(up_n)})
+        state.update({f"data{7 - i}": level for i, level in enumerate(data)})
+        events.append((int(fields[0]) * 1e-3, state))
+    if not events:
+        raise ValueError("the trace holds no output")
+    if not finished:
+        raise ValueError("the trace ends before the bench finished")
+    if any(later[0] < earlier[0] for earlier, later in zip(events, events[1:])):
+        raise ValueError("trace time runs backwards")
+    return events
+
+
+def check_trace(events, codes):
+    """Failed checks of a zero-delay trace: levels in every period, one change an expected transition, on clk."""
+    failures = []
+    times = np.array([moment for moment, _ in events])
+
+    # LEVELS
+    for index in range(last_edge(codes) + 1):
+        expected = expected_state(codes, index)
+        for offset in (1.5, 4.8):
+            moment = edge_time(index) + offset
+            if moment > times[-1]:
+                failures.append(f"trace ends before {moment:.2f} ns")
+                continue
+            position = int(np.searchsorted(times, moment, side="right")) - 1
+            if position < 0:
+                failures.append(f"no trace before {moment:.2f} ns")
+                continue
+            state = events[position][1]
+            for name in OUTPUTS:
+                if state[name] != str(expected[name]):
+                    failures.append(f"{name} at {moment:.2f} ns is {state[name]}, {expected[name]} expected")
+
+    # TRANSITIONS
+    start = edge_time(0) + 1.0
+    end = edge_time(last_edge(codes) + 1) - 1.0
+    counts = transition_counts(codes)
+    seen = dict.fromkeys(OUTPUTS, 0)
+    edges = {round(edge_time(index), 6) for index in range(last_edge(codes) + 2)}
+    previous = events[0][1]
+    for moment, state in events[1:]:
+        for name in OUTPUTS:
+            if state[name] != previous[name] and start < moment < end:
+                seen[name] += 1
+                if round(moment, 6) not in edges:
+                    failures.append(f"{name} changes at {moment:.3f} ns, off the clock edge")
+        previous = state
+    for name in OUTPUTS:
+        if seen[name] != counts[name]:
+            failures.append(f"{name} switches {seen[name]} times, {counts[name]} expected")
+    return failures
+
+
+def run_icarus(design, codes):
+    folder = RUNS / f"icarus_{design}_{os.getpid()}"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    sources = VERILOG[design]
+    for path in sources:
+        assert path.is_file(), f"{path} missing, run make -f rtl/rtl.mk gates"
+    (folder / "levels.txt").write_text("\n".join(str(level) for level in decision_levels(codes)) + "\n")
+
+    defines = ["-DGATES"] if design == "gates" else []
+    compiled = subprocess.run(["iverilog", "-g2012", *defines, "-o", "bench.vvp", str(BENCH), *map(str, sources)],
+                              cwd=folder, capture_output=True, text=True, timeout=300)
+    assert compiled.returncode == 0, compiled.stdout[-2000:] + compiled.stderr[-2000:]
+    release_ps = round((edge_time(RESET_EDGES - 1) + 3.5) * 1000)
+    result = subprocess.run(["vvp", "-n", "bench.vvp", "+levels=levels.txt", f"+edges={last_edge(codes)}",
+                             f"+release={release_ps}"], cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / "trace.txt").write_text(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert "error" not in result.stdout.lower(), result.stdout[-2000:]
+    return read_trace(result.stdout)
+
+
+@pytest.mark.parametrize("design", ["rtl", "gates"])
+def test_functional_conversions(built, design):
+    failures = check_trace(run_icarus(design, FUNCTIONAL_CODES), FUNCTIONAL_CODES)
+    assert not failures, "\n".join(failures[:20])
+
+
+def ideal_trace(codes, swap=False, late_ps=0, glitch=None):
+    lines = []
+    for index in range(last_edge(codes) + 2):
+        state = expected_state(codes, min(index, last_edge(codes)))
+        if swap:
+            state = {name: state[name.replace("up_p", "up_x").replace("up_n", "up_p").replace("up_x", "up_n")]
+                     if name.startswith("up") else state[name] for name in OUTPUTS}
+        edge = round(edge_time(index) * 1000)
+        for clk, moment in ((1, edge + late_ps), (0, edge + 2500)):
+            up_p = "".join(str(state[f"up_p{i}"]) for i in range(6, -1, -1))
+            up_n = "".join(str(state[f"up_n{i}"]) for i in range(6, -1, -1))
+            data = "".join(str(state[f"data{i}"]) for i in range(7, -1, -1))
+            lines.append(f"{moment} {clk} {state['sample']} {up_p} {up_n} {data} {state['valid']}")
+            if glitch is not None and index == glitch and clk == 0:
+                lines.append(f"{moment + 100} 0 {state['sample']} {up_p} {up_n} {data} {1 - state['valid']}")
+                lines.append(f"{moment + 200} 0 {state['sample']} {up_p} {up_n} {data} {state['valid']}")
+    lines.append("end")
+    return "\n".join(lines) + "\n"
+
+
+def test_trace_checker_passes_ideal_sequence():
+    assert check_trace(read_trace(ideal_trace(CODES)), CODES) == []
+
+
+def test_trace_checker_catches_swapped_sides():
+    failures = check_trace(read_trace(ideal_trace(CODES, swap=True)), CODES)
+    assert any(failure.startswith("up_") for failure in failures)
+
+
+def test_trace_checker_catches_changes_off_the_edge():
+    failures = check_trace(read_trace(ideal_trace(CODES, late_ps=300)), CODES)
+    assert any("off the clock edge" in failure for failure in failures)
+
+
+def test_trace_checker_catches_glitch():
+    failures = check_trace(read_trace(ideal_trace(CODES, glitch=6)), CODES)
+    assert any("valid switches" in failure for failure in failures)
+
+
+def test_trace_checker_catches_unknown_output():
+    text = ideal_trace(CODES).replace(" 0 1 0000000", " 0 x 0000000", 1)
+    failures = check_trace(read_trace(text), CODES)
+    assert any("sample" in failure and " x," in failure for failure in failures)
+
+
+@pytest.mark.parametrize("text", ["", "end\n", "2500 1 1 0000000 0000000 00000000 0\n",
+                                  "2500 1 1 000000 0000000 00000000 0\nend\n",
+                                  "2500 1 1 0000000 0000000 0000000q 0\nend\n",
+                                  "5000 1 1 0000000 0000000 00000000 0\n2500 1 1 0000000 0000000 00000000 0\nend\n"])
+def test_trace_reader_rejects_missing_and_garbled(text):
+    with pytest.raises(ValueError):
+        read_trace(text)
 
 
 # CHECKER
