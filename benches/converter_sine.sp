@@ -18,12 +18,14 @@ rinp vinp_source vinp 100
 rinn vinn_source vinn 100
 
 * LOGIC
+* d_cosim delay of the corner, told apart by its vddd (slow 1.08 V, tt 1.2 V, fast 1.32 V)
+.param logic_delay={vddd < 1.14 ? 0.445e-9 : vddd > 1.26 ? 0.15e-9 : 0.23e-9}
 xlogic clk rst_n decp decn sample up_p[6] up_p[5] up_p[4] up_p[3] up_p[2] up_p[1] up_p[0]
 + up_n[6] up_n[5] up_n[4] up_n[3] up_n[2] up_n[1] up_n[0]
 + data7 data6 data5 data4 data3 data2 data1 data0 valid vddd 0 hipsar_sar_cosim
 
 .save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-.tran 20p 0.87u
+.tran 20p 822n
 .control
 run
 linearize

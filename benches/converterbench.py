@@ -23,7 +23,7 @@ TRIMS = ['vtrim%d' % bit for bit in (4, 3, 2, 1, 0)]
 
 # d_cosim delay a corner, so that clk to up_p, up_n and sample at the macro's pins takes the SAR
 # logic timing budget (tt 0.35 ns, slow 0.6 ns, fast 0.25 ns) with the bridges and output buffers.
-LOGIC_DELAY_NS = {'tt': 0.23, 'slow': 0.45, 'fast': 0.17}
+LOGIC_DELAY_NS = {'tt': 0.23, 'slow': 0.445, 'fast': 0.15}
 
 STDCELLS = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2', 'libs.ref', 'sg13g2_stdcell',
                         'spice', 'sg13g2_stdcell.spice')

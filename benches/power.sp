@@ -21,15 +21,16 @@ xlogic clk rst_n decp decn sample up_p[6] up_p[5] up_p[4] up_p[3] up_p[2] up_p[1
 + up_n[6] up_n[5] up_n[4] up_n[3] up_n[2] up_n[1] up_n[0]
 + data7 data6 data5 data4 data3 data2 data1 data0 valid vddd 0 hipsar_sar_gates
 
-* Five whole conversions after the first, on every supply and reference.
+* Three whole conversions after the first, on every supply and reference
 .save i(vdda) i(vddd) i(vrefp_source) i(vrefn_source) v(vdda) v(vddd) v(vrefp_source) v(vrefn_source)
-.tran 20p 320n
+.tran 20p 215n
 .control
+OPTIONS_PLACEHOLDER
 run
-meas tran current_vdda avg i(vdda) from=65n to=315n
-meas tran current_vddd avg i(vddd) from=65n to=315n
-meas tran current_vrefp avg i(vrefp_source) from=65n to=315n
-meas tran current_vrefn avg i(vrefn_source) from=65n to=315n
+meas tran current_vdda avg i(vdda) from=65n to=215n
+meas tran current_vddd avg i(vddd) from=65n to=215n
+meas tran current_vrefp avg i(vrefp_source) from=65n to=215n
+meas tran current_vrefn avg i(vrefn_source) from=65n to=215n
 let analog_uw = -current_vdda * v(vdda)[0] * 1e6
 let logic_uw = -current_vddd * v(vddd)[0] * 1e6
 let reference_uw = -(current_vrefp * v(vrefp_source)[0] + current_vrefn * v(vrefn_source)[0]) * 1e6
