@@ -44,7 +44,11 @@ test: all
 	wait $$tests || status=1; \
 	echo "== pytest"; cat build/pytest.log; exit $$status
 
-converter: all
+# signoff prints the bench's figures only when ngspice has finished.
+converter:
+	@echo "== netlists, cosimulation library and gate netlist"
+	@$(MAKE) --no-print-directory all
+	@echo "== converter_sine at tt: 16 conversions of the whole converter in ngspice, about 15 minutes on one core"
 	signoff sim signoff/hipsar.toml converter_sine --corner tt
 
 # RECORDED SWEEPS

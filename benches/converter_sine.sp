@@ -7,7 +7,8 @@ Hipsar converter, 16 codes of a -1 dBFS 8.75 MHz sine at 20 MS/s
 
 .param vrefp_value=0.59
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
-.options method=gear reltol=1e-4 rshunt=1e10
+* reltol stays at its default: 1e-4 took twice as long and moved no code
+.options method=gear rshunt=1e10
 
 * INPUT
 * 8.75 MHz is 7 cycles in 16 conversions. Amplitude 0.891 of the 0.5 V differential peak.

@@ -14,26 +14,29 @@ LSB = measure.LSB_V
 # Code centres inside the smallest full scale: the ends, mid-scale at +-0.5 and +-1.5 LSB, and
 # 1.5 LSB either side of the 63/64 and 191/192 transitions, which follow the largest DAC step.
 INPUTS = [k * LSB for k in (-115.5, -65.5, -62.5, -32.5, -1.5, -0.5, 0.5, 1.5, 32.5, 62.5, 65.5, 115.5)]
-INPUTS_A_RUN = 3
-PARALLEL_RUNS = 4
+INPUTS_A_SESSION = 3
+PARALLEL_SESSIONS = 4
 
 
-def input_groups(inputs, size=INPUTS_A_RUN):
-    """Inputs split into runs; each run repeats its first input once, because the first code after reset is not read."""
+def input_groups(inputs, size=INPUTS_A_SESSION):
     if size < 1:
-        raise ValueError('a run needs at least one input')
-    return [[inputs[start]] + inputs[start:start + size] for start in range(0, len(inputs), size)]
+        raise ValueError('a session needs at least one input')
+    return [inputs[start:start + size] for start in range(0, len(inputs), size)]
 
 
 def convert_inputs(corner, code, delay_ns):
+    """Codes of every input at one trim code, from parallel sessions of a few inputs each."""
     groups = input_groups(INPUTS)
 
     def one(index):
-        codes = converterbench.convert(corner.directory, 'inputs%d' % index, corner.header, corner.netlist,
-                                       corner.vddd, groups[index], code, delay_ns)
-        return codes[1:]
+        session = converterbench.ConverterSession(corner.directory, 'inputs%d' % index, corner.header,
+                                                  corner.netlist, corner.vddd, delay_ns)
+        try:
+            return [session.convert(code, value) for value in groups[index]]
+        finally:
+            session.close()
 
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+    with ThreadPoolExecutor(max_workers=PARALLEL_SESSIONS) as pool:
         results = list(pool.map(one, range(len(groups))))
     return [value for codes in results for value in codes]
 

@@ -7,7 +7,7 @@ Hipsar converter power with the SAR logic as kit cells
 
 .param vrefp_value=0.59
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
-.options method=gear reltol=1e-4 rshunt=1e10
+.options method=gear rshunt=1e10
 
 * INPUT
 .param amplitude=0.2228
@@ -25,7 +25,6 @@ xlogic clk rst_n decp decn sample up_p[6] up_p[5] up_p[4] up_p[3] up_p[2] up_p[1
 .save i(vdda) i(vddd) i(vrefp_source) i(vrefn_source) v(vdda) v(vddd) v(vrefp_source) v(vrefn_source)
 .tran 20p 215n
 .control
-OPTIONS_PLACEHOLDER
 run
 meas tran current_vdda avg i(vdda) from=65n to=215n
 meas tran current_vddd avg i(vddd) from=65n to=215n

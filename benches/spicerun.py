@@ -3,6 +3,7 @@ import queue
 import re
 import subprocess
 import threading
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OSDI = ['mosvar.osdi', 'psp103.osdi', 'psp103_nqs.osdi', 'r3_cmc.osdi']
@@ -140,6 +141,7 @@ class Session:
         self.reader = threading.Thread(target=self._read, daemon=True)
         self.reader.start()
         self.marks = 0
+        self.now_ns = 0.0
         self.ask([])
 
     def _read(self):
@@ -159,11 +161,14 @@ class Session:
         except (BrokenPipeError, ValueError):
             raise RunError('%s: ngspice has exited' % self.name) from None
 
+        # The time limit holds for the whole answer, because a running transient keeps printing progress.
         lines = []
+        deadline = time.monotonic() + self.timeout
         while True:
             try:
-                line = self.lines.get(timeout=self.timeout)
+                line = self.lines.get(timeout=max(0.0, deadline - time.monotonic()))
             except queue.Empty:
+                self.process.kill()
                 self.close()
                 raise RunError('%s: no answer from ngspice in %d s' % (self.name, self.timeout)) from None
             if line is None:
@@ -190,6 +195,28 @@ class Session:
             if match:
                 figures[match.group(1).lower()] = float(match.group(2))
         return figures
+
+    def run_to(self, stop_ns, first=False):
+        """Runs the transient on to stop_ns; the first call starts it."""
+        if stop_ns <= self.now_ns:
+            raise RunError('%s: stop at %.3f ns is not after %.3f ns' % (self.name, stop_ns, self.now_ns))
+        lines = self.ask(['stop when time = %.4fn' % stop_ns, 'run' if first else 'resume'])
+        if not any('condition met' in line for line in lines):
+            raise RunError('%s did not stop at %.3f ns' % (self.name, stop_ns))
+        self.now_ns = stop_ns
+
+    def alter(self, source, value):
+        self.ask(['alter %s dc = %.7f' % (source, value)])
+
+    def last_values(self, vectors):
+        """Values of the vectors at the last time point, in order."""
+        commands = ['let last%d = %s[length(%s)-1]' % (index, vector, vector) for index, vector in enumerate(vectors)]
+        commands.append('print %s' % ' '.join('last%d' % index for index in range(len(vectors))))
+        figures = self.figures(commands)
+        try:
+            return [figures['last%d' % index] for index in range(len(vectors))]
+        except KeyError:
+            raise RunError('%s printed no value for %s' % (self.name, ', '.join(vectors))) from None
 
     def close(self):
         if self.process.poll() is None:

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pytest
@@ -8,6 +9,9 @@ import corebench  # noqa: E402
 import converterbench  # noqa: E402
 import linearity  # noqa: E402
 import spicerun  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'model'))
+import trim  # noqa: E402
 
 HEADER = """* tt
 .lib /kit/cornerMOShv.lib mos_tt
@@ -62,18 +66,12 @@ def test_deck_figures_are_read(tmp_path):
 
 
 # CONVERTER DECK
-def test_converter_inputs_change_before_sampling():
-    text = converterbench.input_pwl([0.1, -0.2], +1)
-    values = text.split()
-    assert values[:2] == ['0', '1.300000']
-    assert values[-2:] == ['55.100n', '1.150000']
-
-
-def test_converter_deck_stops_after_the_last_valid_pulse():
-    text = converterbench.deck('* header', '* cells', [0.0, 0.1, 0.2], 16, 0.45)
-    assert '.tran 20p 172.00n' in text
+def test_session_deck_holds_the_trim_code_input_and_delay():
+    text = converterbench.session_deck('* header', '* cells', -0.4e-3, 16, 0.45)
     assert '.param logic_delay=0.45n' in text
     assert '.param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0' in text
+    assert 'vinp_source vinp_source 0 dc 1.249800' in text and 'vinn_source vinn_source 0 dc 1.250200' in text
+    assert converterbench.OPTIONS in text and converterbench.SESSION_TRAN in text
 
 
 def test_logic_delay_follows_the_corner():
@@ -83,27 +81,58 @@ def test_logic_delay_follows_the_corner():
         converterbench.logic_delay_ns('nokit')
 
 
+def test_sine_deck_takes_the_same_logic_delay_and_options():
+    text = open(os.path.join(spicerun.ROOT, 'benches', 'converter_sine.sp')).read()
+    found = re.search(r'^\.param logic_delay=\{vddd < 1\.14 \? ([0-9.e-]+) : vddd > 1\.26 \? ([0-9.e-]+) : ([0-9.e-]+)\}',
+                      text, re.M)
+    assert found, 'no corner logic delay in the sine deck'
+    slow, fast, typical = (float(value) * 1e9 for value in found.groups())
+    assert (slow, typical, fast) == pytest.approx(tuple(converterbench.logic_delay_ns(corner)
+                                                        for corner in ('slow', 'tt', 'fast')))
+    assert converterbench.OPTIONS + '\n' in text
+
+
 @pytest.mark.parametrize('code', [-1, 32])
 def test_trim_code_outside_range_fails(code):
     with pytest.raises(spicerun.RunError):
         converterbench.trim_bits(code)
 
 
-def test_input_groups_repeat_their_first_input():
+def levels_of(code, vddd=1.2, valid=True):
+    return [vddd * valid] + [vddd * ((code >> bit) & 1) for bit in range(7, -1, -1)]
+
+
+def test_word_reads_msb_first():
+    assert converterbench.word(levels_of(0xC1), 1.2) == 0xC1
+    assert converterbench.word(levels_of(0x01, 1.08), 1.08) == 1
+
+
+@pytest.mark.parametrize('levels', [levels_of(0xC1, valid=False), levels_of(0xC1)[:-1],
+                                    levels_of(0xC1)[:4] + [0.6] + levels_of(0xC1)[5:]])
+def test_word_without_valid_or_with_a_bad_level_fails(levels):
+    with pytest.raises(spicerun.RunError):
+        converterbench.word(levels, 1.2)
+
+
+def test_input_groups_split_the_inputs():
     inputs = list(range(12))
     groups = linearity.input_groups(inputs)
-    assert len(groups) == 4 and len(groups) <= linearity.PARALLEL_RUNS
-    assert groups[0] == [0, 0, 1, 2] and groups[-1] == [9, 9, 10, 11]
-    assert [value for group in groups for value in group[1:]] == inputs
-    assert linearity.input_groups([5, 6, 7, 8, 9], 3) == [[5, 5, 6, 7], [8, 8, 9]]
+    assert len(groups) == 4 and len(groups) <= linearity.PARALLEL_SESSIONS
+    assert groups[0] == [0, 1, 2] and groups[-1] == [9, 10, 11]
+    assert linearity.input_groups([5, 6, 7, 8, 9], 3) == [[5, 6, 7], [8, 9]]
+    with pytest.raises(ValueError):
+        linearity.input_groups(inputs, 0)
 
 
 # CONVERTER SESSION
 class FakeSession:
-    def __init__(self, directory, name, deck_text):
+    """ngspice stand-in: the code of a conversion is its own index, read in the middle of valid."""
+
+    def __init__(self, directory, name, deck_text, timeout):
         self.deck = deck_text
         self.log = []
         self.now_ns = 0.0
+        self.codes = None
 
     def run_to(self, stop_ns, first=False):
         assert stop_ns > self.now_ns
@@ -113,9 +142,12 @@ class FakeSession:
     def alter(self, source, value):
         self.log.append((source, round(value, 4), round(self.now_ns, 3)))
 
-    def command(self, lines):
-        self.log.append(('command',))
-        return []
+    def last_values(self, vectors):
+        assert vectors == converterbench.DATA
+        after = self.now_ns - converterbench.FIRST_VALID_NS
+        conversion, phase = divmod(after, converterbench.CONVERSION_NS)
+        code = self.codes if self.codes is not None else int(conversion)
+        return levels_of(code % 256, valid=0.5 < phase < 4.5)
 
     def close(self):
         self.log.append(('close',))
@@ -125,134 +157,132 @@ class FakeSession:
 def converter_session(monkeypatch):
     sessions = []
 
-    def fake_session(directory, name, deck_text):
-        sessions.append(FakeSession(directory, name, deck_text))
+    def fake_session(directory, name, deck_text, timeout):
+        sessions.append(FakeSession(directory, name, deck_text, timeout))
         return sessions[-1]
 
-    made = {}
-
-    def fake_codes(path, vddd):
-        # one code a conversion read so far, each conversion's own index
-        conversion = int((sessions[-1].now_ns - converterbench.FIRST_VALID_NS) // converterbench.CONVERSION_NS)
-        return made.get('codes', list(range(conversion + 1)))
-
-    monkeypatch.setattr(converterbench, 'Session', fake_session)
-    monkeypatch.setattr(converterbench, 'read_codes', fake_codes)
+    monkeypatch.setattr(spicerun, 'Session', fake_session)
     converter = converterbench.ConverterSession('/tmp', 'search', '* header', '* cells', 1.2, 0.35)
-    return converter, sessions, made
+    return converter, sessions
 
 
 def test_session_reads_one_conversion_a_trial_after_the_first(converter_session):
-    converter, sessions, _ = converter_session
+    converter, sessions = converter_session
     assert converter.convert(16, -0.4e-3) == 1
     assert converter.convert(24, -0.4e-3) == 2
     log = sessions[0].log
-    assert log[0] == ('run', 72.0) and log[1] == ('resume', 122.0)
-    # the new trim code is set right after the previous code is read, while the comparator is parked
+    assert log[0] == ('run', 67.0) and log[1] == ('resume', 117.0)
+    # the new trim code is set right after the previous code is read, while the switches track
     trims = [entry for entry in log if entry[0].startswith('vtrim')]
-    assert trims == [('vtrim4', 1.2, 122.0), ('vtrim3', 1.2, 122.0), ('vtrim2', 0.0, 122.0),
-                     ('vtrim1', 0.0, 122.0), ('vtrim0', 0.0, 122.0)]
-    assert log[-2] == ('resume', 172.0)
+    assert trims == [('vtrim4', 1.2, 117.0), ('vtrim3', 1.2, 117.0), ('vtrim2', 0.0, 117.0),
+                     ('vtrim1', 0.0, 117.0), ('vtrim0', 0.0, 117.0)]
+    assert log[-1] == ('resume', 167.0)
     assert '.param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0' in sessions[0].deck
     assert 'vinp_source vinp_source 0 dc 1.249800' in sessions[0].deck
 
 
-def test_session_same_code_alters_nothing(converter_session):
-    converter, sessions, _ = converter_session
+def test_session_same_setting_alters_nothing(converter_session):
+    converter, sessions = converter_session
     converter.convert(16, 0.0)
     converter.convert(16, 0.0)
     assert not [entry for entry in sessions[0].log if entry[0].startswith('v')]
 
 
-def test_session_new_input_skips_one_conversion(converter_session):
-    converter, sessions, _ = converter_session
+def test_session_new_input_costs_no_extra_conversion(converter_session):
+    converter, sessions = converter_session
     converter.convert(16, 0.0)
-    assert converter.convert(16, 0.1) == 3
+    assert converter.convert(16, 0.1) == 2
     log = sessions[0].log
-    # conversion 2 samples while the input would change, so conversion 3 is read
-    assert ('resume', 155.0) in log
-    assert ('vinp_source', 1.3, 155.0) in log and ('vinn_source', 1.2, 155.0) in log
-    assert log[-2] == ('resume', 222.0)
+    assert ('vinp_source', 1.3, 117.0) in log and ('vinn_source', 1.2, 117.0) in log
+    assert log[-1] == ('resume', 167.0)
 
 
-def test_session_wrong_code_count_fails(converter_session):
-    converter, _, made = converter_session
-    made['codes'] = [7]
+def test_session_read_outside_valid_fails(converter_session, monkeypatch):
+    converter, _ = converter_session
+    monkeypatch.setattr(converterbench, 'READ_AFTER_VALID_NS', 6.0)
     with pytest.raises(spicerun.RunError):
         converter.convert(16, 0.0)
 
 
 def test_trim_measure_gives_one_code_a_trial(converter_session):
-    converter, sessions, _ = converter_session
+    converter, sessions = converter_session
     measure_codes = converterbench.trim_measure(converter)
     assert measure_codes(8, -0.4) == [1]
     assert measure_codes(12, -0.4) == [2]
     assert 'vinp_source vinp_source 0 dc 1.249800' in sessions[0].deck
 
 
+def test_production_search_on_the_session(converter_session):
+    converter, sessions = converter_session
+    offset_mv = 2.3
+
+    def last_values(vectors):
+        # a converter whose offset the trim cancels at 0.8 mV a step from mid-code
+        code = converter.code
+        effective = converter.input_v * 1e3 + offset_mv + (code - 16) * 0.8
+        return levels_of(128 if effective >= 0 else 127)
+
+    converter.convert(16, 0.0)
+    sessions[0].last_values = last_values
+    result = trim.search(converterbench.trim_measure(converter))
+    assert result.code in (13, 14)
+    assert abs(offset_mv + (result.code - 16) * 0.8) <= 0.4 + 1e-9
+    reads = [entry for entry in sessions[0].log if entry[0] == 'resume']
+    assert len(reads) == len(result.trials) + 1
+
+
 RC_DECK = """rc
 vin in 0 dc 0
 r1 in out 10k
 c1 out 0 1p
-.save v(out)
+.save v(out) v(in)
 .tran 50p 100n
 .end
 """
 
 
-def test_ngspice_session_alters_and_stops(tmp_path):
-    session = converterbench.Session(str(tmp_path), 'rc', RC_DECK)
-    try:
+def test_ngspice_session_alters_and_reads_the_last_values(tmp_path):
+    with spicerun.Session(str(tmp_path), 'rc', RC_DECK) as session:
         session.run_to(10, first=True)
         session.alter('vin', 1.0)
         session.run_to(20)
-        answer = session.command(['print v(out)[length(v(out))-1] time[length(time)-1]'])
-    finally:
-        session.close()
-    values = dict(line.split(' = ') for line in answer if ' = ' in line)
-    assert float(values['time[length(time)-1]']) == pytest.approx(20e-9, rel=1e-6)
-    assert float(values['v(out)[length(v(out))-1]']) == pytest.approx(1 - 2.718281828 ** -1, abs=0.01)
+        out, source, now = session.last_values(['v(out)', 'v(in)', 'time'])
+    assert now == pytest.approx(20e-9, rel=1e-6)
+    assert source == pytest.approx(1.0)
+    assert out == pytest.approx(1 - 2.718281828 ** -1, abs=0.01)
+
+
+def test_ngspice_session_missing_vector_fails(tmp_path):
+    with spicerun.Session(str(tmp_path), 'rc', RC_DECK) as session:
+        session.run_to(10, first=True)
+        with pytest.raises(spicerun.RunError):
+            session.last_values(['v(nothing)'])
 
 
 def test_ngspice_session_error_fails(tmp_path):
-    session = converterbench.Session(str(tmp_path), 'rc', RC_DECK)
-    try:
+    with spicerun.Session(str(tmp_path), 'rc', RC_DECK) as session:
         with pytest.raises(spicerun.RunError):
-            session.command(['alter nothing dc = 1'])
-    finally:
-        session.close()
+            session.alter('nothing', 1.0)
 
 
 def test_ngspice_session_stop_must_advance(tmp_path):
-    session = converterbench.Session(str(tmp_path), 'rc', RC_DECK)
-    try:
+    with spicerun.Session(str(tmp_path), 'rc', RC_DECK) as session:
         session.run_to(10, first=True)
         with pytest.raises(spicerun.RunError):
             session.run_to(5)
-    finally:
-        session.close()
 
 
 def test_ngspice_session_stop_past_the_end_fails(tmp_path):
-    session = converterbench.Session(str(tmp_path), 'rc', RC_DECK)
-    try:
+    with spicerun.Session(str(tmp_path), 'rc', RC_DECK) as session:
         with pytest.raises(spicerun.RunError):
             session.run_to(200, first=True)
-    finally:
-        session.close()
 
 
 def test_ngspice_session_times_out(tmp_path):
-    session = converterbench.Session(str(tmp_path), 'rc', RC_DECK.replace('.tran 50p 100n', '.tran 1f 1m 0 1f'),
-                                     timeout=2)
+    session = spicerun.Session(str(tmp_path), 'rc', RC_DECK.replace('.tran 50p 100n', '.tran 1f 1m 0 1f'), timeout=2)
     with pytest.raises(spicerun.RunError):
         session.run_to(1e6, first=True)
     assert session.process.poll() is not None
-
-
-def test_missing_simulator_fails(tmp_path):
-    with pytest.raises(spicerun.RunError):
-        converterbench.Session(str(tmp_path), 'rc', RC_DECK, program=('no-such-simulator',))
 
 
 @pytest.mark.parametrize('line', [
