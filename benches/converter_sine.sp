@@ -7,7 +7,6 @@ Hipsar converter, 16 codes of a -1 dBFS 8.75 MHz sine at 20 MS/s
 
 .param vrefp_value=0.59
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
-* reltol stays at its default: 1e-4 took twice as long and moved no code
 .options method=gear rshunt=1e10
 
 * INPUT
@@ -28,7 +27,13 @@ xlogic clk rst_n decp decn sample up_p[6] up_p[5] up_p[4] up_p[3] up_p[2] up_p[1
 .save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 .tran 20p 822n
 .control
+* The start-up runs at reltol 1e-4, because at the default the first two codes, taken while the
+* bias and V_tr settle, read one LSB lower. The rest runs at the default, twice as fast.
+option reltol=1e-4
+stop when time = 60n
 run
+option reltol=1e-3
+resume
 linearize
 wrdata codes.txt v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 .endc

@@ -3,10 +3,15 @@ import os
 import spicerun
 
 CONVERSION_NS = 50.0
-FIRST_VALID_NS = 65.0
+FIRST_VALID_NS = 60.0
 # A code is read while valid is high, in the sampling periods of the next conversion, so that a
-# new input and trim code still have 8 ns of sampling (the array settles in about 9 tau).
+# new input and trim code still have 8 ns of sampling. The switch settles a full-scale step to
+# 0.25 LSB in 9 ns, and a trial moves the input by a few mV at most.
 READ_AFTER_VALID_NS = 2.0
+# The start-up runs at a tighter reltol, as in the sine deck: at the default, codes taken while the
+# bias and V_tr settle moved by one LSB.
+START_RELTOL = 1e-4
+RELTOL = 1e-3
 VREFP = 0.59
 COMMON_MODE = 1.25
 OPTIONS = '.options method=gear rshunt=1e10'
@@ -112,7 +117,12 @@ class ConverterSession:
         self.code = None
 
     def _read(self):
-        self.session.run_to(read_ns(self.conversion), first=self.conversion == 0)
+        first = self.conversion == 0
+        if first:
+            self.session.ask(['option reltol=%g' % START_RELTOL])
+        self.session.run_to(read_ns(self.conversion), first=first)
+        if first:
+            self.session.ask(['option reltol=%g' % RELTOL])
         code = word(self.session.last_values(DATA), self.vddd)
         self.conversion += 1
         return code

@@ -161,3 +161,65 @@ Offset and trim
   which needs about 16, and the codes read at trim codes 10 and 12 disagree with the trim step by
   about 5 mV. Each trial now converts twice and reads the second code only, as a tester would after
   a change of trim. That the first conversion after reset is the cause is likely but not confirmed.
+
+Simulation time
+---------------
+
+The converter decks cost most of CI. We profiled 110 ns of the sine deck at tt on one ngspice
+thread with ``rusage all``. The converter has 4341 equations and 659 MOS devices (294 in the two
+DACs, 225 in the core, 104 in the logic's kit buffers, 36 in the sampling switches) beside 259
+cap_cmim units, each with its own 55 mOhm node. Loading the devices took 85% of the time, the
+factorization 8% and the solution 4%, so the time follows the number of Newton iterations.
+
+.. list-table:: 110 ns of the sine deck at tt
+   :header-rows: 1
+
+   * - setting
+     - iterations
+     - accepted and rejected points
+     - time (s)
+   * - gear, reltol 1e-4 (as before)
+     - 54,698
+     - 11,469 and 4,189
+     - 186
+   * - gear, reltol 3e-4
+     - 37,419
+     - 8,247 and 2,410
+     - 141 (machine shared)
+   * - gear, default reltol 1e-3
+     - 25,218
+     - 6,384 and 720
+     - 88
+   * - default reltol, TMAX 100 ps
+     - 25,351
+     - 4,805 and 1,964
+     -
+   * - default reltol, trtol 7 or maxord 3
+     - 25,218
+     - 6,384 and 720
+     -
+   * - default reltol, trap
+     - 21,937
+     - 5,989 and 168
+     -
+   * - default reltol, KLU
+     - 25,105
+     - 6,384 and 747
+     - factor and solve 8.4 against 10.3
+
+- The step is held by the truncation error, not by TMAX, so the decks keep a 20 ps TMAX. Trap
+  saves 13% but stays out, because gear is what keeps the kit's MOS models from stopping with
+  'timestep too small'. At slow the default reltol ran 110 ns without that error.
+- At the default reltol the sine deck's first two codes, taken while the bias and V_tr settle
+  after reset, read one LSB lower (230 and 50 for 231 and 51), and max_error_lsb went from 0.666 to
+  0.414. The other 14 codes did not move. 3e-4 kept both codes. The deck now runs its first
+  60 ns at 1e-4 and the rest at the default, which keeps all 16 codes.
+- The power deck reads the same figure from three conversions as from five: per conversion
+  0.600, 0.604, 0.588, 0.595 and 0.600 mW at the default reltol, 0.597 mW over the first three and
+  over all five. It stops at 215 ns.
+- The converter sessions read a code 2 ns after valid rises, while the next conversion samples,
+  and set the next trial's trim code and input right then. A trial is one conversion, also when
+  the input changes. The code used to be read after valid fell, which left no sampling time and
+  made every change of input cost a conversion.
+- A session's time limit held for each line of the answer, not the whole answer, so a transient
+  that kept printing progress never timed out. The limit now holds for the whole answer.

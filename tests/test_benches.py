@@ -149,6 +149,10 @@ class FakeSession:
         code = self.codes if self.codes is not None else int(conversion)
         return levels_of(code % 256, valid=0.5 < phase < 4.5)
 
+    def ask(self, commands):
+        self.log.append(('ask', tuple(commands), round(self.now_ns, 3)))
+        return []
+
     def close(self):
         self.log.append(('close',))
 
@@ -171,12 +175,13 @@ def test_session_reads_one_conversion_a_trial_after_the_first(converter_session)
     assert converter.convert(16, -0.4e-3) == 1
     assert converter.convert(24, -0.4e-3) == 2
     log = sessions[0].log
-    assert log[0] == ('run', 67.0) and log[1] == ('resume', 117.0)
+    assert log[:3] == [('ask', ('option reltol=0.0001',), 0.0), ('run', 62.0), ('ask', ('option reltol=0.001',), 62.0)]
+    assert log[3] == ('resume', 112.0)
     # the new trim code is set right after the previous code is read, while the switches track
     trims = [entry for entry in log if entry[0].startswith('vtrim')]
-    assert trims == [('vtrim4', 1.2, 117.0), ('vtrim3', 1.2, 117.0), ('vtrim2', 0.0, 117.0),
-                     ('vtrim1', 0.0, 117.0), ('vtrim0', 0.0, 117.0)]
-    assert log[-1] == ('resume', 167.0)
+    assert trims == [('vtrim4', 1.2, 112.0), ('vtrim3', 1.2, 112.0), ('vtrim2', 0.0, 112.0),
+                     ('vtrim1', 0.0, 112.0), ('vtrim0', 0.0, 112.0)]
+    assert log[-1] == ('resume', 162.0)
     assert '.param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0' in sessions[0].deck
     assert 'vinp_source vinp_source 0 dc 1.249800' in sessions[0].deck
 
@@ -193,8 +198,8 @@ def test_session_new_input_costs_no_extra_conversion(converter_session):
     converter.convert(16, 0.0)
     assert converter.convert(16, 0.1) == 2
     log = sessions[0].log
-    assert ('vinp_source', 1.3, 117.0) in log and ('vinn_source', 1.2, 117.0) in log
-    assert log[-1] == ('resume', 167.0)
+    assert ('vinp_source', 1.3, 112.0) in log and ('vinn_source', 1.2, 112.0) in log
+    assert log[-1] == ('resume', 162.0)
 
 
 def test_session_read_outside_valid_fails(converter_session, monkeypatch):
@@ -243,7 +248,9 @@ c1 out 0 1p
 
 def test_ngspice_session_alters_and_reads_the_last_values(tmp_path):
     with spicerun.Session(str(tmp_path), 'rc', RC_DECK) as session:
+        session.ask(['option reltol=1e-4'])
         session.run_to(10, first=True)
+        session.ask(['option reltol=1e-3'])
         session.alter('vin', 1.0)
         session.run_to(20)
         out, source, now = session.last_values(['v(out)', 'v(in)', 'time'])
