@@ -213,7 +213,11 @@ factorization 8% and the solution 4%, so the time follows the number of Newton i
 - At the default reltol the sine deck's first two codes, taken while the bias and V_tr settle
   after reset, read one LSB lower (230 and 50 for 231 and 51), and max_error_lsb went from 0.666 to
   0.414. The other 14 codes did not move. 3e-4 kept both codes. The deck now runs its first
-  60 ns at 1e-4 and the rest at the default, which keeps all 16 codes.
+  60 ns at 1e-4 and the rest at the default, which keeps all 16 codes and 0.666 LSB. A switch at
+  30 ns also kept the first two codes, in a 122 ns run, but has not had a whole run.
+- The whole sine deck at tt took 1794 s of CPU before and 1002 s after (775 s at the default
+  reltol throughout). The machine was shared, so counted iterations compare better: about 409,000
+  before and 203,000 after, from the 110 ns runs and a 122 ns run with the start-up.
 - The power deck reads the same figure from three conversions as from five: per conversion
   0.600, 0.604, 0.588, 0.595 and 0.600 mW at the default reltol, 0.597 mW over the first three and
   over all five. It stops at 215 ns.
@@ -223,3 +227,8 @@ factorization 8% and the solution 4%, so the time follows the number of Newton i
   made every change of input cost a conversion.
 - A session's time limit held for each line of the answer, not the whole answer, so a transient
   that kept printing progress never timed out. The limit now holds for the whole answer.
+- The unit tests took 14.8 CPU minutes at the last count, of which 14.4 went to the one
+  gate-level conversion in ngspice at slow (6409 points at a 10 ps TMAX). The Icarus checks on
+  the RTL and the gate netlist and the three cosimulation delay runs take about half a minute.
+  The gate-level run is the next thing to shorten.
+- The power deck took 10.2 CPU minutes at tt (0.597 mW), against 28 before.

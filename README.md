@@ -54,9 +54,21 @@ A third version of the waveform generator passed recovery at every corner but le
 decision after park stale, which broke the converter (34.7 LSB on the sine at tt, schematic, in
 the whole CI run made with it). It was reverted; the design notes give the details.
 
-The whole `.ci/run` took 72 minutes (4318 s) on 8 cores, most of it in the linearity and
-converter benches and the 60 offset runs; the unit tests (108, 23 minutes of gate-level logic
-simulation) run beside the sign-off.
+The whole `.ci/run` took 72 minutes (4318 s) on 8 cores and 388 CPU minutes, most of it in the
+linearity and converter benches and the 60 offset runs; the unit tests (108, 23 minutes of
+gate-level logic simulation) ran beside the sign-off. Since then the converter decks keep the
+default reltol after a start-up at 1e-4, the trim search converts once a trial in one session,
+the logic checks run in Icarus, and the power deck stops after three conversions. The benches
+timed one at a time at tt on a shared machine:
+
+| item | CPU minutes | before |
+| --- | --- | --- |
+| converter_sine | 16.7 | 29.9 |
+| linearity (17-trial search, then four sessions of three inputs) | 32.9 | |
+| power (0.597 mW) | 10.2 | 28 |
+| unit tests (191; the one gate-level ngspice conversion at slow takes 14.4 of them) | 14.8 | 21 |
+
+A whole run has not been timed since. `make converter` took 13 minutes on a clean build.
 
 ## Blocks
 
