@@ -232,3 +232,7 @@ factorization 8% and the solution 4%, so the time follows the number of Newton i
   the RTL and the gate netlist and the three cosimulation delay runs take about half a minute.
   The gate-level run is the next thing to shorten.
 - The power deck took 10.2 CPU minutes at tt (0.597 mW), against 28 before.
+- Linearity at tt searched trim code 16 in 17 trials (residual -0.059 mV) and read codes 13 63
+  66 95 126 127 128 129 160 189 192 242 (0.459 LSB) in 32.9 CPU minutes, without the start-up at
+  1e-4, which adds about a minute a session. The former PWL decks, which change the input before
+  sampling starts and read after valid falls, gave the same twelve codes at trim code 16.
