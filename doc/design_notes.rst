@@ -317,3 +317,78 @@ version read 17 codes with an amplitude of 112.8 LSB and 0.94 LSB of largest err
 0.18 LSB for the first cut and 34.7 LSB for the third version. The first decision after park is
 no longer stale, but the margin to the 1 LSB row is small and the cause of the larger error is not
 known yet. Linearity, offset and ripple have not been run with this version.
+
+Simulation time
+---------------
+
+The converter decks cost most of CI. We profiled 110 ns of the sine deck at tt on one ngspice
+thread with ``rusage all``. The converter has 4341 equations and 659 MOS devices (294 in the two
+DACs, 225 in the core, 104 in the logic's kit buffers, 36 in the sampling switches) beside 259
+cap_cmim units, each with its own 55 mOhm node. Loading the devices took 85% of the time, the
+factorization 8% and the solution 4%, so the time follows the number of Newton iterations.
+
+.. list-table:: 110 ns of the sine deck at tt
+   :header-rows: 1
+
+   * - setting
+     - iterations
+     - accepted and rejected points
+     - time (s)
+   * - gear, reltol 1e-4 (as before)
+     - 54,698
+     - 11,469 and 4,189
+     - 186
+   * - gear, reltol 3e-4
+     - 37,419
+     - 8,247 and 2,410
+     - 141 (machine shared)
+   * - gear, default reltol 1e-3
+     - 25,218
+     - 6,384 and 720
+     - 88
+   * - default reltol, TMAX 100 ps
+     - 25,351
+     - 4,805 and 1,964
+     -
+   * - default reltol, trtol 7 or maxord 3
+     - 25,218
+     - 6,384 and 720
+     -
+   * - default reltol, trap
+     - 21,937
+     - 5,989 and 168
+     -
+   * - default reltol, KLU
+     - 25,105
+     - 6,384 and 747
+     - factor and solve 8.4 against 10.3
+
+- The step is held by the truncation error, not by TMAX, so the decks keep a 20 ps TMAX. Trap
+  saves 13% but stays out, because gear is what keeps the kit's MOS models from stopping with
+  'timestep too small'. At slow the default reltol ran 110 ns without that error.
+- At the default reltol the sine deck's first two codes, taken while the bias and V_tr settle
+  after reset, read one LSB lower (230 and 50 for 231 and 51), and max_error_lsb went from 0.666 to
+  0.414. The other 14 codes did not move. 3e-4 kept both codes. The deck now runs its first
+  60 ns at 1e-4 and the rest at the default, which keeps all 16 codes and 0.666 LSB. A switch at
+  30 ns also kept the first two codes, in a 122 ns run, but has not had a whole run.
+- The whole sine deck at tt took 1794 s of CPU before and 1002 s after (775 s at the default
+  reltol throughout). The machine was shared, so counted iterations compare better: about 409,000
+  before and 203,000 after, from the 110 ns runs and a 122 ns run with the start-up.
+- The power deck reads the same figure from three conversions as from five: per conversion
+  0.600, 0.604, 0.588, 0.595 and 0.600 mW at the default reltol, 0.597 mW over the first three and
+  over all five. It stops at 215 ns.
+- The converter sessions read a code 2 ns after valid rises, while the next conversion samples,
+  and set the next trial's trim code and input right then. A trial is one conversion, also when
+  the input changes. The code used to be read after valid fell, which left no sampling time and
+  made every change of input cost a conversion.
+- A session's time limit held for each line of the answer, not the whole answer, so a transient
+  that kept printing progress never timed out. The limit now holds for the whole answer.
+- The unit tests took 14.8 CPU minutes at the last count, of which 14.4 went to the one
+  gate-level conversion in ngspice at slow (6409 points at a 10 ps TMAX). The Icarus checks on
+  the RTL and the gate netlist and the three cosimulation delay runs take about half a minute.
+  The gate-level run is the next thing to shorten.
+- The power deck took 10.2 CPU minutes at tt (0.597 mW), against 28 before.
+- Linearity at tt searched trim code 16 in 17 trials (residual -0.059 mV) and read codes 13 63
+  66 95 126 127 128 129 160 189 192 242 (0.459 LSB) in 32.9 CPU minutes, without the start-up at
+  1e-4, which adds about a minute a session. The former PWL decks, which change the input before
+  sampling starts and read after valid falls, gave the same twelve codes at trim code 16.
