@@ -162,6 +162,28 @@ Offset and trim
   about 5 mV. Each trial now converts twice and reads the second code only, as a tester would after
   a change of trim. That the first conversion after reset is the cause is likely but not confirmed.
 
+- The first-cut trim DAC switched its units off outside track, so the units' drains discharged
+  every period and the step from code 15 to 16 was 1.5 mV against 0.5 mV from 16 to 17. The units
+  are now steered to a dummy node outside track and never switch off (cells/gen_trim_dac.py).
+- With that DAC the steps at the bit-3 carries (7 to 8, 15 to 16, 23 to 24) were 16% above the
+  mean on the nominal die and up to 27% on a mismatch sample, because the steering switches were
+  0.5, 0.5, 1, 1 and 2 um wide for groups of 1 to 16 units, so each group's node carried another
+  capacitance per unit into the buses at the start of track. The switches are now 0.3, 0.6, 1.2,
+  2.4 and 4.8 um, and the largest nominal step error is 7% (DAC charge per code from
+  ``benches/trim_steps.py``'s deck, tt, schematic). A lower dummy level changed nothing.
+- One mismatch sample of the DAC deck had no initial operating point. The deck sets
+  ``rshunt=1e10`` as the core decks do.
+- On the fourth core the trip point at trim code 0 still moves by 0.1 to 0.2 mV from one settled
+  period to the next after park, because V_tr steps by about 1 mV across park and the trim current
+  is largest there. Two frames then split their settled decisions, and the bisection stopped with
+  no majority. Such frames are now read by the majority of their resolved decisions, and a tie by
+  the later period.
+- A sample of the offset bench cost about 150 s at tt in one ngspice session (about 30 frames of
+  five periods, 0.13 s a simulated ns, most of it in device evaluation: 1631 equations). A looser
+  ``reltol=2e-3`` made the latch's npn13G2 fail with a time step too small, so the tolerances stay
+  at the defaults and the readings take coarser resolutions where the figure allows: 0.2 mV in the
+  search's comparison of two codes, 0.15 mV after trim and 0.8 mV before trim.
+
 Fourth waveform generator
 -------------------------
 
@@ -237,3 +259,136 @@ Figures in this section are from the extracted cells (Magic, capacitance only) u
   decp never rose. Its delay line and phase gates are 0.3 to 2 um devices whose nodes carry tens
   of fF of spine and track, so their edges slow down and the gates conduct through longer
   transitions. It needs local wiring and stays schematic in the converter's configuration.
+
+- With the 20 kOhm bias filter, nbias and the mirror gates on it (about 1.1 pF) had a time
+  constant near 25 ns, so at fast nbias and V_tr were still 0.13 to 0.15 mV from their final
+  values ten periods after the clock started. The filter is 5 kOhm now, and both settle to
+  0.1 mV within 15 to 30 ns at every corner, with no change to recovery.
+
+Recovery figures of this version (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - errors
+     - 0
+     - 0
+     - 0
+   * - setup_margin_ps
+     - 823
+     - 438
+     - 1070
+   * - vce_max_v
+     - 0.85
+     - 0.91
+     - 0.80
+   * - energy_pj (row scope, whole core)
+     - 2.65 (2.80)
+     - 2.24 (2.36)
+     - 3.18 (3.36)
+   * - trip0, trip16, trip31 (mV)
+     - 12, 0, -11
+     - 14, 0, -14
+     - 10, 0, -10
+   * - vtr_settle_ns, nbias_settle_ns
+     - 25, 15
+     - 25, 15
+     - 20, 30
+   * - vtr_park_step_mv
+     - 1.2
+     - 0.7
+     - 1.4
+   * - decp_hold_ps
+     - 2347
+     - 3201
+     - 1970
+
+The slow margin misses the 550 ps that the logic's input constraint of 4.45 ns assumes, although
+it meets the 400 ps limit. Track starts about 1.7 ns after clk at slow, later than the 1.5 ns
+planned, and the energy is about 2.5 times the plan's 1.05 pJ, because the shifters are still
+cross-coupled and the drivers were not resized.
+
+In the whole converter at tt (``signoff sim signoff/hipsar.toml converter_sine --corner tt``) this
+version read 17 codes with an amplitude of 112.8 LSB and 0.94 LSB of largest error, against
+0.18 LSB for the first cut and 34.7 LSB for the third version. The first decision after park is
+no longer stale, but the margin to the 1 LSB row is small and the cause of the larger error is not
+known yet. Linearity, offset and ripple have not been run with this version.
+
+Simulation time
+---------------
+
+The converter decks cost most of CI. We profiled 110 ns of the sine deck at tt on one ngspice
+thread with ``rusage all``. The converter has 4341 equations and 659 MOS devices (294 in the two
+DACs, 225 in the core, 104 in the logic's kit buffers, 36 in the sampling switches) beside 259
+cap_cmim units, each with its own 55 mOhm node. Loading the devices took 85% of the time, the
+factorization 8% and the solution 4%, so the time follows the number of Newton iterations.
+
+.. list-table:: 110 ns of the sine deck at tt
+   :header-rows: 1
+
+   * - setting
+     - iterations
+     - accepted and rejected points
+     - time (s)
+   * - gear, reltol 1e-4 (as before)
+     - 54,698
+     - 11,469 and 4,189
+     - 186
+   * - gear, reltol 3e-4
+     - 37,419
+     - 8,247 and 2,410
+     - 141 (machine shared)
+   * - gear, default reltol 1e-3
+     - 25,218
+     - 6,384 and 720
+     - 88
+   * - default reltol, TMAX 100 ps
+     - 25,351
+     - 4,805 and 1,964
+     -
+   * - default reltol, trtol 7 or maxord 3
+     - 25,218
+     - 6,384 and 720
+     -
+   * - default reltol, trap
+     - 21,937
+     - 5,989 and 168
+     -
+   * - default reltol, KLU
+     - 25,105
+     - 6,384 and 747
+     - factor and solve 8.4 against 10.3
+
+- The step is held by the truncation error, not by TMAX, so the decks keep a 20 ps TMAX. Trap
+  saves 13% but stays out, because gear is what keeps the kit's MOS models from stopping with
+  'timestep too small'. At slow the default reltol ran 110 ns without that error.
+- At the default reltol the sine deck's first two codes, taken while the bias and V_tr settle
+  after reset, read one LSB lower (230 and 50 for 231 and 51), and max_error_lsb went from 0.666 to
+  0.414. The other 14 codes did not move. 3e-4 kept both codes. The deck now runs its first
+  60 ns at 1e-4 and the rest at the default, which keeps all 16 codes and 0.666 LSB. A switch at
+  30 ns also kept the first two codes, in a 122 ns run, but has not had a whole run.
+- The whole sine deck at tt took 1794 s of CPU before and 1002 s after (775 s at the default
+  reltol throughout). The machine was shared, so counted iterations compare better: about 409,000
+  before and 203,000 after, from the 110 ns runs and a 122 ns run with the start-up.
+- The power deck reads the same figure from three conversions as from five: per conversion
+  0.600, 0.604, 0.588, 0.595 and 0.600 mW at the default reltol, 0.597 mW over the first three and
+  over all five. It stops at 215 ns.
+- The converter sessions read a code 2 ns after valid rises, while the next conversion samples,
+  and set the next trial's trim code and input right then. A trial is one conversion, also when
+  the input changes. The code used to be read after valid fell, which left no sampling time and
+  made every change of input cost a conversion.
+- A session's time limit held for each line of the answer, not the whole answer, so a transient
+  that kept printing progress never timed out. The limit now holds for the whole answer.
+- The unit tests took 14.8 CPU minutes at the last count, of which 14.4 went to the one
+  gate-level conversion in ngspice at slow (6409 points at a 10 ps TMAX). The Icarus checks on
+  the RTL and the gate netlist and the three cosimulation delay runs take about half a minute.
+  The gate-level run is the next thing to shorten.
+- The power deck took 10.2 CPU minutes at tt (0.597 mW), against 28 before.
+- Linearity at tt searched trim code 16 in 17 trials (residual -0.059 mV) and read codes 13 63
+  66 95 126 127 128 129 160 189 192 242 (0.459 LSB) in 32.9 CPU minutes, without the start-up at
+  1e-4, which adds about a minute a session. The former PWL decks, which change the input before
+  sampling starts and read after valid falls, gave the same twelve codes at trim code 16.
