@@ -754,7 +754,7 @@ proc ff_level {} {
 proc bias {} {
     size mirror  sg13_hv_nmos w 2 l 1        ;# XMN1: five, 10 um; XMN2
     size load    sg13_hv_pmos w 2 l 1        ;# XMP1
-    size filter  rppd w 0.5 l 38 bar 0       ;# XR1
+    size filter  rppd w 0.5 l 9.6 bar 0      ;# XR1
     size hold    cap_cmim w 18 l 18          ;# XC1
 
     set cell hipsar_bias
