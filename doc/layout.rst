@@ -24,12 +24,26 @@ Every cell is built the same way:
 - Between two rows lies a channel of metal2 tracks at 0.6 um pitch. A drain or source is wired
   down on metal1 to its track in the channel below, and a gate up to its track in the channel
   above.
-- Every net has a metal1 spine at the cell's left edge, which joins its tracks. Port labels sit at
-  the feet of the spines, on the bottom edge.
+- A net has a metal1 spine at the cell's left edge, which joins its tracks, and its port label
+  sits at the spine's foot on the bottom edge. The fast nets are wired locally instead (see
+  Local wiring).
 - A substrate tie column (p+ in an nMOS row, n+ in a pMOS row's well) stands at each end of a row
   and wherever the row has run 12 um from the last one.
 - Resistors and MIM capacitors are placed above the rows, clear of every channel track. The MIM
   plates are brought down to metal1 by stepped via stacks outside the MIM.
+
+Local wiring
+------------
+
+A spine at the edge and tracks that start there cost the small devices of the flip-flops and the
+waveform generator most of their node capacitance. The nets a cell names with ``local`` get no
+spine: each of their tracks starts 0.6 um left of the net's leftmost stub, and a metal3 riser
+there joins the tracks through via2. A port label of such a net sits on its lowest track. Risers
+that would come closer than 0.6 um to another riser over the same heights move left.
+
+The local nets are outp and outn in the comparator, qp, qn, x1 and x2 in ff_sense, every inner
+net and output of ff_level, trk, rgn, cl, trkf and rgnf in the waveform generator and u0 to u4
+in the trim DAC.
 
 Each cell's procedure opens with a table of its device sizes, one line a variant, with the
 schematic devices it stands for. A resize on the schematic is an edit of that line.
@@ -125,7 +139,7 @@ From ``signoff run signoff/hipsar_core.toml --only drc,lvs,pex`` and ``make chec
    * - hipsar_ff_level
      - clean
      - match
-     - 5.64
+     - 3.99
      - pass
    * - hipsar_bias
      - clean
@@ -135,8 +149,60 @@ From ``signoff run signoff/hipsar_core.toml --only drc,lvs,pex`` and ``make chec
    * - hipsar_wavegen
      - clean
      - match
-     - 5.91
+     - 6.19
      - pass
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+Every capacitor of the extracted netlist that touches a net counts in full, to ground or
+coupling (``layout/net_caps.py`` on ``build/extracted/CELL.spice`` from ``signoff extract``).
+Before is the same cells on spines, after is with local wiring; the cell totals are the pex
+figure CELL.wiring_fF. The bias has no local net; its total went from 56.2 to 48.8 fF with the
+shorter filter resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Nets
+     - Before (fF)
+     - After (fF)
+     - wiring_fF before
+     - wiring_fF after
+   * - hipsar_comparator
+     - outp, outn
+     - 73.0, 79.8
+     - 52.5, 59.1
+     - 351.8
+     - 306.9
+   * - hipsar_ff_sense
+     - qp, qn, x1, x2
+     - 21.3, 17.2, 22.6, 19.9
+     - 14.6, 13.1, 8.2, 6.1
+     - 110.5
+     - 85.1
+   * - hipsar_ff_level
+     - qp, qn, ap, an, bp, bn
+     - 12.9, 10.8, 23.0, 22.1, 19.2, 17.6
+     - 7.2, 6.6, 11.8, 15.1, 10.7, 11.8
+     - 97.3
+     - 68.2
+   * - hipsar_wavegen
+     - trk, rgn, cl, trkf, rgnf
+     - 71.8, 129.6, 62.5, 95.4, 107.5
+     - 21.1, 56.4, 34.1, 51.5, 62.3
+     - 2790.8
+     - 2632.9
+   * - hipsar_trim_dac
+     - u0, u1, u2, u3, u4
+     - 37.3, 47.0, 101.8, 164.7, 193.4
+     - 24.6, 30.8, 72.1, 149.7, 178.1
+     - 1267.5
+     - 1215.1
+
+The u nodes of the higher trim bits gain least, because their units are spread over all six rows
+of the array and each row's track still crosses it.
 
 The planted fault ``pair_tie_missing`` leaves out the tie at the right end of the input pair row.
 The own LU.b measure then finds N+ 40.9 um from a tie, and the ``faults`` check counts it caught.
