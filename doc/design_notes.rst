@@ -392,3 +392,20 @@ factorization 8% and the solution 4%, so the time follows the number of Newton i
   66 95 126 127 128 129 160 189 192 242 (0.459 LSB) in 32.9 CPU minutes, without the start-up at
   1e-4, which adds about a minute a session. The former PWL decks, which change the input before
   sampling starts and read after valid falls, gave the same twelve codes at trim code 16.
+
+Core layout, second round
+-------------------------
+
+- The fourth waveform generator, the comparator's dump switch, the wider trim steering switches,
+  the larger ff_sense tail and precharge devices, the two-chain ff_level and the 9.6 um bias
+  filter were drawn from the size tables. Devices over 4 um are split into 4 um fingers, and the
+  trim DAC's 2.4 and 4.8 um switches into two and four 1.2 um ones, so that no row grows taller
+  than its neighbours. All six cells are DRC clean and match by LVS.
+- The first local risers never stopped moving: a riser moved to 0.6 um left of another was found
+  again at a distance that rounds just under 0.6 um. The test now allows 0.59 um.
+- A 0.19 um via2 square gave Magic no cut, so every local riser was open; it is drawn 0.3 um
+  square as via1 is.
+- Local wiring (tracks from the net's leftmost stub, a metal3 riser, no spine) cut the fast nets
+  by 30 to 70 %: trk from 72 to 21 fF, rgn from 130 to 56 fF, x1 and x2 from 23 and 20 to 8 and
+  6 fF, the comparator outputs from 73 and 80 to 52 and 59 fF. u3 and u4 gained least, 165 and 193
+  to 150 and 178 fF, because their units sit in every row of the array.

@@ -210,9 +210,10 @@ The own LU.b measure then finds N+ 40.9 um from a tie, and the ``faults`` check 
 Open points
 -----------
 
-Every cell is DRC clean and matches its schematic, but the extracted core does not work yet. We
-ran the recovery bench at tt with one group of cells extracted at a time (``signoff sim`` on a
-copy of the core configuration, the rest schematic):
+Every cell is DRC clean and matches its schematic, but the extracted core still misses recovery
+at tt, where the schematic makes no error. We ran the recovery bench at tt (``signoff sim ...
+recovery --corner tt``) with groups of cells extracted, the rest schematic, all with local
+wiring:
 
 .. list-table::
    :header-rows: 1
@@ -220,45 +221,27 @@ copy of the core configuration, the rest schematic):
    * - Extracted
      - Wrong decisions
      - Setup margin (ps)
-     - Note
+     - Trip points found
    * - none (schematic)
-     - 12
-     - 608
-     - the bench on this branch already misses at tt
-   * - comparator
-     - 15
-     - 130
-     - outputs carry 65 to 72 fF each against the 3 fF estimate
-   * - comparator and bias
-     - 15
-     - 131
-     - bias adds nothing
-   * - comparator, bias and trim DAC
-     - 15
-     - 392
-     - every decision of one sign (decp always high)
-   * - ff_sense or ff_level alone
-     - 18
      - 0
-     - decp never rises
-   * - all but the flip-flops
-     - no value
-     - no value
-     - decp never rises, 105 uA from vddd (45 uA on the schematic)
+     - met
+     - not read here
+   * - comparator and bias
+     - 7
+     - 0
+     - 2
+   * - comparator, bias, ff_sense and ff_level
+     - 10
+     - 0
+     - 1
+   * - all six
+     - 12
+     - 0
+     - 0
 
-The cause is the wiring plan. A spine for every net at the left edge and a track in every
-channel suit the large matched devices of the comparator and the trim array, but the
-flip-flops and the waveform generator have 0.3 to 2 um devices whose nodes now carry 10 to 50 fF
-of wire, and the waveform generator couples rgn to trk by 52 fF. These cells need local wiring
-between neighbouring devices, or sizes that carry the wire. In the trim DAC the unit drain nodes
-u2 to u4 carry 100 to 185 fF, because their tracks cross the whole 160 um array in every row. A
-likely cause of its one-sided decisions, not confirmed, is the charge these nodes give to trimp
-or trimn when the buses change over at the start of track.
-
-Until then only the comparator and the bias have their layout keys in the converter's
-configuration, so that its benches simulate their extracted netlists. The other four cells stay
-schematic there. The drawn core's configuration extracts all six, and its recovery row is
-pending.
+Slow and fast were not run while tt misses. The comparator outputs still carry 52 and 59 fF
+against the 3 fF estimate, mostly the latch's collector and base tracks, which cross the eight
+npn cells; that is the next node to shorten. The trim DAC's u3 and u4 still carry 150 to 180 fF.
 
 Other points:
 
