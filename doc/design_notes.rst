@@ -409,3 +409,7 @@ Core layout, second round
   by 30 to 70 %: trk from 72 to 21 fF, rgn from 130 to 56 fF, x1 and x2 from 23 and 20 to 8 and
   6 fF, the comparator outputs from 73 and 80 to 52 and 59 fF. u3 and u4 gained least, 165 and 193
   to 150 and 178 fF, because their units sit in every row of the array.
+- With local wiring the extracted comparator alone still gave 7 wrong decisions and no setup
+  margin in the recovery bench at tt, where the schematic makes none; its outputs carry 52 and
+  59 fF. The bias alone gave 0 and 767 ps. The converter's configuration keeps the layout key of
+  the bias only.

@@ -226,6 +226,14 @@ wiring:
      - 0
      - met
      - not read here
+   * - bias
+     - 0
+     - 767
+     - not read here
+   * - comparator
+     - 7
+     - 0
+     - not read here
    * - comparator and bias
      - 7
      - 0
@@ -239,7 +247,9 @@ wiring:
      - 0
      - 0
 
-Slow and fast were not run while tt misses. The comparator outputs still carry 52 and 59 fF
+Only the bias keeps recovery at tt, so it alone has its layout key in the converter's
+configuration; the comparator went back to its schematic there. Slow and fast were not run on
+the whole drawn core while tt misses. The comparator outputs still carry 52 and 59 fF
 against the 3 fF estimate, mostly the latch's collector and base tracks, which cross the eight
 npn cells; that is the next node to shorten. The trim DAC's u3 and u4 still carry 150 to 180 fF.
 
