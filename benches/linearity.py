@@ -48,7 +48,9 @@ def main():
         search = converterbench.ConverterSession(corner.directory, 'search', corner.search_header(), corner.netlist,
                                                  spicerun.SEARCH_VDDD, delay_ns)
         try:
-            result = trim.search(converterbench.trim_measure(search))
+            # Sign-only: a residual under one trim step (0.18 LSB) leaves the code centres read here
+            # 0.3 LSB from a transition, and the neighbour's two bisections would cost 12 conversions.
+            result = trim.search(converterbench.trim_measure(search), neighbour=False)
         finally:
             search.close()
         print(result.report())

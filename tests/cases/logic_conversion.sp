@@ -55,7 +55,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk clock_source vclock#branch sample up_p6 up_p5 up_p4 up_p3 up_p2 up_p1 up_p0 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1 up_n0 data7 data6 data5 data4 data3 data2 data1 data0 valid vsupply#branch
-tran 5p @STOP@ 0 10p
+tran 20p @STOP@ 0 100p
 wrdata waves.txt clk sample up_p6 up_p5 up_p4 up_p3 up_p2 up_p1 up_p0 up_n6 up_n5 up_n4 up_n3 up_n2 up_n1 up_n0 data7 data6 data5 data4 data3 data2 data1 data0 valid
 meas tran supply_current avg vsupply#branch from=@POWER_FROM@ to=@POWER_TO@
 let power_uw = -1e6 * @VDDD@ * supply_current
