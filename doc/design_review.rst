@@ -136,3 +136,139 @@ comes from the schematic run of ``signoff/hipsar.toml`` listed in the README.
        larger magnitude.
      - offset.after_trim_mv
      - fixed
+
+Review of the first converter and of the revised plan
+-----------------------------------------------------
+
+The first whole converter was simulated block by block at single corners (RV1 to RV13), and the
+revised plan was read against its own budgets (PR1 to PR4). Statuses name the run that gives them.
+"Schematic" figures come from ``signoff sim signoff/hipsar.toml BENCH --corner X --schematic``
+runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - RV1
+     - At slow, track started at 3.06 ns and regeneration at 3.36 ns, so no decision was valid at
+       the edge (18 errors, 0 ps).
+     - serious
+     - Cascoded clock shifters, strobe from rgn, cl pulled down by the set pulse, a dump switch that
+       keeps the tail current flowing while parked.
+     - recovery at every corner
+     - met on the schematic (0 errors; 823, 438 and 1070 ps at tt, slow and fast); the 550 ps
+       design margin at slow is not reached, and track starts about 1.7 ns after clk there
+   * - RV2
+     - The third waveform generator left b7 stale after park.
+     - serious
+     - The edge that ends park gives a set pulse, and the strobe is held low while parked.
+     - recovery, with park released 0.3 and 0.6 ns after an edge and a first decision of the other
+       sign; converter_sine
+     - met on the schematic; converter_sine 0.939 LSB at tt (limit 1 LSB)
+   * - RV3
+     - V_tr settled with a 35 ns time constant and nbias moved by 9 mV.
+     - serious
+     - Free-running cl phases through park, a dump switch for the tail, a 5 kOhm bias filter.
+     - recovery.vtr_settle_ns, nbias_settle_ns, vtr_park_step_mv; offset
+     - settling within 10 periods at every corner (20 to 30 ns); the V_tr step across park is
+       still 0.7 to 1.4 mV, above the 0.1 mV asked, so the trip point at code 0 moves by 0.1 to
+       0.2 mV over the first settled periods
+   * - RV4
+     - The trim DAC stepped 1.5 mV at the mid-code carry and 0.5 mV after it.
+     - serious
+     - Units steered to a dummy node outside track, steering switches in proportion to the group;
+       the search takes a majority of settled decisions and checks the neighbouring code.
+     - ``make trim-steps`` (20 samples at tt); tests/test_trim.py
+     - open: steps 0.555 to 1.04 mV on the 18 samples that ran (limit 0.5 to 0.9 mV), two samples
+       stopped on an ngspice time-step failure; nominal die 0.673 to 0.755 mV
+   * - RV5
+     - The offset moved by up to 1.25 mV between 1.25 and 1.5 V common mode.
+     - serious
+     - The offset bench reads the trimmed offset at both common modes and reports the larger.
+     - offset
+     - 0.15 mV between the two on the nominal die at tt and slow (schematic); samples in the CI run
+   * - RV6
+     - The recovery bench drove the core from 100 Ohm with no capacitance.
+     - serious
+     - The bench samples each conversion's first level onto a floating 0.77 pF top plate.
+     - recovery
+     - fixed
+   * - RV7
+     - The setup margin took the first crossing, and the trim-bus fault was caught as an offset.
+     - serious
+     - Last crossing with the loser below threshold; trip points at codes 0, 31 and 16, the last on
+       a staircase centred on the end codes' mean; the fault is caught by an own row on it.
+     - recovery; row trim_mid_code with the trim_bus_reversed fault
+     - fixed (trips_found 3 without the fault, 2 with it)
+   * - RV8
+     - The offset before trim was read on a staircase ending at 7.5 mV; unresolved levels counted
+       as decisions.
+     - serious
+     - A range of +-12 mV, and unresolved levels counted and printed as errors.
+     - offset.before_trim_mv, offset.unresolved_decisions
+     - fixed
+   * - RV9
+     - Three gates between decp and the D pin, and a 0.3 ns clock-to-output budget that no tree
+       could meet.
+     - serious
+     - Converter benches use the logic delay of their corner (tt 0.35, slow 0.6, fast 0.25 ns at
+       the pins); the RTL repair and the flow come with the logic's bench.
+     - tests/test_logic.py (cosimulation delay at each corner); linearity at slow
+     - cosimulation delays met (0.35, 0.60, 0.25 ns within 0.03 ns); RTL repair and flow not built
+   * - RV10
+     - A clock-gated data register with 0.03 ns of hold slack and !rst_n in the gate's enable.
+     - serious
+     - An enable mux on the free clock.
+     - logic bench, reset test and flow hold slack
+     - not built
+   * - RV11
+     - Parked outputs 20 to 50 mV apart when the switches opened.
+     - minor
+     - Park takes the tail off the input pair and the latch (dump switch), cl keeps switching.
+     - linearity at +-0.5 LSB about mid-scale; recovery after park
+     - met in recovery; linearity in the CI run
+   * - RV12
+     - Bias drawn from ground, and contending shifters took 0.62 pJ.
+     - minor
+     - Bias from vdda, and the comparator, waveform generator and trim DAC on their own supply pins.
+     - recovery.energy_pj (row scope) beside energy_core_pj
+     - bias and scope fixed; 2.2 to 3.2 pJ on the schematic (stretch row, 0.6 pJ), the shifters are
+       still cross-coupled
+   * - RV13
+     - The whole CI took 72 minutes on 8 cores.
+     - serious
+     - Icarus logic checks, one ngspice session a search, shorter decks.
+     - CI wall and CPU minutes in the README
+     - see the README
+   * - PR1
+     - The converter benches alone cost about 195 CPU minutes.
+     - serious
+     - The converter runs twice as fast by iterations (1.79 times by CPU time), sessions for the
+       searches, parallel input sessions, a 215 ns power deck.
+     - CI wall and CPU minutes in the README
+     - see the README
+   * - PR2
+     - With cl idle in park, the replica error returned on b7.
+     - serious
+     - cl keeps switching through park; the offset and ripple benches read the first decision after
+       park.
+     - recovery settling figures; offset
+     - as RV3
+   * - PR3
+     - The offset lines summed to 2.14 mV at the lowest track gain.
+     - serious
+     - Track gain 1.6 to 1.8, a 0.7 mV step within 0.5 to 0.9 mV, a 0.25 mV common-mode line.
+     - offset over 20 samples at every corner; trim step sweep
+     - mean step 0.70 mV on the nominal die; steps open (RV4)
+   * - PR4
+     - The wavegen line contradicted the energy split, and the figure counted the flip-flops.
+     - minor
+     - The figure counts the row's scope through separate supply pins.
+     - recovery.energy_pj
+     - scope fixed; figure unmet (RV12)
