@@ -248,7 +248,8 @@ wiring:
      - 0
 
 Only the bias keeps recovery at tt, so it alone has its layout key in the converter's
-configuration; the comparator went back to its schematic there. Slow and fast were not run on
+configuration; the comparator went back to its schematic there. With the bias alone extracted,
+recovery also holds at slow (0 errors, 456 ps of setup margin) and fast (0 errors, 1052 ps). Slow and fast were not run on
 the whole drawn core while tt misses. The comparator outputs still carry 52 and 59 fF
 against the 3 fF estimate, mostly the latch's collector and base tracks, which cross the eight
 npn cells; that is the next node to shorten. The trim DAC's u3 and u4 still carry 150 to 180 fF.
