@@ -184,6 +184,16 @@ Offset and trim
   at the defaults and the readings take coarser resolutions where the figure allows: 0.2 mV in the
   search's comparison of two codes, 0.15 mV after trim and 0.8 mV before trim.
 
+- In the whole CI run on the core with the dump switch (schematic, 20 samples a corner), the
+  trimmed offset of the settled decisions stayed within 1.57, 1.89 and 1.49 mV at tt, slow and
+  fast, but the first decision after park tripped up to 2.6 mV away from them, so the row reads
+  2.10, 3.28 and 2.13 mV. The search trims the settled decisions, and V_tr still steps by 0.7 to
+  1.4 mV across park, which changes the track gain for the first decision. Not mended yet: the
+  replica must hold V_tr across park to 0.1 mV, or the search must trim the first decision.
+- Ten of the 60 offset samples and four of the five ripple samples at slow stopped with
+  "timestep too small" in the latch's npn13G2 (VBIC model). gmin=1e-10 and cshunt=1e-17 were
+  each tried on the ripple bench at slow without success, and a looser reltol fails sooner.
+
 Fourth waveform generator
 -------------------------
 

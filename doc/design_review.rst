@@ -110,7 +110,8 @@ comes from the schematic run of ``signoff/hipsar.toml`` listed in the README.
      - The drawn core's configuration will carry these rows and run them on its extracted
        netlist, with the transistor delay for the model comparison taken from it.
      - hipsar_core configuration with the layout
-     - not built
+     - open: all six leaf cells drawn, DRC and LVS clean; the extracted core gives 12 wrong
+       decisions at every corner, so hipsar.toml extracts only the bias
    * - R2
      - No figure bounded the logic's clock-to-output delay inside the 0.8 ns in which the DAC must
        switch, nor the hold of decp after the edge.
@@ -162,7 +163,8 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - Cascoded clock shifters, strobe from rgn, cl pulled down by the set pulse, a dump switch that
        keeps the tail current flowing while parked.
      - recovery at every corner
-     - met on the schematic (0 errors; 823, 438 and 1070 ps at tt, slow and fast); the 550 ps
+     - met in the CI run, schematic with the bias extracted (0 errors; 767, 456 and 1052 ps at
+       tt, slow and fast); fails at both crossings (doc/crossings.rst); the 550 ps
        design margin at slow is not reached, and track starts about 1.7 ns after clk there
    * - RV2
      - The third waveform generator left b7 stale after park.
@@ -192,7 +194,8 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - serious
      - The offset bench reads the trimmed offset at both common modes and reports the larger.
      - offset
-     - 0.15 mV between the two on the nominal die at tt and slow (schematic); samples in the CI run
+     - 0.15 mV between the two on the nominal die at tt and slow (schematic); in the CI run the
+       trimmed offset misses (2.10 to 3.28 mV) on the first decision after park, see offset
    * - RV6
      - The recovery bench drove the core from 100 Ohm with no capacitance.
      - serious
@@ -232,7 +235,7 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - minor
      - Park takes the tail off the input pair and the latch (dump switch), cl keeps switching.
      - linearity at +-0.5 LSB about mid-scale; recovery after park
-     - met in recovery; linearity in the CI run
+     - met: recovery, and linearity 0.72, 0.70 and 0.56 LSB at tt, slow and fast (CI run)
    * - RV12
      - Bias drawn from ground, and contending shifters took 0.62 pJ.
      - minor
@@ -245,14 +248,14 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - serious
      - Icarus logic checks, one ngspice session a search, shorter decks.
      - CI wall and CPU minutes in the README
-     - see the README
+     - open: 53 minutes and 341 CPU minutes in the last whole CI run (was 72 and 388)
    * - PR1
      - The converter benches alone cost about 195 CPU minutes.
      - serious
      - The converter runs twice as fast by iterations (1.79 times by CPU time), sessions for the
        searches, parallel input sessions, a 215 ns power deck.
      - CI wall and CPU minutes in the README
-     - see the README
+     - converter_sine 17 CPU minutes (was 30), power 10 (was 28); whole CI open (RV13)
    * - PR2
      - With cl idle in park, the replica error returned on b7.
      - serious
@@ -265,7 +268,8 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - serious
      - Track gain 1.6 to 1.8, a 0.7 mV step within 0.5 to 0.9 mV, a 0.25 mV common-mode line.
      - offset over 20 samples at every corner; trim step sweep
-     - mean step 0.70 mV on the nominal die; steps open (RV4)
+     - open: offset 2.10 to 3.28 mV on the first decision after park (settled within 1.89 mV);
+       steps open (RV4)
    * - PR4
      - The wavegen line contradicted the energy split, and the figure counted the flip-flops.
      - minor

@@ -21,54 +21,48 @@ d_cosim with Verilator.
 
 ## Results
 
-All figures are from the schematic (xschem netlists with the kit's pre-layout junction estimates
-and estimated wire loads); nothing is drawn or extracted yet. They come from one whole `.ci/run`
-on a clean clone with an empty HOME, which ran `signoff run signoff/hipsar.toml` on the first-cut
-comparator core and ended SIGNOFF OPEN: every miss stands in `signoff/pending`. Offset rows are
-the worst of 20 mismatch samples a corner, ripple rows the worst of 5. At slow the offset, ripple
-and linearity benches give no figure, because the core misses recovery there: its decisions do
-not change sign over the offset and ripple inputs, and the converter reads code 0 at every
-linearity input.
+The figures below come from the last whole `.ci/run` on a clean clone with an empty HOME,
+which ran `signoff run` on `signoff/hipsar.toml` and
+`signoff/hipsar_core.toml`. In `hipsar.toml` every cell is simulated from its schematic (xschem
+netlists with the kit's pre-layout junction estimates and estimated wire loads) except the bias,
+which is extracted from its layout. `hipsar_core.toml` runs the recovery bench on the whole
+extracted core. Offset rows are the worst of 20 mismatch samples a corner, ripple rows the worst
+of 5.
 
-| row | limit | tt | slow | fast | status |
-| --- | --- | --- | --- | --- | --- |
-| recovery.errors | 0 | 0 | 18 | 0 | open at slow |
-| recovery.setup_margin_ps | >= 400 | 607 | 0 | 846 | open at slow |
-| recovery.vce_max_v | <= 1.5 | 0.85 | 0.90 | 0.80 | met |
-| recovery.energy_pj (stretch, whole core) | <= 0.6 | 1.71 | 1.52 | 2.13 | unmet, stretch |
-| offset.after_trim_mv | <= 1.95 | 5.88 | no figure | 3.63 | open |
-| offset.before_trim_mv (reported) | | 7.5 |  | 7.5 | |
-| ripple.shift_mv | <= 1.0 | 0.25 | no figure | 0.25 | open at slow |
-| converter_sine.max_error_lsb (16 of 17 codes) | <= 1.0 | 0.18 | | | met |
-| linearity.max_error_lsb | <= 1.0 | 0.00 | no figure | 0.62 | open at slow |
-| power.total_mw | <= 0.8 | 0.58 | | | met |
-| model, logic bench and flow rows | | | | | not built |
+| row | limit | netlist | tt | slow | fast | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| recovery.errors | 0 | schematic, bias extracted | 0 | 0 | 0 | met |
+| recovery.setup_margin_ps | >= 400 | schematic, bias extracted | 767 | 456 | 1052 | met |
+| recovery.vce_max_v | <= 1.5 | schematic, bias extracted | 0.85 | 0.91 | 0.80 | met |
+| recovery.energy_pj (stretch; whole core beside) | <= 0.6 | schematic, bias extracted | 2.65 (2.80) | 2.23 (2.35) | 3.18 (3.37) | unmet, stretch |
+| recovery.trips_found (own row) | >= 3 | schematic, bias extracted | 3 | 3 | 3 | met |
+| recovery.errors, hipsar_core.toml | 0 | extracted core | 12 | 12 | 12 | open |
+| offset.after_trim_mv | <= 1.95 | schematic, bias extracted | 2.10 | 3.28 (11 of 20 ran) | 2.13 (19 of 20 ran) | open |
+| offset, settled decisions only (reported) | | schematic, bias extracted | 1.57 | 1.89 | 1.49 | |
+| offset.before_trim_mv (reported) | | schematic, bias extracted | 7.1 | 7.1 | 6.4 | |
+| ripple.shift_mv | <= 1.0 | schematic, bias extracted | 0.15 | 0.05 (1 of 5 ran) | 0.05 | open at slow |
+| converter_sine.max_error_lsb | <= 1.0 | schematic, bias extracted | 0.34 | | | met |
+| linearity.max_error_lsb | <= 1.0 | schematic, bias extracted | 0.72 | 0.70 | 0.56 | met |
+| power.total_mw | <= 0.8 | schematic, bias extracted | 0.796 | | | met |
+| model, logic bench and flow rows | | | | | | not built |
 
-At tt the sine bench read 17 codes with a fitted amplitude of 113.8 LSB (-1 dBFS is 114.1 LSB),
-so vrefp = 0.59 V gives the 1 V full scale. Power splits into 348 uW from vdda (the 10 uA bias
-current is drawn from vdda in the bench), 230 uW from vddd and 3 uW from the references; the clock
-source's own 8 uW into the logic's clock pins is not counted. The energy figure counts the whole
-core, because the core has one pair of supply pins, so it overstates the comparator's own share.
+The trimmed offset misses on the first decision after park: the settled decisions, which the
+search trims, stay inside the limit, but V_tr still steps by 0.7 to 1.4 mV across park. Ten offset
+samples and four ripple samples at slow stopped on an ngspice time-step failure in the latch's
+npn13G2. The drawn core passes DRC and LVS on all six leaf cells, but its extraction misses
+recovery, so only the bias is extracted in `hipsar.toml` (see `doc/layout.rst`). Power splits
+into 590 uW from vdda, 203 uW from vddd and 4 uW from the references. The trim steps over 20
+samples (0.555 to 1.04 mV, `make trim-steps`) and the crossings (`doc/crossings.rst`) are
+recorded outside CI. Every open item stands in `signoff/pending` with its reason.
 
-A third version of the waveform generator passed recovery at every corner but left the first
-decision after park stale, which broke the converter (34.7 LSB on the sine at tt, schematic, in
-the whole CI run made with it). It was reverted; the design notes give the details.
-
-The whole `.ci/run` took 72 minutes (4318 s) on 8 cores and 388 CPU minutes, most of it in the
-linearity and converter benches and the 60 offset runs; the unit tests (108, 23 minutes of
-gate-level logic simulation) ran beside the sign-off. Since then the converter decks keep the
-default reltol after a start-up at 1e-4, the trim search converts once a trial in one session,
-the logic checks run in Icarus, and the power deck stops after three conversions. The benches
-timed one at a time at tt on a shared machine:
-
-| item | CPU minutes | before |
-| --- | --- | --- |
-| converter_sine | 16.7 | 29.9 |
-| linearity (17-trial search, then four sessions of three inputs) | 32.9 | |
-| power (0.597 mW) | 10.2 | 28 |
-| unit tests (191; the one gate-level ngspice conversion at slow takes 14.4 of them) | 14.8 | 21 |
-
-A whole run has not been timed since. `make converter` took 13 minutes on a clean build.
+The whole `.ci/run` took 53 minutes (3177 s) on 8 cores and 341 CPU minutes (user plus sys),
+against 78 and 388 before the converter speed-up and the sessions, so it misses both the
+30-minute aim and the 200 CPU-minute ceiling. The largest items were the 60 offset runs (about
+90 s each), the three linearity runs (about 25 CPU minutes each) and the sine bench (17). That run
+ended with `signoff/hipsar.toml` OPEN and `signoff/hipsar_core.toml` FAIL, because the drawn
+core's recovery row is judged twice (once as `overdrive_recovery/schematic`, with the undrawn
+sampling switch from its schematic) and only one of the two stood in `signoff/pending`; the
+second row was added after the run. The 238 unit tests and the own layout rules passed.
 
 ## Blocks
 
@@ -77,10 +71,10 @@ A whole run has not been timed since. `make converter` took 13 minutes on a clea
 | hipsar_level_shifter | cells/ (xschem) | cross-coupled vddd to vdda shifter |
 | hipsar_dac_switch | cells/ | vrefp and vrefn switches of one group, sized by `scale` |
 | hipsar_sample_switch | cells/ | sg13_hv transmission gate with a switched well |
-| hipsar_comparator | cells/ | nMOS input pair, four npn13G2 a side, pMOS variable loads |
+| hipsar_comparator | cells/ | nMOS input pair, four npn13G2 a side, pMOS variable loads, tail dump switch for park |
 | hipsar_wavegen | cells/ | clock shift, delay line, phase logic, cl driver, replica levels |
 | hipsar_ff_sense, hipsar_ff_level | cells/ | current-starved dynamic flip-flops on vdda and vddd |
-| hipsar_trim_dac | cells/ | 5-bit offset-binary current steering, on only in track |
+| hipsar_trim_dac | cells/ (generated by gen_trim_dac.py) | 5-bit offset-binary current steering into the outputs in track and into a dummy node outside it |
 | hipsar_bias | cells/ | mirror references from the 10 uA ibias pin |
 | hipsar_cdac | spice/ (generated by gen_cdac.py) | 64, 32, 16, 8, 4, 2, 1 and 1 dummy units |
 | hipsar_core, hipsar | spice/ (hand-written) | comparator core and whole converter |
@@ -108,8 +102,16 @@ project's sign-off command `signoff` must be on the PATH, with `PDK_ROOT` pointi
 Two commands do all the set-up on a fresh machine:
 
 - `make converter` builds every netlist, the cosimulation library and the gate netlist, and runs
-  the whole converter at typical on the sine bench.
-- `make test` runs the unit tests and `signoff run` on each configuration in `signoff/`.
+  the whole converter at typical on the sine bench. It prints each step; the sine bench takes
+  about 17 minutes on one core and prints its figures only when ngspice has finished.
+- `make test` runs the unit tests, the own layout rule script and `signoff run` on each
+  configuration in `signoff/`.
+
+`signoff` is the project's sign-off tool and is needed for both commands. Sweeps too long for CI
+are make targets whose results are recorded: `make trim-steps` (every trim step on 20 mismatch
+samples at tt, in `doc/design_notes.rst`) and `make crossings` (each block's shortest bench at the
+crossings of the specification's ranges, in `doc/crossings.rst`). `make layout` draws the core's
+leaf cells into `build/layout/`, and `make layout-plot` renders `doc/core_layout.png`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, which CI prints.
@@ -126,6 +128,7 @@ step of input on standard output, reads back a line of output codes, and prints 
 | rtl/ | SAR logic, synthesis script and gate-netlist converter |
 | benches/ | ngspice decks, command benches and the measurements they use |
 | model/ | trim procedure (the error and noise model is not built yet) |
+| layout/ | Magic Tcl script of the core's leaf cells, own LU.b and wide-metal spacing rules, plot script |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | unit tests, test inputs (tests/cases) and fault patches (tests/faults) |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, layout notes, crossings and the layout plot |
