@@ -61,8 +61,9 @@ against 78 and 388 before the converter speed-up and the sessions, so it misses 
 90 s each), the three linearity runs (about 25 CPU minutes each) and the sine bench (17). That run
 ended with `signoff/hipsar.toml` OPEN and `signoff/hipsar_core.toml` FAIL, because the drawn
 core's recovery row is judged twice (once as `overdrive_recovery/schematic`, with the undrawn
-sampling switch from its schematic) and only one of the two stood in `signoff/pending`; the
-second row was added after the run. The 238 unit tests and the own layout rules passed.
+sampling switch from its schematic) and only one of the two stood in `signoff/pending`. The
+second row was added after the run, and a rerun of that configuration's lock, DRC, LVS, pex,
+spec and fault checks then left spec open, with both items pending; the whole CI was not rerun. The 238 unit tests and the own layout rules passed.
 
 ## Blocks
 
