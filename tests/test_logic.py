@@ -56,6 +56,7 @@ DAC_DELAY_LIMIT_NS = {"tt": 0.3, "slow": 0.45}
 # clk to up_p, up_n and sample at the pins, from the SAR logic timing of the architecture
 COSIM_DELAY_NS = {"tt": 0.35, "slow": 0.6, "fast": 0.25}
 COSIM_DELAY_TOLERANCE_NS = 0.03
+LEVEL_OFFSETS_NS = (1.5, 4.8)  # after each clk edge
 
 
 # REFERENCE SEQUENCE
@@ -141,29 +142,34 @@ def crossings(time, voltage, level):
     return result
 
 
+def level_checks(codes):
+    """Moments at which every output is read, early and late in each period, with its expected level."""
+    for index in range(last_edge(codes) + 1):
+        expected = expected_state(codes, index)
+        for offset in LEVEL_OFFSETS_NS:
+            yield edge_time(index) + offset, expected
+
+
 def check_waves(waves, codes, vddd):
     """Return the failed checks and the largest clock-to-output delays in ns."""
     failures = []
     time = waves["time"]
 
     # LEVELS
-    for index in range(last_edge(codes) + 1):
-        expected = expected_state(codes, index)
-        for offset in (1.5, 4.8):
-            moment = edge_time(index) + offset
-            if moment > time[-1]:
-                failures.append(f"run ends before {moment:.2f} ns")
-                continue
-            for name in OUTPUTS:
-                voltage = np.interp(moment, time, waves[name])
-                if voltage > 0.8 * vddd:
-                    level = 1
-                elif voltage < 0.2 * vddd:
-                    level = 0
-                else:
-                    level = None
-                if level != expected[name]:
-                    failures.append(f"{name} at {moment:.2f} ns is {voltage:.3f} V, {expected[name]} expected")
+    for moment, expected in level_checks(codes):
+        if moment > time[-1]:
+            failures.append(f"run ends before {moment:.2f} ns")
+            continue
+        for name in OUTPUTS:
+            voltage = np.interp(moment, time, waves[name])
+            if voltage > 0.8 * vddd:
+                level = 1
+            elif voltage < 0.2 * vddd:
+                level = 0
+            else:
+                level = None
+            if level != expected[name]:
+                failures.append(f"{name} at {moment:.2f} ns is {voltage:.3f} V, {expected[name]} expected")
 
     # GLITCHES AND DELAYS
     start = edge_time(0) + 1.0
@@ -336,21 +342,18 @@ def check_trace(events, codes):
     times = np.array([moment for moment, _ in events])
 
     # LEVELS
-    for index in range(last_edge(codes) + 1):
-        expected = expected_state(codes, index)
-        for offset in (1.5, 4.8):
-            moment = edge_time(index) + offset
-            if moment > times[-1]:
-                failures.append(f"trace ends before {moment:.2f} ns")
-                continue
-            position = int(np.searchsorted(times, moment, side="right")) - 1
-            if position < 0:
-                failures.append(f"no trace before {moment:.2f} ns")
-                continue
-            state = events[position][1]
-            for name in OUTPUTS:
-                if state[name] != str(expected[name]):
-                    failures.append(f"{name} at {moment:.2f} ns is {state[name]}, {expected[name]} expected")
+    for moment, expected in level_checks(codes):
+        if moment > times[-1]:
+            failures.append(f"trace ends before {moment:.2f} ns")
+            continue
+        position = int(np.searchsorted(times, moment, side="right")) - 1
+        if position < 0:
+            failures.append(f"no trace before {moment:.2f} ns")
+            continue
+        state = events[position][1]
+        for name in OUTPUTS:
+            if state[name] != str(expected[name]):
+                failures.append(f"{name} at {moment:.2f} ns is {state[name]}, {expected[name]} expected")
 
     # TRANSITIONS
     start = edge_time(0) + 1.0
