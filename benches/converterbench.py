@@ -1,6 +1,7 @@
 import os
 
 import spicerun
+from spicerun import trim_bits
 
 CONVERSION_NS = 50.0
 FIRST_VALID_NS = 60.0
@@ -44,12 +45,6 @@ def valid_ns(conversion):
 
 def read_ns(conversion):
     return valid_ns(conversion) + READ_AFTER_VALID_NS
-
-
-def trim_bits(code):
-    if not 0 <= code < 32:
-        raise spicerun.RunError('trim code %d outside 0..31' % code)
-    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
 def word(levels, vddd):

@@ -3,6 +3,7 @@ import sys
 
 import measure
 import spicerun
+from spicerun import trim_bits
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'model'))
 import trim  # noqa: E402
@@ -39,12 +40,6 @@ def at_corner(corner):
 def at_search(corner):
     """The same die at the production trim conditions: 27 C and nominal supplies."""
     return Conditions(corner.search_header(), corner.netlist, spicerun.SEARCH_VDD, spicerun.SEARCH_VDDD)
-
-
-def trim_bits(code):
-    if not 0 <= code <= trim.CODE_MAX:
-        raise spicerun.RunError('trim code %d outside 0..%d' % (code, trim.CODE_MAX))
-    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
 def classify(level, vddd):

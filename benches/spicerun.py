@@ -18,6 +18,13 @@ class RunError(Exception):
     pass
 
 
+def trim_bits(code):
+    """Levels of trim[4:0], MSB first, for a trim code."""
+    if not 0 <= code < 32:
+        raise RunError('trim code %d outside 0..31' % code)
+    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
 class Corner:
     """Conditions of one signoff run, read from its environment."""
 
