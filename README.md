@@ -52,7 +52,7 @@ samples and four ripple samples at slow stopped on an ngspice time-step failure 
 npn13G2. The drawn core passes DRC and LVS on all six leaf cells, but its extraction misses
 recovery, so only the bias is extracted in `hipsar.toml` (see `doc/layout.rst`). Power splits
 into 590 uW from vdda, 203 uW from vddd and 4 uW from the references. The trim steps over 20
-samples (0.555 to 1.04 mV, `make trim-steps`) and the crossings (`doc/crossings.rst`) are
+samples (0.555 to 1.04 mV on the schematic, `make trim-steps`) and the crossings (schematic, `doc/crossings.rst`) are
 recorded outside CI. Every open item stands in `signoff/pending` with its reason.
 
 The whole `.ci/run` took 53 minutes (3177 s) on 8 cores and 341 CPU minutes (user plus sys),
