@@ -110,7 +110,7 @@ C {lab_pin.sym} 1700 630 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 600 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {tail: 12 units of the nbias diode, 24 uA} 1720 645 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 600 0 0 {name=M8 w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 570 0 1 {name=l65 sig_type=std_logic lab=emit}
+C {lab_pin.sym} 2120 570 0 1 {name=l65 sig_type=std_logic lab=keep}
 C {lab_pin.sym} 2080 600 0 0 {name=l66 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2120 630 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 600 0 1 {name=l68 sig_type=std_logic lab=vss}
@@ -137,3 +137,9 @@ C {lab_pin.sym} -20 1200 0 0 {name=l78 sig_type=std_logic lab=dump}
 C {lab_pin.sym} 20 1230 0 1 {name=l79 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 1200 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {parked tail: steered to vdda so the mirror and nbias see no step} 40 1245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1200 0 0 {name=M10 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1170 0 1 {name=l81 sig_type=std_logic lab=emit}
+C {lab_pin.sym} 400 1200 0 0 {name=l82 sig_type=std_logic lab=dump}
+C {lab_pin.sym} 440 1230 0 1 {name=l83 sig_type=std_logic lab=keep}
+C {lab_pin.sym} 440 1200 0 1 {name=l84 sig_type=std_logic lab=vdda}
+T {keep-alive off while parked, so emit starts the first track where it does after a decision} 460 1245 0 0 0.15 0.15 {}
