@@ -334,12 +334,13 @@ proc comparator {} {
     size tail    sg13_hv_nmos w 8 l 1        ;# XM7: three, 24 um
     size switch  sg13_hv_nmos w 4 l 0.45     ;# XM5, XM6, XM9
     size sink    sg13_hv_nmos w 1 l 2        ;# XM8 keep-alive
+    size keep    sg13_hv_pmos w 1 l 0.45     ;# XM10 keep-alive switch
     size load    sg13_hv_pmos w 2 l 0.45     ;# XM3, XM4: two a side, 4 um each
     size trim    rppd w 0.5 l 3.6 bar 0      ;# XR1, XR2
 
     set cell hipsar_comparator
     set ports {inp inn outp outn cl trk rgn dump trimp trimn nbias vdda vss}
-    set internal {src tail emit}
+    set internal {src tail emit keep}
     start $cell
     local {outp outn}
     file delete $::output/$cell.marks
@@ -349,7 +350,7 @@ proc comparator {} {
 
     # tail row
     set high [expr {[param tail w] / 2.0}]
-    set y [channel below_tail {vss tail src emit vdda} 1.0]
+    set y [channel below_tail {vss tail src emit keep vdda} 1.0]
     set ya [expr {$y + $high + 0.8}]
     tie n [expr {$x0 + 1.0}] [expr {$ya - $high}] [expr {$ya + $high}]
     connect vss below_tail [expr {$x0 + 1.0}] [expr {$ya - $high + 0.1}]
@@ -357,7 +358,7 @@ proc comparator {} {
     set x [expr {$x0 + 1.8}]
     set row {}
     foreach {key nets} {tail {tail nbias vss} tail {tail nbias vss} tail {tail nbias vss}
-                        switch {src trk tail} switch {emit rgn tail} sink {emit nbias vss}
+                        switch {src trk tail} switch {emit rgn tail} sink {keep nbias vss}
                         switch {vdda dump tail}} {
         set x [expr {$x + [half_width $key] + 0.2}]
         lappend row $key $x $nets
@@ -425,7 +426,7 @@ proc comparator {} {
         set x [expr {$x + 7.1}]
     }
     mark $cell "npn latch" [expr {$centre - 4.0 * 7.1}] [expr {$yc - 3.0}] [expr {$centre + 4.0 * 7.1}] [expr {$yc + 3.0}]
-    set y [channel above_latch {vss outp vss outn vss vdda} [expr {$yc + 3.9}]]
+    set y [channel above_latch {vss outp vss outn vss vdda emit keep} [expr {$yc + 3.9}]]
     foreach {device x} $latch {
         if {$device eq "A"} {set nets {outp outn}} else {set nets {outn outp}}
         lassign $nets collector base
@@ -439,7 +440,7 @@ proc comparator {} {
     set high [expr {[param load w] / 2.0}]
     set step 1.6
     set yd [expr {$y + $high + 1.0}]
-    set y [channel above_load {cl} [expr {$yd + $high + 0.5}]]
+    set y [channel above_load {cl dump} [expr {$yd + $high + 0.5}]]
     set x [expr {$centre - 1.5 * $step}]
     foreach device {A B B A} {
         place load $x $yd
@@ -450,16 +451,23 @@ proc comparator {} {
         set x [expr {$x + $step}]
     }
     set end [expr {2.0 * $step + 1.0}]
-    foreach x [list [expr {$centre - $end}] [expr {$centre + $end}]] {
+    # keep-alive switch beyond the right tie, in the loads' well
+    set xk [expr {$centre + $end + 1.0 + [half_width keep]}]
+    place keep $xk $yd
+    connect_pin keep D keep above_latch $xk $yd
+    connect_pin keep S emit above_latch $xk $yd
+    connect_pin keep G dump above_load $xk $yd
+    set far [expr {$xk + [half_width keep] + 1.0}]
+    foreach x [list [expr {$centre - $end}] [expr {$centre + $end}] $far] {
         tie p $x [expr {$yd - $high - 0.2}] [expr {$yd + $high + 0.2}]
         connect vdda above_latch $x [expr {$yd - $high - 0.1}]
     }
-    rect nwell [expr {$centre - $end - 1.0}] [expr {$yd - $high - 1.1}] [expr {$centre + $end + 1.0}] [expr {$yd + $high + 0.9}]
+    rect nwell [expr {$centre - $end - 1.0}] [expr {$yd - $high - 1.1}] [expr {$far + 1.0}] [expr {$yd + $high + 0.9}]
 
     # each side of the pair, the latch and the trim inputs between ground shields
     finish $cell $ports $internal {
         vss outp vss outn vss inp vss inn vss trimp vss trimn vss
-        cl trk rgn dump nbias vdda src tail emit
+        cl trk rgn dump nbias vdda src tail emit keep
     }
     return [list $yc $latch]
 }
