@@ -12,12 +12,12 @@ PERIOD_NS = 5.0
 START_NS = 5.0  # first rising clk edge
 PARK_PERIODS = 2  # parked as in the converter: sample is high for two periods
 FRAME_PERIODS = 5  # two parked, then the first decision and two settled ones
-WARM_FRAMES = 2  # replica and bias settle from the clock's start
+WARM_FRAMES = 1  # V_tr and nbias settle within 30 ns of the clock's start
 LOGIC_DELAY_NS = 0.3  # sample leaves the SAR logic this long after the edge
-CHANGE_NS = 1.0  # inputs and trim change this long after the edge that starts a frame
+STEP_NS = LOGIC_DELAY_NS - 0.025  # park and the settled inputs change here, as the logic's outputs do
+CHANGE_NS = 1.0  # the first decision's input and the trim change this long after the edge that starts a frame
 READ_NS = 0.1  # decp is read this long before the edge that ends its period
 RESOLUTION_MV = 0.1  # bisection resolution of the offset readings
-FIRST_WIDENINGS = 4  # the first decision's trip is looked for up to 16 times the bracket away
 RIPPLE_HZ = 37e6
 RIPPLE_VPP = 0.05
 RIPPLE_EDGE_NS = 1.0
@@ -62,13 +62,21 @@ def majority(values):
 
 
 class Frame:
-    """Decisions of one frame: the first after park, then the settled ones."""
+    """Decisions of one frame: the first after park, then the settled ones, each at its own input."""
 
-    def __init__(self, start_ns, input_v, levels, vddd):
+    def __init__(self, start_ns, input_v, levels, vddd, inputs=None):
         self.start_ns = start_ns
-        self.input_v = input_v
-        self.levels = levels
-        self.decisions = [classify(level, vddd) for level in levels]
+        self.input_v = input_v  # of the first decision
+        self.vddd = vddd
+        self.levels = list(levels)
+        self.inputs = list(inputs) if inputs is not None else [input_v] * len(self.levels)
+        self.decisions = [classify(level, vddd) for level in self.levels]
+
+    def add(self, input_v, level):
+        self.inputs.append(input_v)
+        self.levels.append(level)
+        self.decisions.append(classify(level, self.vddd))
+        return self.decisions[-1]
 
     @property
     def first(self):
@@ -83,12 +91,53 @@ class Frame:
         return [self.start_ns + (PARK_PERIODS + index) * PERIOD_NS for index in range(len(self.levels))]
 
 
-def deck(conditions, common_mode, code, periods=FRAME_PERIODS):
-    lines = ['Hipsar comparator core, parked frames of %d periods' % periods, conditions.header,
+def bisection(low, high, resolution):
+    """trim.bisect as a generator: yields each input to try, is sent its decision, returns the trip point."""
+    for _ in range(trim.WIDENINGS + 1):
+        seen_low = seen_high = False
+        bottom, top = low, high
+        while top - bottom > resolution:
+            middle = 0.5 * (bottom + top)
+            if (yield middle):
+                top, seen_high = middle, True
+            else:
+                bottom, seen_low = middle, True
+        width = high - low
+        if not seen_low and (yield low) != 0:
+            low, high = low - width, low + resolution
+            continue
+        if not seen_high and (yield high) != 1:
+            low, high = high - resolution, high + width
+            continue
+        return 0.5 * (bottom + top)
+    raise trim.TrimError('no trip between %.3f and %.3f mV' % (low * 1e3, high * 1e3))
+
+
+class Probe:
+    """A bisection driven from outside: the input it asks for next, and its result once done."""
+
+    def __init__(self, generator):
+        self.generator = generator
+        self.result = None
+        self.input_v = next(generator)
+
+    @property
+    def done(self):
+        return self.input_v is None
+
+    def feed(self, value):
+        try:
+            self.input_v = self.generator.send(value)
+        except StopIteration as stop:
+            self.input_v = None
+            self.result = stop.value
+
+
+def deck(conditions, common_mode, code):
+    lines = ['Hipsar comparator core, parked frames', conditions.header,
              conditions.netlist, '.include %s' % STDCELLS,
              '.include %s' % os.path.join(spicerun.ROOT, 'spice', 'hipsar_core.spice'),
              '.options method=gear rshunt=1e10']
-    park_width = PARK_PERIODS * PERIOD_NS - 0.05
     lines += [
         '* SUPPLIES AND BIAS',
         'vdda_source vdda_source 0 dc %g' % conditions.vdd,
@@ -99,8 +148,11 @@ def deck(conditions, common_mode, code, periods=FRAME_PERIODS):
         '* CLOCK AND PARK',
         'vclk clk_source 0 pulse(0 %g %gn 50p 50p 2.45n 5n)' % (conditions.vddd, START_NS - 0.025),
         'rclk clk_source clk 50',
-        'vpark park_source 0 pulse(0 %g %gn 50p 50p %gn %gn)' % (
-            conditions.vddd, START_NS + LOGIC_DELAY_NS - 0.025, park_width, periods * PERIOD_NS),
+        # park is switched from the session, so a frame can last any number of periods;
+        # 1k and 25f give about the 50 ps edge of a pulse source
+        'vpark park_drive 0 dc 0',
+        'rpark park_drive park_source 1k',
+        'cpark park_source 0 25f',
         'xpark park park_source vlogic 0 sg13g2_buf_1',
         '* TRIM PINS',
     ]
@@ -127,31 +179,41 @@ def deck(conditions, common_mode, code, periods=FRAME_PERIODS):
 
 
 class CoreSession:
-    """The core in one transient, driven frame by frame: trim and input change while it is parked."""
+    """The core in one transient, driven a period at a time: trim and input change while it is parked,
+    and the settled decisions of an open frame may each take another input."""
 
     def __init__(self, directory, name, conditions, common_mode, code, periods=FRAME_PERIODS):
         self.conditions = conditions
         self.common_mode = common_mode
         self.code = code
-        self.periods = periods
+        self.settled_periods = periods - PARK_PERIODS - 1
         self.frames = []
         self.pending = []
         self.unresolved = 0
-        text = deck(conditions, common_mode, code, periods)
+        self.applied = (0.0, common_mode)  # differential input and common mode at the pins
+        self.open = None  # frame that may take more settled periods, with its code and common mode
+        self.next = 0  # period that starts at the next edge
+        text = deck(conditions, common_mode, code)
         try:
             self.session = self._start(directory, name, text)
         except spicerun.OperatingPointError:
             # A few mismatch samples leave the latch's npn13G2 without an initial solution.
             self.session = self._start(directory, name + '_gmin', text.replace('\n.end\n', '\n.options gmin=1e-10\n.end\n'))
-        self.index = WARM_FRAMES
+        for _ in range(WARM_FRAMES):
+            self.frame(0.0, record=False)
+        self.open = None
 
-    def frame_start(self, index):
-        return START_NS + index * self.periods * PERIOD_NS
+    def edge_ns(self, period):
+        return START_NS + period * PERIOD_NS
+
+    def next_frame_ns(self):
+        """Edge that starts the next frame."""
+        return self.edge_ns(self.next)
 
     def _start(self, directory, name, text):
         session = spicerun.Session(directory, name, text)
         try:
-            session.ask(['stop when time = %gn' % (self.frame_start(WARM_FRAMES) + CHANGE_NS), 'run'])
+            session.ask(['stop when time = %gn' % (self.edge_ns(0) + STEP_NS), 'run'])
         except spicerun.RunError:
             session.close()
             raise
@@ -175,43 +237,91 @@ class CoreSession:
         if common_mode is not None:
             self.common_mode = common_mode
 
-    def frame(self, input_v, code=None, common_mode=None, ripple=None):
-        """Runs one frame at this input; returns its decisions."""
+    def _inputs(self, input_v):
+        """Alters for this input at the present common mode, none where the pins already hold it."""
+        if self.applied == (input_v, self.common_mode):
+            return []
+        self.applied = (input_v, self.common_mode)
+        return ['alter vinp dc = %.7f' % (self.common_mode + input_v / 2),
+                'alter vinn dc = %.7f' % (self.common_mode - input_v / 2)]
+
+    def _period(self, commands, changes=(), read=False):
+        """Runs the period from the next edge, with the commands at its start and the changes
+        CHANGE_NS into it; returns decp at its end where read."""
+        start = self.edge_ns(self.next)
+        asked = list(commands)
+        if changes:
+            asked += ['stop when time = %gn' % (start + CHANGE_NS), 'resume'] + list(changes)
+        asked += ['stop when time = %gn' % (start + PERIOD_NS + STEP_NS), 'resume']
+        if read:
+            asked.append('meas tran decision find v(decp) at=%gn' % (start + PERIOD_NS - READ_NS))
+        figures = self.session.figures(asked)
+        self.next += 1
+        if not read:
+            return None
+        if 'decision' not in figures:
+            raise spicerun.RunError('decision of the period at %.1f ns was not measured' % start)
+        return figures['decision']
+
+    def frame(self, input_v, code=None, common_mode=None, ripple=None, settled_v=None, record=True):
+        """Parks the core and runs one frame: the first decision at this input, the settled ones at
+        settled_v (the same input where None)."""
         self.set(code, common_mode)
-        commands, self.pending = self.pending, []
-        commands.append('alter vinp dc = %.7f' % (self.common_mode + input_v / 2))
-        commands.append('alter vinn dc = %.7f' % (self.common_mode - input_v / 2))
+        changes, self.pending = self.pending, []
+        changes += self._inputs(input_v)
         if ripple is not None:
-            commands.append('alter @vripple[pulse] = [ %s ]' % ripple)
+            changes.append('alter @vripple[pulse] = [ %s ]' % ripple)
 
-        start = self.frame_start(self.index)
-        commands.append('stop when time = %gn' % (self.frame_start(self.index + 1) + CHANGE_NS))
-        commands.append('resume')
-        reads = [start + (period + 1) * PERIOD_NS - READ_NS for period in range(PARK_PERIODS, self.periods)]
-        for number, time in enumerate(reads):
-            commands.append('meas tran decision%d find v(decp) at=%gn' % (number, time))
-        figures = self.session.figures(commands)
-        try:
-            levels = [figures['decision%d' % number] for number in range(len(reads))]
-        except KeyError as missing:
-            raise spicerun.RunError('decision %s of frame %d was not measured' % (missing, self.index)) from None
-
-        frame = Frame(start, input_v, levels, self.conditions.vddd)
-        self.unresolved += frame.decisions.count(None)
-        self.frames.append(frame)
-        self.index += 1
+        start = self.edge_ns(self.next)
+        self._period(['alter vpark dc = %g' % self.conditions.vddd], changes)
+        for _ in range(PARK_PERIODS - 1):
+            self._period([])
+        frame = Frame(start, input_v, [], self.conditions.vddd)
+        if frame.add(input_v, self._period(['alter vpark dc = 0'], read=True)) is None and record:
+            self.unresolved += 1
+        self.open = (frame, self.code, self.common_mode, record)
+        self.extend(input_v if settled_v is None else settled_v, self.settled_periods)
+        if record:
+            self.frames.append(frame)
         return frame
 
+    def extend(self, input_v, periods):
+        """More settled decisions in the open frame at this input; returns them."""
+        frame, _, _, record = self.open
+        values = []
+        for _ in range(periods):
+            value = frame.add(input_v, self._period(self._inputs(input_v), read=True))
+            if record and value is None:
+                self.unresolved += 1
+            values.append(value)
+        return values
+
+    def extendable(self):
+        return (self.open is not None and not self.pending
+                and self.open[1:3] == (self.code, self.common_mode))
+
     def settled(self, input_v, code=None, common_mode=None):
-        """Majority of the settled decisions at this input; one more frame where there is none."""
-        resolved = []
-        for _ in range(2):
-            frame = self.frame(input_v, code, common_mode)
-            if frame.settled is not None:
-                return frame.settled
-            resolved += [value for value in frame.decisions[1:] if value is not None]
+        """Majority of two settled decisions at this input, in the open frame where its code and
+        common mode hold, else in a new frame."""
+        self.set(code, common_mode)
+        if self.extendable():
+            values = self.extend(input_v, self.settled_periods)
+        else:
+            values = self.frame(input_v).decisions[1:]
+        return self.resolve(input_v, values)
+
+    def resolve(self, input_v, values):
+        """The settled decision from these; where they split, from as many more periods at the same input."""
+        value = majority(values)
+        if value is not None:
+            return value
+        more = self.extend(input_v, self.settled_periods)
+        value = majority(more)
+        if value is not None:
+            return value
         # Where the trip point still moves from one settled period to the next by more than the
-        # input step, the two frames split; the input then lies at the trip within that movement.
+        # input step, the periods split; the input then lies at the trip within that movement.
+        resolved = [value for value in values + more if value is not None]
         value = majority(resolved)
         if value is None and resolved:
             value = resolved[-1]
@@ -226,52 +336,28 @@ class CoreSession:
             return [128 if self.settled(input_mv * 1e-3, code) else 127]
         return measure_codes
 
-    def trip(self, low_v, high_v, resolution_v=RESOLUTION_MV * 1e-3, code=None, common_mode=None):
-        """Trip point of the settled decisions by bisection, and of the first decision after park
-        from the same frames, refined where they leave it wider than the resolution."""
+    def trip(self, low_v, high_v, resolution_v=RESOLUTION_MV * 1e-3, code=None, common_mode=None,
+             first_shift_v=0.0):
+        """Trip points of the settled decisions and of the first decision after park, by two bisections
+        that share frames: each frame's first decision serves the one, its settled decisions the other.
+        The first decision's bracket is the settled one moved by first_shift_v."""
         self.set(code, common_mode)
-        start = len(self.frames)
-        settled_trip = trim.bisect(self.settled, low_v, high_v, resolution_v, 'trim code %d' % self.code)
-
-        # The first decision after park may trip far from the settled ones: look outwards first.
-        reach = max(high_v - low_v, 1e-3)
-        for _ in range(FIRST_WIDENINGS):
+        settled = Probe(bisection(low_v, high_v, resolution_v))
+        first = Probe(bisection(low_v + first_shift_v, high_v + first_shift_v, resolution_v))
+        while not first.done:
+            frame = self.frame(first.input_v, settled_v=None if settled.done else settled.input_v)
+            if frame.first is None:
+                raise measure.MeasureError('first decision after park unresolved at %.3f mV'
+                                           % (first.input_v * 1e3))
+            if not settled.done:
+                settled.feed(self.resolve(settled.input_v, frame.decisions[1:]))
             try:
-                low_v, high_v = first_bracket(self.frames[start:])
-                break
-            except measure.MeasureError:
-                ones = [frame.first for frame in self.frames[start:] if frame.first is not None]
-                if not ones or not all(value == ones[0] for value in ones):
-                    raise
-                reach *= 2
-                self.frame(settled_trip + (reach if ones[0] == 0 else -reach))
-        else:
-            low_v, high_v = first_bracket(self.frames[start:])
-        for _ in range(16):
-            if high_v - low_v <= resolution_v:
-                break
-            middle = 0.5 * (low_v + high_v)
-            value = self.frame(middle).first
-            if value is None:
-                raise measure.MeasureError('first decision after park unresolved at %.3f mV' % (middle * 1e3))
-            if value:
-                high_v = middle
-            else:
-                low_v = middle
-        return settled_trip, 0.5 * (low_v + high_v)
-
-
-def first_bracket(frames):
-    """Highest input with a first decision of 0 and lowest with 1; they must not cross."""
-    zeros = [frame.input_v for frame in frames if frame.first == 0]
-    ones = [frame.input_v for frame in frames if frame.first == 1]
-    if not zeros or not ones:
-        raise measure.MeasureError('first decisions after park do not change sign over the inputs')
-    low, high = max(zeros), min(ones)
-    if low >= high:
-        raise measure.MeasureError('first decisions after park are not monotonic: 0 at %.3f mV, 1 at %.3f mV'
-                                   % (low * 1e3, high * 1e3))
-    return low, high
+                first.feed(frame.first)
+            except trim.TrimError as problem:
+                raise measure.MeasureError('first decision after park: %s' % problem) from None
+        while not settled.done:
+            settled.feed(self.settled(settled.input_v))
+        return settled.result, first.result
 
 
 def ripple_pulse(vpp=RIPPLE_VPP, hz=RIPPLE_HZ, delay_ns=0.0):

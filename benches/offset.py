@@ -17,8 +17,14 @@ def readings(session, code):
     """Trip points before trim, and after trim at both common modes: (settled, first after park)."""
     before = session.trip(-BEFORE_SPAN_V, BEFORE_SPAN_V, BEFORE_RESOLUTION_V, code=trim.MID_CODE,
                           common_mode=COMMON_MODES[0])
-    after = [session.trip(-AFTER_SPAN_V, AFTER_SPAN_V, AFTER_RESOLUTION_V, code=code, common_mode=common_mode)
-             for common_mode in COMMON_MODES]
+
+    # The first decision's bracket follows its last distance from the settled trip on this die.
+    after = []
+    shift = before[1] - before[0]
+    for common_mode in COMMON_MODES:
+        after.append(session.trip(-AFTER_SPAN_V, AFTER_SPAN_V, AFTER_RESOLUTION_V, code=code,
+                                  common_mode=common_mode, first_shift_v=shift))
+        shift = after[-1][1] - after[-1][0]
     return before, after
 
 

@@ -18,10 +18,10 @@ def binned(frames, delay_ns):
     """Settled decisions whose period saw one ripple level from its edge to the strobe: {+1: [...], -1: [...]}."""
     bins = {1: ([], []), -1: ([], [])}
     for frame in frames:
-        for edge, value in list(zip(frame.decision_times_ns(), frame.decisions))[1:]:
+        for edge, input_v, value in list(zip(frame.decision_times_ns(), frame.inputs, frame.decisions))[1:]:
             level = corebench.flat_level(edge, edge + FLAT_NS, delay_ns=delay_ns)
             if level and value is not None:
-                bins[level][0].append(frame.input_v)
+                bins[level][0].append(input_v)
                 bins[level][1].append(value)
     return bins
 
@@ -40,7 +40,7 @@ def main():
         with corebench.CoreSession(corner.directory, 'corner', corebench.at_corner(corner), COMMON_MODE, code,
                                    periods=PERIODS) as session:
             clean, clean_first = session.trip(-2 * SPAN_V, 2 * SPAN_V)
-            delay_ns = session.frame_start(session.index) + corebench.CHANGE_NS
+            delay_ns = session.next_frame_ns() + corebench.CHANGE_NS
             ripple = corebench.ripple_pulse(delay_ns=delay_ns)
             count = int(round(SPAN_V / STEP_V))
             levels = corebench.scrambled([clean + STEP_V * index for index in range(-count, count + 1)])

@@ -41,24 +41,44 @@ def test_frame_splits_first_and_settled():
     assert frame.decision_times_ns() == [110.0, 115.0, 120.0]
 
 
-def test_first_bracket_both_orders():
-    frames = [corebench.Frame(0, value, [level, 0, 0], VDDD)
-              for value, level in ((0.3e-3, 1.2), (-0.2e-3, 0.0), (0.1e-3, 0.0), (0.5e-3, 1.2))]
-    assert corebench.first_bracket(frames) == (0.1e-3, 0.3e-3)
-    assert corebench.first_bracket(frames[::-1]) == (0.1e-3, 0.3e-3)
+def test_frame_keeps_the_input_of_each_decision():
+    frame = corebench.Frame(0.0, 1e-3, [1.2], VDDD)
+    assert frame.add(-2e-3, 0.0) == 0
+    assert frame.add(-2e-3, 0.6) is None
+    assert frame.inputs == [1e-3, -2e-3, -2e-3]
+    assert frame.decisions == [1, 0, None]
 
 
-@pytest.mark.parametrize('levels', [[1.2, 1.2], [0.0, 0.0]])
-def test_first_bracket_without_a_change_fails(levels):
-    frames = [corebench.Frame(0, value, [level, 0, 0], VDDD) for value, level in zip((0.0, 1e-3), levels)]
-    with pytest.raises(measure.MeasureError):
-        corebench.first_bracket(frames)
+# BISECTION
+def drive(generator, decide):
+    probe = corebench.Probe(generator)
+    asked = []
+    while not probe.done:
+        asked.append(probe.input_v)
+        probe.feed(decide(probe.input_v))
+    return probe.result, asked
 
 
-def test_first_bracket_that_crosses_fails():
-    frames = [corebench.Frame(0, 1e-3, [0.0, 0, 0], VDDD), corebench.Frame(0, 0.0, [1.2, 0, 0], VDDD)]
-    with pytest.raises(measure.MeasureError):
-        corebench.first_bracket(frames)
+@pytest.mark.parametrize('trip', [-7.3, -2.05, -0.4, 0.0, 0.33, 1.9, 4.4, 9.1])
+def test_bisection_follows_the_production_bisect(trip):
+    def decide(value):
+        return 1 if value > trip else 0
+    result, asked = drive(corebench.bisection(-2.0, 2.0, 0.15), decide)
+    called = []
+    expected = corebench.trim.bisect(lambda value: called.append(value) or decide(value), -2.0, 2.0, 0.15, 'test')
+    assert result == expected
+    assert asked == called
+    assert abs(result - trip) <= 0.15
+
+
+def test_bisection_out_of_reach_fails():
+    with pytest.raises(corebench.trim.TrimError):
+        drive(corebench.bisection(-1.0, 1.0, 0.1), lambda value: 1 if value > 30.0 else 0)
+
+
+def test_bisection_with_the_sign_swapped_fails():
+    with pytest.raises(corebench.trim.TrimError):
+        drive(corebench.bisection(-1.0, 1.0, 0.1), lambda value: 0 if value > 0.2 else 1)
 
 
 # RIPPLE
@@ -149,33 +169,47 @@ class FakeSession:
     def __init__(self, directory, name, deck, offset_v=0.7e-3, first_extra_v=0.0, drift_v=0.0, unresolved=False):
         self.offset_v = offset_v
         self.first_extra_v = first_extra_v
-        self.drift_v = drift_v  # trip point moves by this from one decision to the next
+        self.drift_v = drift_v  # the settled trip moves by this from the first settled period to the next
         self.unresolved = unresolved
         self.sources = {}
         for line in deck.splitlines():
             fields = line.split()
-            if len(fields) >= 5 and fields[3] == 'dc' and fields[0].startswith(('vinp', 'vinn', 'vtrim')):
+            if len(fields) >= 5 and fields[3] == 'dc' and fields[0].startswith(('vinp', 'vinn', 'vtrim', 'vpark')):
                 self.sources[fields[0]] = float(fields[4])
         self.commands = []
+        self.since_park = None  # decisions since park ended
+        self.reads = []  # (period after park, input) of each decision
 
     def ask(self, commands):
-        self.commands += commands
-        return []
+        return self.figures(commands) and []
 
     def figures(self, commands):
         self.commands += commands
+        figures = {}
         for command in commands:
             fields = command.split()
             if fields[0] == 'alter' and fields[2] == 'dc':
                 self.sources[fields[1]] = float(fields[4])
+                if fields[1] == 'vpark':
+                    self.since_park = None if float(fields[4]) > 0.6 else 0
+            if fields[0] == 'meas':
+                figures[fields[2]] = self.level()
+        return figures
+
+    def level(self):
+        if self.since_park is None:
+            raise AssertionError('decision read while parked')
+        index, self.since_park = self.since_park, self.since_park + 1
         code = sum(1 << bit for bit in range(5) if self.sources['vtrim%d' % bit] > 0.6)
         effective = self.sources['vinp'] - self.sources['vinn'] + self.offset_v + (code - 16) * 0.8e-3
-        reads = [command for command in commands if command.startswith('meas')]
+        self.reads.append((index, self.sources['vinp'] - self.sources['vinn']))
         if self.unresolved:
-            return {'decision%d' % index: 0.6 for index in range(len(reads))}
-        return {'decision%d' % index: (1.2 if effective + (self.first_extra_v if index == 0 else 0)
-                                       - self.drift_v * index > 0 else 0.0)
-                for index in range(len(reads))}
+            return 0.6
+        if index == 0:
+            effective += self.first_extra_v
+        else:
+            effective -= self.drift_v * min(index - 1, 1)
+        return 1.2 if effective > 0 else 0.0
 
     def close(self):
         pass
@@ -204,25 +238,49 @@ def test_session_trip_reads_the_offset(fake):
         settled, first = session.trip(-2e-3, 2e-3)
     assert settled == pytest.approx(-0.7e-3, abs=0.1e-3)
     assert first == pytest.approx(-0.2e-3, abs=0.1e-3)
-    assert made[0].commands[:2] == ['stop when time = %gn' % (corebench.START_NS + 50 + 1), 'run']
+    assert made[0].commands[:2] == ['stop when time = %gn' % (corebench.START_NS + corebench.STEP_NS), 'run']
 
 
-def test_split_settled_decisions_take_the_later_period(fake):
+def test_trip_shares_frames_between_both_bisections(fake):
+    made = fake(offset_v=0.7e-3, first_extra_v=-0.5e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        session.trip(-2e-3, 2e-3)
+        frames = session.frames
+    # 4 mV to 0.1 mV is six halvings each; every frame carries one step of both
+    assert len(frames) == 6
+    assert all(len(frame.decisions) == 3 for frame in frames)
+    assert any(frame.inputs[0] != frame.inputs[1] for frame in frames)
+    assert all(input_v == frame.inputs[1] for frame in frames for input_v in frame.inputs[1:])
+    assert [index for index, _ in made[0].reads[3:]] == [0, 1, 2] * 6  # after the warm frame
+
+
+@pytest.mark.parametrize('shift_v, frames', [(2.8e-3, 4), (0.0, 10)])
+def test_first_shift_moves_the_first_bracket(fake, shift_v, frames):
+    fake(offset_v=0.0, first_extra_v=-3e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        settled, first = session.trip(-1.2e-3, 1.2e-3, 0.15e-3, first_shift_v=shift_v)
+        assert len(session.frames) == frames
+    assert settled == pytest.approx(0.0, abs=0.15e-3)
+    assert first == pytest.approx(3e-3, abs=0.15e-3)
+
+
+def test_split_settled_decisions_take_more_periods(fake):
     fake(offset_v=0.0, drift_v=0.2e-3)
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
-        # decision 1 trips at 0.2 mV, decision 2 at 0.4 mV: each frame splits 1, 0
-        assert session.settled(0.3e-3) == 0
-        assert len(session.frames) == 2
-        assert session.settled(0.5e-3) == 1
+        # the first settled period trips at 0 mV, the later ones at 0.2 mV: at 0.1 mV a pair splits 1, 0
         assert session.settled(0.1e-3) == 0
-        assert len(session.frames) == 4
+        assert len(session.frames[0].decisions) == 5
+        assert session.settled(0.3e-3) == 1
+        assert session.settled(-0.1e-3) == 0
+        assert len(session.frames) == 1
+        assert session.frames[0].inputs[-2:] == [-0.1e-3, -0.1e-3]
 
 
 def test_settled_trip_between_drifting_periods(fake):
     fake(offset_v=0.0, drift_v=0.2e-3)
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
         settled, first = session.trip(-2e-3, 2e-3)
-    assert 0.2e-3 - 0.1e-3 <= settled <= 0.4e-3 + 0.1e-3
+    assert -0.1e-3 <= settled <= 0.2e-3 + 0.1e-3
     assert first == pytest.approx(0.0, abs=0.1e-3)
 
 
@@ -231,7 +289,14 @@ def test_unresolved_decisions_are_no_decision(fake):
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
         with pytest.raises(spicerun.RunError):
             session.settled(0.3e-3)
-        assert session.unresolved == 6
+        assert session.unresolved == 5
+
+
+def test_unresolved_first_decision_fails_the_trip(fake):
+    fake(unresolved=True)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        with pytest.raises((measure.MeasureError, spicerun.RunError)):
+            session.trip(-1e-3, 1e-3)
 
 
 def test_session_trip_with_a_negative_offset_and_other_code(fake):
@@ -251,6 +316,33 @@ def test_session_changes_trim_only_when_the_code_changes(fake):
     assert alters == ['alter vtrim%d dc = %g' % (bit, value) for bit, value in zip((4, 3, 2, 1, 0), (1.2, 0, 0, 0, 1.2))]
 
 
+def test_settled_trials_continue_the_frame_until_the_code_changes(fake):
+    fake()
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        session.settled(0.0, code=16)
+        session.settled(-1e-3, code=16)
+        session.settled(-0.5e-3, code=16)
+        session.settled(0.0, code=15)
+        session.settled(0.0, code=15, common_mode=1.5)
+        lengths = [len(frame.decisions) for frame in session.frames]
+    assert lengths == [7, 3, 3]
+
+
+def test_park_lasts_two_periods_and_the_first_input_comes_inside_it(fake):
+    made = fake()
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        start = session.next_frame_ns()
+        session.frame(1e-3)
+    commands = made[0].commands
+    high = commands.index('alter vpark dc = 1.2', commands.index('stop when time = %gn' % (start + corebench.STEP_NS)))
+    low = commands.index('alter vpark dc = 0', high)
+    stops = [command for command in commands[high:low] if command.startswith('stop')]
+    assert stops == ['stop when time = %gn' % (start + corebench.CHANGE_NS),
+                     'stop when time = %gn' % (start + 5 + corebench.STEP_NS),
+                     'stop when time = %gn' % (start + 10 + corebench.STEP_NS)]
+    assert commands.index('alter vinp dc = %.7f' % (1.25 + 0.5e-3)) == commands.index(stops[0]) + 2
+
+
 def test_session_frames_follow_each_other(fake):
     made = fake()
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
@@ -258,7 +350,7 @@ def test_session_frames_follow_each_other(fake):
         second = session.frame(1e-3)
     assert second.start_ns - first.start_ns == corebench.FRAME_PERIODS * corebench.PERIOD_NS
     reads = [command for command in made[0].commands if command.startswith('meas')]
-    assert reads[0].endswith('at=%gn' % (first.start_ns + 15 - corebench.READ_NS))
+    assert reads[3].endswith('at=%gn' % (first.start_ns + 15 - corebench.READ_NS))
     assert first.settled == 1
 
 
