@@ -347,8 +347,15 @@ class CoreSession:
         while not first.done:
             frame = self.frame(first.input_v, settled_v=None if settled.done else settled.input_v)
             if frame.first is None:
-                raise measure.MeasureError('first decision after park unresolved at %.3f mV'
-                                           % (first.input_v * 1e3))
+                # An unresolved level counts as an error and is no decision. The input then lies
+                # within the latch's metastable window of the trip, so one more frame a quarter
+                # of the resolution away answers for it.
+                nearby = self.frame(first.input_v + resolution_v / 4,
+                                    settled_v=None if settled.done else settled.input_v)
+                if nearby.first is None:
+                    raise measure.MeasureError('first decision after park unresolved at %.3f mV'
+                                               % (first.input_v * 1e3))
+                frame = nearby
             if not settled.done:
                 settled.feed(self.resolve(settled.input_v, frame.decisions[1:]))
             try:

@@ -299,6 +299,25 @@ def test_unresolved_first_decision_fails_the_trip(fake):
             session.trip(-1e-3, 1e-3)
 
 
+def test_metastable_first_decision_is_counted_and_taken_again_nearby(fake, monkeypatch):
+    made = fake(offset_v=0.0)
+    level = FakeSession.level
+
+    def metastable(self):
+        inputs = self.sources['vinp'] - self.sources['vinn']
+        if self.since_park == 0 and abs(inputs - 0.6e-3) < 1e-9:
+            self.since_park += 1
+            return 0.6
+        return level(self)
+    monkeypatch.setattr(FakeSession, 'level', metastable)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        settled, first = session.trip(-1.2e-3, 1.2e-3, 0.15e-3, first_shift_v=0.6e-3)
+        assert session.unresolved == 1
+    assert any(index == 0 and abs(value - (0.6e-3 + 0.15e-3 / 4)) < 1e-6 for index, value in made[0].reads)
+    assert first == pytest.approx(0.0, abs=0.15e-3)
+    assert settled == pytest.approx(0.0, abs=0.15e-3)
+
+
 def test_session_trip_with_a_negative_offset_and_other_code(fake):
     fake(offset_v=-1.3e-3)
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
