@@ -92,11 +92,15 @@ class Frame:
 
 
 def bisection(low, high, resolution):
-    """trim.bisect as a generator: yields each input to try, is sent its decision, returns the trip point."""
+    """trim.bisect as a generator: yields each input to try, is sent its decision, returns the trip point.
+
+    A bracket that is the resolution wide but for rounding counts as resolved, which saves a frame
+    where the span is a power of two times the resolution.
+    """
     for _ in range(trim.WIDENINGS + 1):
         seen_low = seen_high = False
         bottom, top = low, high
-        while top - bottom > resolution:
+        while top - bottom > resolution * (1 + 1e-9):
             middle = 0.5 * (bottom + top)
             if (yield middle):
                 top, seen_high = middle, True
@@ -206,8 +210,8 @@ class CoreSession:
     def edge_ns(self, period):
         return START_NS + period * PERIOD_NS
 
-    def next_frame_ns(self):
-        """Edge that starts the next frame."""
+    def next_edge_ns(self):
+        """Edge that starts the next period, and the next frame where one is started."""
         return self.edge_ns(self.next)
 
     def _start(self, directory, name, text):
@@ -263,9 +267,9 @@ class CoreSession:
             raise spicerun.RunError('decision of the period at %.1f ns was not measured' % start)
         return figures['decision']
 
-    def frame(self, input_v, code=None, common_mode=None, ripple=None, settled_v=None, record=True):
-        """Parks the core and runs one frame: the first decision at this input, the settled ones at
-        settled_v (the same input where None)."""
+    def frame(self, input_v, code=None, common_mode=None, ripple=None, settled_v=None, periods=None, record=True):
+        """Parks the core and runs one frame: the first decision at this input, then the session's
+        number of settled ones (or periods) at settled_v, the same input where None."""
         self.set(code, common_mode)
         changes, self.pending = self.pending, []
         changes += self._inputs(input_v)
@@ -280,7 +284,7 @@ class CoreSession:
         if frame.add(input_v, self._period(['alter vpark dc = 0'], read=True)) is None and record:
             self.unresolved += 1
         self.open = (frame, self.code, self.common_mode, record)
-        self.extend(input_v if settled_v is None else settled_v, self.settled_periods)
+        self.extend(input_v if settled_v is None else settled_v, self.settled_periods if periods is None else periods)
         if record:
             self.frames.append(frame)
         return frame
@@ -337,13 +341,16 @@ class CoreSession:
         return measure_codes
 
     def trip(self, low_v, high_v, resolution_v=RESOLUTION_MV * 1e-3, code=None, common_mode=None,
-             first_shift_v=0.0):
+             first_shift_v=0.0, first_span_v=None):
         """Trip points of the settled decisions and of the first decision after park, by two bisections
         that share frames: each frame's first decision serves the one, its settled decisions the other.
-        The first decision's bracket is the settled one moved by first_shift_v."""
+        The first decision's bracket is the settled one moved by first_shift_v, or first_span_v either
+        side of that bracket's moved centre."""
         self.set(code, common_mode)
         settled = Probe(bisection(low_v, high_v, resolution_v))
-        first = Probe(bisection(low_v + first_shift_v, high_v + first_shift_v, resolution_v))
+        centre = 0.5 * (low_v + high_v) + first_shift_v
+        span = 0.5 * (high_v - low_v) if first_span_v is None else first_span_v
+        first = Probe(bisection(centre - span, centre + span, resolution_v))
         while not first.done:
             frame = self.frame(first.input_v, settled_v=None if settled.done else settled.input_v)
             if frame.first is None:

@@ -10,6 +10,7 @@ BEFORE_SPAN_V = 12e-3  # wider than the trim range, so that any offset it can co
 BEFORE_RESOLUTION_V = 0.8e-3  # reported only; the trim range is read to about a step
 AFTER_SPAN_V = 1.2e-3
 AFTER_RESOLUTION_V = 0.15e-3  # a tenth of the 1.95 mV limit
+FIRST_SPAN_V = 0.6e-3  # the first decision's trip after trim lies this near its prediction, else the bracket widens
 SEARCH_RESOLUTION_MV = 0.2  # picks the better of two codes whose residuals differ by a step
 
 
@@ -23,7 +24,7 @@ def readings(session, code):
     shift = before[1] - before[0]
     for common_mode in COMMON_MODES:
         after.append(session.trip(-AFTER_SPAN_V, AFTER_SPAN_V, AFTER_RESOLUTION_V, code=code,
-                                  common_mode=common_mode, first_shift_v=shift))
+                                  common_mode=common_mode, first_shift_v=shift, first_span_v=FIRST_SPAN_V))
         shift = after[-1][1] - after[-1][0]
     return before, after
 

@@ -179,6 +179,9 @@ class FakeSession:
         self.commands = []
         self.since_park = None  # decisions since park ended
         self.reads = []  # (period after park, input) of each decision
+        self.ripple_shift_v = (0.0, 0.0)  # added to the input at the low and the high ripple level
+        self.ripple_delay_ns = None
+        self.read_ns = None
 
     def ask(self, commands):
         return self.figures(commands) and []
@@ -192,7 +195,10 @@ class FakeSession:
                 self.sources[fields[1]] = float(fields[4])
                 if fields[1] == 'vpark':
                     self.since_park = None if float(fields[4]) > 0.6 else 0
+            if command.startswith('alter @vripple[pulse]'):
+                self.ripple_delay_ns = float(command.split('[')[2].split()[2].rstrip('n'))
             if fields[0] == 'meas':
+                self.read_ns = float(fields[-1].split('=')[1].rstrip('n'))
                 figures[fields[2]] = self.level()
         return figures
 
@@ -205,6 +211,10 @@ class FakeSession:
         self.reads.append((index, self.sources['vinp'] - self.sources['vinn']))
         if self.unresolved:
             return 0.6
+        if self.ripple_delay_ns is not None:
+            edge = self.read_ns + corebench.READ_NS - corebench.PERIOD_NS
+            high = corebench.ripple_level(edge + 2.5, delay_ns=self.ripple_delay_ns) > 0
+            effective += self.ripple_shift_v[1 if high else 0]
         if index == 0:
             effective += self.first_extra_v
         else:
@@ -260,6 +270,16 @@ def test_first_shift_moves_the_first_bracket(fake, shift_v, frames):
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
         settled, first = session.trip(-1.2e-3, 1.2e-3, 0.15e-3, first_shift_v=shift_v)
         assert len(session.frames) == frames
+    assert settled == pytest.approx(0.0, abs=0.15e-3)
+    assert first == pytest.approx(3e-3, abs=0.15e-3)
+
+
+def test_narrow_first_bracket_leaves_the_settled_steps_to_one_frame(fake):
+    fake(offset_v=0.0, first_extra_v=-3e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        settled, first = session.trip(-1.2e-3, 1.2e-3, 0.15e-3, first_shift_v=2.8e-3, first_span_v=0.6e-3)
+        lengths = [len(frame.decisions) for frame in session.frames]
+    assert lengths == [3, 3, 5]
     assert settled == pytest.approx(0.0, abs=0.15e-3)
     assert first == pytest.approx(3e-3, abs=0.15e-3)
 
@@ -350,7 +370,7 @@ def test_settled_trials_continue_the_frame_until_the_code_changes(fake):
 def test_park_lasts_two_periods_and_the_first_input_comes_inside_it(fake):
     made = fake()
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
-        start = session.next_frame_ns()
+        start = session.next_edge_ns()
         session.frame(1e-3)
     commands = made[0].commands
     high = commands.index('alter vpark dc = 1.2', commands.index('stop when time = %gn' % (start + corebench.STEP_NS)))
@@ -402,6 +422,48 @@ def test_first_decision_out_of_reach_fails(fake):
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
         with pytest.raises(measure.MeasureError):
             session.trip(-1e-3, 1e-3)
+
+
+# RIPPLE LEVELS, on the stand-in
+@pytest.mark.parametrize('low_v, high_v', [(0.0, 0.0), (-0.5e-3, 0.3e-3), (0.9e-3, 0.2e-3)])
+def test_ripple_trips_follow_each_level(fake, low_v, high_v):
+    made = fake(offset_v=0.4e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16, periods=ripple.PERIODS) as session:
+        clean, _ = session.trip(-ripple.REACH_V, ripple.REACH_V)
+        made[0].ripple_shift_v = (low_v, high_v)
+        trips, bins = ripple.ripple_trips(session, clean)
+    assert clean == pytest.approx(-0.4e-3, abs=0.1e-3)
+    assert trips[-1] == pytest.approx(-0.4e-3 - low_v, abs=0.1e-3)
+    assert trips[1] == pytest.approx(-0.4e-3 - high_v, abs=0.1e-3)
+    assert all(len(values) >= ripple.LEAST_DECISIONS for _, values in bins.values())
+
+
+def test_ripple_level_out_of_reach_fails(fake):
+    made = fake(offset_v=0.0)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16, periods=ripple.PERIODS) as session:
+        made[0].ripple_shift_v = (0.0, 20e-3)
+        with pytest.raises(measure.MeasureError):
+            ripple.ripple_trips(session, 0.0)
+
+
+def test_ripple_plan_bisects_then_climbs_the_staircase():
+    plan = ripple.Plan(0.0)
+    asked = []
+    while not plan.done:
+        asked.append(plan.next_input())
+        plan.feed(1 if asked[-1] > 0.23e-3 else 0)
+    assert plan.probe.result == pytest.approx(0.23e-3, abs=0.1e-3)
+    staircase = asked[len(asked) - 2 * 7:]
+    assert sorted(staircase) == pytest.approx(sorted([plan.probe.result + index * 1e-4 for index in range(-3, 4)] * 2))
+    assert plan.decisions >= ripple.LEAST_DECISIONS
+
+
+def test_ripple_plan_asks_again_after_an_unresolved_decision():
+    plan = ripple.Plan(0.0)
+    first = plan.next_input()
+    plan.feed(None)
+    assert plan.next_input() == first
+    assert plan.decisions == 0
 
 
 @pytest.mark.parametrize('line', ['/x/core.sp: No such file or directory',
