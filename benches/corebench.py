@@ -304,11 +304,11 @@ class CoreSession:
         return (self.open is not None and not self.pending
                 and self.open[1:3] == (self.code, self.common_mode))
 
-    def settled(self, input_v, code=None, common_mode=None):
+    def settled(self, input_v, code=None, common_mode=None, alone=False):
         """Majority of two settled decisions at this input, in the open frame where its code and
-        common mode hold, else in a new frame."""
+        common mode hold, else (or where alone) in a new frame whose first decision takes it too."""
         self.set(code, common_mode)
-        if self.extendable():
+        if self.extendable() and not alone:
             values = self.extend(input_v, self.settled_periods)
         else:
             values = self.frame(input_v).decisions[1:]
@@ -341,37 +341,71 @@ class CoreSession:
         return measure_codes
 
     def trip(self, low_v, high_v, resolution_v=RESOLUTION_MV * 1e-3, code=None, common_mode=None,
-             first_shift_v=0.0, first_span_v=None):
-        """Trip points of the settled decisions and of the first decision after park, by two bisections
-        that share frames: each frame's first decision serves the one, its settled decisions the other.
-        The first decision's bracket is the settled one moved by first_shift_v, or first_span_v either
-        side of that bracket's moved centre."""
+             first_shift_v=0.0, first_span_v=None, shared=True):
+        """Trip points of the settled decisions and of the first decision after park.
+
+        Shared, the two bisections run in the same frames: each frame's first decision serves the
+        one, its settled decisions the other. The first decision's bracket is the settled one moved
+        by first_shift_v, or first_span_v either side of that bracket's moved centre. Not shared,
+        every frame holds one input, and the first decision's bracket comes from the frames of the
+        settled bisection where their first decisions change sign.
+        """
         self.set(code, common_mode)
+        span = 0.5 * (high_v - low_v) if first_span_v is None else first_span_v
+        if not shared:
+            return self._trip_alone(low_v, high_v, resolution_v, span)
+
         settled = Probe(bisection(low_v, high_v, resolution_v))
         centre = 0.5 * (low_v + high_v) + first_shift_v
-        span = 0.5 * (high_v - low_v) if first_span_v is None else first_span_v
         first = Probe(bisection(centre - span, centre + span, resolution_v))
         while not first.done:
-            frame = self.frame(first.input_v, settled_v=None if settled.done else settled.input_v)
-            if frame.first is None:
-                # An unresolved level counts as an error and is no decision. The input then lies
-                # within the latch's metastable window of the trip, so one more frame a quarter
-                # of the resolution away answers for it.
-                nearby = self.frame(first.input_v + resolution_v / 4,
-                                    settled_v=None if settled.done else settled.input_v)
-                if nearby.first is None:
-                    raise measure.MeasureError('first decision after park unresolved at %.3f mV'
-                                               % (first.input_v * 1e3))
-                frame = nearby
+            frame = self._first_frame(first.input_v, None if settled.done else settled.input_v, resolution_v)
             if not settled.done:
                 settled.feed(self.resolve(settled.input_v, frame.decisions[1:]))
-            try:
-                first.feed(frame.first)
-            except trim.TrimError as problem:
-                raise measure.MeasureError('first decision after park: %s' % problem) from None
+            self._feed_first(first, frame.first)
         while not settled.done:
             settled.feed(self.settled(settled.input_v))
         return settled.result, first.result
+
+    def _trip_alone(self, low_v, high_v, resolution_v, span):
+        start = len(self.frames)
+        settled = trim.bisect(lambda value: self.settled(value, alone=True), low_v, high_v, resolution_v,
+                              'trim code %d' % self.code)
+
+        # First decisions already read are not read again.
+        known = {frame.input_v: frame.first for frame in self.frames[start:] if frame.first is not None}
+        zeros = [value for value, first in known.items() if first == 0]
+        ones = [value for value, first in known.items() if first == 1]
+        if zeros and ones and max(zeros) < min(ones):
+            first = Probe(bisection(max(zeros), min(ones), resolution_v))
+        else:
+            first = Probe(bisection(settled - span, settled + span, resolution_v))
+        while not first.done:
+            if first.input_v in known:
+                self._feed_first(first, known[first.input_v])
+            else:
+                self._feed_first(first, self._first_frame(first.input_v, None, resolution_v).first)
+        return settled, first.result
+
+    def _first_frame(self, input_v, settled_v, resolution_v):
+        """A frame whose first decision is resolved."""
+        frame = self.frame(input_v, settled_v=settled_v)
+        if frame.first is not None:
+            return frame
+
+        # An unresolved level counts as an error and is no decision. The input then lies within the
+        # latch's metastable window of the trip, so a frame a quarter of the resolution away answers.
+        frame = self.frame(input_v + resolution_v / 4, settled_v=settled_v)
+        if frame.first is None:
+            raise measure.MeasureError('first decision after park unresolved at %.3f mV' % (input_v * 1e3))
+        return frame
+
+    @staticmethod
+    def _feed_first(first, value):
+        try:
+            first.feed(value)
+        except trim.TrimError as problem:
+            raise measure.MeasureError('first decision after park: %s' % problem) from None
 
 
 def ripple_pulse(vpp=RIPPLE_VPP, hz=RIPPLE_HZ, delay_ns=0.0):

@@ -7,13 +7,13 @@ from corebench import trim
 
 COMMON_MODE = 1.25
 PERIODS = 10  # a whole conversion a frame: two parked periods, eight decisions
-REACH_V = 1.2e-3  # each ripple level's trip is looked for this far either side of the clean offset first
-SPAN_V = 0.3e-3  # staircase half-width around that trip
+REACH_V = 1.2e-3  # the clean trip is looked for this far either side of zero
+SPAN_V = 0.3e-3  # staircase half-width around the clean offset, widened where a bin needs it
 STEP_V = 0.1e-3
-ROUNDS = 2  # decisions a staircase level at each ripple level
+LEVEL_PERIODS = 12  # settled decisions of a staircase frame, about 22 a ripple level over seven levels
+WIDENINGS = 3
 FLAT_NS = 4.0  # the supply must be flat from the edge until the strobe has fired
 LEAST_DECISIONS = 20  # a bin
-MOST_FRAMES = 40
 
 
 def binned(frames, delay_ns):
@@ -28,68 +28,35 @@ def binned(frames, delay_ns):
     return bins
 
 
-class Plan:
-    """Inputs for the settled decisions at one ripple level: a bisection for the trip point, then a
-    staircase around it, taken in rounds until the level has LEAST_DECISIONS decisions."""
-
-    def __init__(self, clean_v):
-        self.probe = corebench.Probe(corebench.bisection(clean_v - REACH_V, clean_v + REACH_V, STEP_V))
-        self.staircase = []
-        self.levels = []
-        self.decisions = 0
-
-    @property
-    def done(self):
-        return self.probe.done and not self.levels and self.decisions >= LEAST_DECISIONS
-
-    def next_input(self):
-        if not self.probe.done:
-            return self.probe.input_v
-        if not self.levels:
-            self.levels = list(self.staircase)
-        return self.levels[0]
-
-    def feed(self, value):
-        """Takes the decision at next_input(); an unresolved one is asked for again."""
-        if value is None:
-            return
-        self.decisions += 1
-        if self.probe.done:
-            self.levels.pop(0)
-            return
-        try:
-            self.probe.feed(value)
-        except trim.TrimError as problem:
-            raise measure.MeasureError('ripple level: %s' % problem) from None
-        if self.probe.done:
-            count = int(round(SPAN_V / STEP_V))
-            self.staircase = corebench.scrambled([self.probe.result + STEP_V * index
-                                                  for index in range(-count, count + 1)])
-            self.levels = self.staircase * ROUNDS
-
-
 def ripple_trips(session, clean):
-    """Trip points of the settled decisions at either ripple level: ({level: trip}, bins)."""
-    # Each settled period's ripple level is known before it runs, so its input serves the plan of
-    # that level; periods that see an edge of the ripple keep the last input.
+    """Trip points of the settled decisions at either ripple level, on a staircase around the clean
+    trip point: ({+1: trip, -1: trip}, bins)."""
+    # Every level holds for a whole frame, because the latch leans towards its previous decision
+    # by up to about 0.15 mV; frames longer than a conversion carry more decisions a level.
     delay_ns = session.next_edge_ns() + corebench.CHANGE_NS
     ripple = corebench.ripple_pulse(delay_ns=delay_ns)
-    plans = {1: Plan(clean), -1: Plan(clean)}
+    count = int(round(SPAN_V / STEP_V))
+    levels = corebench.scrambled([clean + STEP_V * index for index in range(-count, count + 1)])
     start = len(session.frames)
-    input_v = clean
-    while not all(plan.done for plan in plans.values()):
-        if len(session.frames) - start >= MOST_FRAMES:
-            raise measure.MeasureError('ripple levels not read in %d frames' % MOST_FRAMES)
-        session.frame(input_v, ripple=ripple, periods=0)
+    for level in levels:
+        session.frame(level, ripple=ripple, periods=LEVEL_PERIODS)
         ripple = None
-        for _ in range(session.settled_periods):
-            edge = session.next_edge_ns()
-            plan = plans.get(corebench.flat_level(edge, edge + FLAT_NS, delay_ns=delay_ns))
-            if plan is not None and not plan.done:
-                input_v = plan.next_input()
-                plan.feed(session.extend(input_v, 1)[0])
-            else:
-                session.extend(input_v, 1)
+
+    # A bin whose decisions do not change sign gets three more levels on its far side.
+    low, high = min(levels), max(levels)
+    for _ in range(WIDENINGS):
+        bins = binned(session.frames[start:], delay_ns)
+        added = []
+        for inputs, values in bins.values():
+            if values and all(values):
+                added += [low - STEP_V * index for index in (1, 2, 3)]
+            elif values and not any(values):
+                added += [high + STEP_V * index for index in (1, 2, 3)]
+        if not added:
+            break
+        for level in added:
+            session.frame(level, periods=LEVEL_PERIODS)
+        low, high = min([low] + added), max([high] + added)
 
     bins = binned(session.frames[start:], delay_ns)
     trips = {}
@@ -114,7 +81,9 @@ def main():
 
         with corebench.CoreSession(corner.directory, 'corner', corebench.at_corner(corner), COMMON_MODE, code,
                                    periods=PERIODS) as session:
-            clean, clean_first = session.trip(-REACH_V, REACH_V)
+            # Read as the staircase is: one input a frame, so the latch's memory of earlier
+            # decisions enters the clean trip point as it enters the binned ones.
+            clean, clean_first = session.trip(-REACH_V, REACH_V, shared=False)
             trips, bins = ripple_trips(session, clean)
             unresolved = session.unresolved
     except (spicerun.RunError, measure.MeasureError, trim.TrimError) as problem:

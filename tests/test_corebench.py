@@ -182,6 +182,8 @@ class FakeSession:
         self.ripple_shift_v = (0.0, 0.0)  # added to the input at the low and the high ripple level
         self.ripple_delay_ns = None
         self.read_ns = None
+        self.memory_v = 0.0  # a settled decision leans this far towards the previous one
+        self.last = False
 
     def ask(self, commands):
         return self.figures(commands) and []
@@ -219,7 +221,9 @@ class FakeSession:
             effective += self.first_extra_v
         else:
             effective -= self.drift_v * min(index - 1, 1)
-        return 1.2 if effective > 0 else 0.0
+            effective += self.memory_v if self.last else -self.memory_v
+        self.last = effective > 0
+        return 1.2 if self.last else 0.0
 
     def close(self):
         pass
@@ -282,6 +286,20 @@ def test_narrow_first_bracket_leaves_the_settled_steps_to_one_frame(fake):
     assert lengths == [3, 3, 5]
     assert settled == pytest.approx(0.0, abs=0.15e-3)
     assert first == pytest.approx(3e-3, abs=0.15e-3)
+
+
+@pytest.mark.parametrize('first_extra_v, memory_v', [(0.0, 0.15e-3), (-1.4e-3, 0.0), (1.0e-3, 0.0)])
+def test_trip_alone_holds_one_input_a_frame(fake, first_extra_v, memory_v):
+    made = fake(offset_v=0.4e-3, first_extra_v=first_extra_v)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        made[0].memory_v = memory_v
+        settled, first = session.trip(-1.2e-3, 1.2e-3, shared=False)
+        frames = session.frames
+    assert all(len(set(frame.inputs)) == 1 for frame in frames)
+    assert settled == pytest.approx(-0.4e-3, abs=0.1e-3)
+    assert first == pytest.approx(-0.4e-3 - first_extra_v, abs=0.1e-3)
+    if first_extra_v == 0.0:
+        assert len(frames) == 5  # the first decisions' bracket comes from the settled bisection
 
 
 def test_split_settled_decisions_take_more_periods(fake):
@@ -429,13 +447,25 @@ def test_first_decision_out_of_reach_fails(fake):
 def test_ripple_trips_follow_each_level(fake, low_v, high_v):
     made = fake(offset_v=0.4e-3)
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16, periods=ripple.PERIODS) as session:
-        clean, _ = session.trip(-ripple.REACH_V, ripple.REACH_V)
+        clean, _ = session.trip(-ripple.REACH_V, ripple.REACH_V, shared=False)
         made[0].ripple_shift_v = (low_v, high_v)
         trips, bins = ripple.ripple_trips(session, clean)
+        lengths = {len(frame.decisions) for frame in session.frames[-7:]}
     assert clean == pytest.approx(-0.4e-3, abs=0.1e-3)
     assert trips[-1] == pytest.approx(-0.4e-3 - low_v, abs=0.1e-3)
     assert trips[1] == pytest.approx(-0.4e-3 - high_v, abs=0.1e-3)
     assert all(len(values) >= ripple.LEAST_DECISIONS for _, values in bins.values())
+    assert lengths == {1 + ripple.LEVEL_PERIODS}
+
+
+def test_ripple_staircase_holds_one_level_a_frame(fake):
+    made = fake(offset_v=0.0)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16, periods=ripple.PERIODS) as session:
+        made[0].ripple_shift_v = (0.0, 0.2e-3)
+        ripple.ripple_trips(session, 0.0)
+        frames = session.frames
+    assert all(len(set(frame.inputs)) == 1 for frame in frames)
+    assert sorted(round(frame.input_v * 1e4) for frame in frames) == list(range(-3, 4))
 
 
 def test_ripple_level_out_of_reach_fails(fake):
@@ -444,26 +474,6 @@ def test_ripple_level_out_of_reach_fails(fake):
         made[0].ripple_shift_v = (0.0, 20e-3)
         with pytest.raises(measure.MeasureError):
             ripple.ripple_trips(session, 0.0)
-
-
-def test_ripple_plan_bisects_then_climbs_the_staircase():
-    plan = ripple.Plan(0.0)
-    asked = []
-    while not plan.done:
-        asked.append(plan.next_input())
-        plan.feed(1 if asked[-1] > 0.23e-3 else 0)
-    assert plan.probe.result == pytest.approx(0.23e-3, abs=0.1e-3)
-    staircase = asked[len(asked) - 2 * 7:]
-    assert sorted(staircase) == pytest.approx(sorted([plan.probe.result + index * 1e-4 for index in range(-3, 4)] * 2))
-    assert plan.decisions >= ripple.LEAST_DECISIONS
-
-
-def test_ripple_plan_asks_again_after_an_unresolved_decision():
-    plan = ripple.Plan(0.0)
-    first = plan.next_input()
-    plan.feed(None)
-    assert plan.next_input() == first
-    assert plan.decisions == 0
 
 
 @pytest.mark.parametrize('line', ['/x/core.sp: No such file or directory',
