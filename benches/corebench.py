@@ -14,7 +14,7 @@ PARK_PERIODS = 2  # parked as in the converter: sample is high for two periods
 FRAME_PERIODS = 5  # two parked, then the first decision and two settled ones
 WARM_FRAMES = 1  # V_tr and nbias settle within 30 ns of the clock's start
 LOGIC_DELAY_NS = 0.3  # sample leaves the SAR logic this long after the edge
-STEP_NS = LOGIC_DELAY_NS - 0.025  # park and the settled inputs change here, as the logic's outputs do
+STEP_NS = LOGIC_DELAY_NS - 0.025  # park switches this long after an edge, as the logic's sample output does
 CHANGE_NS = 1.0  # the first decision's input and the trim change this long after the edge that starts a frame
 READ_NS = 0.1  # decp is read this long before the edge that ends its period
 RESOLUTION_MV = 0.1  # bisection resolution of the offset readings
@@ -62,21 +62,13 @@ def majority(values):
 
 
 class Frame:
-    """Decisions of one frame: the first after park, then the settled ones, each at its own input."""
+    """Decisions of one frame at one input: the first after park, then the settled ones."""
 
-    def __init__(self, start_ns, input_v, levels, vddd, inputs=None):
+    def __init__(self, start_ns, input_v, levels, vddd):
         self.start_ns = start_ns
-        self.input_v = input_v  # of the first decision
-        self.vddd = vddd
-        self.levels = list(levels)
-        self.inputs = list(inputs) if inputs is not None else [input_v] * len(self.levels)
-        self.decisions = [classify(level, vddd) for level in self.levels]
-
-    def add(self, input_v, level):
-        self.inputs.append(input_v)
-        self.levels.append(level)
-        self.decisions.append(classify(level, self.vddd))
-        return self.decisions[-1]
+        self.input_v = input_v
+        self.levels = levels
+        self.decisions = [classify(level, vddd) for level in levels]
 
     @property
     def first(self):
@@ -183,8 +175,7 @@ def deck(conditions, common_mode, code):
 
 
 class CoreSession:
-    """The core in one transient, driven a period at a time: trim and input change while it is parked,
-    and the settled decisions of an open frame may each take another input."""
+    """The core in one transient, driven a period at a time: trim and input change while it is parked."""
 
     def __init__(self, directory, name, conditions, common_mode, code, periods=FRAME_PERIODS):
         self.conditions = conditions
@@ -195,7 +186,6 @@ class CoreSession:
         self.pending = []
         self.unresolved = 0
         self.applied = (0.0, common_mode)  # differential input and common mode at the pins
-        self.open = None  # frame that may take more settled periods, with its code and common mode
         self.next = 0  # period that starts at the next edge
         text = deck(conditions, common_mode, code)
         try:
@@ -205,7 +195,6 @@ class CoreSession:
             self.session = self._start(directory, name + '_gmin', text.replace('\n.end\n', '\n.options gmin=1e-10\n.end\n'))
         for _ in range(WARM_FRAMES):
             self.frame(0.0, record=False)
-        self.open = None
 
     def edge_ns(self, period):
         return START_NS + period * PERIOD_NS
@@ -250,8 +239,8 @@ class CoreSession:
                 'alter vinn dc = %.7f' % (self.common_mode - input_v / 2)]
 
     def _period(self, commands, changes=(), read=False):
-        """Runs the period from the next edge, with the commands at its start and the changes
-        CHANGE_NS into it; returns decp at its end where read."""
+        """Runs the period from the next edge with the commands at its start and the changes CHANGE_NS
+        into it; returns decp at its end where read. The session stops STEP_NS after every edge."""
         start = self.edge_ns(self.next)
         asked = list(commands)
         if changes:
@@ -267,9 +256,9 @@ class CoreSession:
             raise spicerun.RunError('decision of the period at %.1f ns was not measured' % start)
         return figures['decision']
 
-    def frame(self, input_v, code=None, common_mode=None, ripple=None, settled_v=None, periods=None, record=True):
-        """Parks the core and runs one frame: the first decision at this input, then the session's
-        number of settled ones (or periods) at settled_v, the same input where None."""
+    def frame(self, input_v, code=None, common_mode=None, ripple=None, periods=None, record=True):
+        """Parks the core and runs one frame at this input: the first decision, then the session's
+        number of settled ones, or periods of them."""
         self.set(code, common_mode)
         changes, self.pending = self.pending, []
         changes += self._inputs(input_v)
@@ -280,52 +269,27 @@ class CoreSession:
         self._period(['alter vpark dc = %g' % self.conditions.vddd], changes)
         for _ in range(PARK_PERIODS - 1):
             self._period([])
-        frame = Frame(start, input_v, [], self.conditions.vddd)
-        if frame.add(input_v, self._period(['alter vpark dc = 0'], read=True)) is None and record:
-            self.unresolved += 1
-        self.open = (frame, self.code, self.common_mode, record)
-        self.extend(input_v if settled_v is None else settled_v, self.settled_periods if periods is None else periods)
+        levels = [self._period(['alter vpark dc = 0'], read=True)]
+        for _ in range(self.settled_periods if periods is None else periods):
+            levels.append(self._period([], read=True))
+
+        frame = Frame(start, input_v, levels, self.conditions.vddd)
         if record:
+            self.unresolved += frame.decisions.count(None)
             self.frames.append(frame)
         return frame
 
-    def extend(self, input_v, periods):
-        """More settled decisions in the open frame at this input; returns them."""
-        frame, _, _, record = self.open
-        values = []
-        for _ in range(periods):
-            value = frame.add(input_v, self._period(self._inputs(input_v), read=True))
-            if record and value is None:
-                self.unresolved += 1
-            values.append(value)
-        return values
-
-    def extendable(self):
-        return (self.open is not None and not self.pending
-                and self.open[1:3] == (self.code, self.common_mode))
-
-    def settled(self, input_v, code=None, common_mode=None, alone=False):
-        """Majority of two settled decisions at this input, in the open frame where its code and
-        common mode hold, else (or where alone) in a new frame whose first decision takes it too."""
+    def settled(self, input_v, code=None, common_mode=None):
+        """Majority of the settled decisions of a frame at this input; one more frame where there is none."""
         self.set(code, common_mode)
-        if self.extendable() and not alone:
-            values = self.extend(input_v, self.settled_periods)
-        else:
-            values = self.frame(input_v).decisions[1:]
-        return self.resolve(input_v, values)
-
-    def resolve(self, input_v, values):
-        """The settled decision from these; where they split, from as many more periods at the same input."""
-        value = majority(values)
-        if value is not None:
-            return value
-        more = self.extend(input_v, self.settled_periods)
-        value = majority(more)
-        if value is not None:
-            return value
+        resolved = []
+        for _ in range(2):
+            frame = self.frame(input_v)
+            if frame.settled is not None:
+                return frame.settled
+            resolved += [value for value in frame.decisions[1:] if value is not None]
         # Where the trip point still moves from one settled period to the next by more than the
-        # input step, the periods split; the input then lies at the trip within that movement.
-        resolved = [value for value in values + more if value is not None]
+        # input step, the two frames split; the input then lies at the trip within that movement.
         value = majority(resolved)
         if value is None and resolved:
             value = resolved[-1]
@@ -341,71 +305,52 @@ class CoreSession:
         return measure_codes
 
     def trip(self, low_v, high_v, resolution_v=RESOLUTION_MV * 1e-3, code=None, common_mode=None,
-             first_shift_v=0.0, first_span_v=None, shared=True):
-        """Trip points of the settled decisions and of the first decision after park.
+             first_shift_v=0.0, first_span_v=None):
+        """Trip points of the settled decisions by bisection, and of the first decision after park.
 
-        Shared, the two bisections run in the same frames: each frame's first decision serves the
-        one, its settled decisions the other. The first decision's bracket is the settled one moved
-        by first_shift_v, or first_span_v either side of that bracket's moved centre. Not shared,
-        every frame holds one input, and the first decision's bracket comes from the frames of the
-        settled bisection where their first decisions change sign.
+        The first decision's bracket comes from the bisection's frames where their first decisions
+        change sign, else it lies first_span_v (half the settled bracket) either side of the settled
+        trip moved by first_shift_v, and widens as the settled one does. Frames that read the first
+        decision alone end with it, and first decisions already read are not read again.
         """
         self.set(code, common_mode)
-        span = 0.5 * (high_v - low_v) if first_span_v is None else first_span_v
-        if not shared:
-            return self._trip_alone(low_v, high_v, resolution_v, span)
-
-        settled = Probe(bisection(low_v, high_v, resolution_v))
-        centre = 0.5 * (low_v + high_v) + first_shift_v
-        first = Probe(bisection(centre - span, centre + span, resolution_v))
-        while not first.done:
-            frame = self._first_frame(first.input_v, None if settled.done else settled.input_v, resolution_v)
-            if not settled.done:
-                settled.feed(self.resolve(settled.input_v, frame.decisions[1:]))
-            self._feed_first(first, frame.first)
-        while not settled.done:
-            settled.feed(self.settled(settled.input_v))
-        return settled.result, first.result
-
-    def _trip_alone(self, low_v, high_v, resolution_v, span):
         start = len(self.frames)
-        settled = trim.bisect(lambda value: self.settled(value, alone=True), low_v, high_v, resolution_v,
-                              'trim code %d' % self.code)
+        settled = trim.bisect(self.settled, low_v, high_v, resolution_v, 'trim code %d' % self.code)
 
-        # First decisions already read are not read again.
         known = {frame.input_v: frame.first for frame in self.frames[start:] if frame.first is not None}
         zeros = [value for value, first in known.items() if first == 0]
         ones = [value for value, first in known.items() if first == 1]
-        if zeros and ones and max(zeros) < min(ones):
+        if zeros and ones and max(zeros) >= min(ones):
+            raise measure.MeasureError('first decisions after park are not monotonic: 0 at %.3f mV, 1 at %.3f mV'
+                                       % (max(zeros) * 1e3, min(ones) * 1e3))
+        if zeros and ones:
             first = Probe(bisection(max(zeros), min(ones), resolution_v))
         else:
-            first = Probe(bisection(settled - span, settled + span, resolution_v))
+            span = 0.5 * (high_v - low_v) if first_span_v is None else first_span_v
+            first = Probe(bisection(settled + first_shift_v - span, settled + first_shift_v + span, resolution_v))
         while not first.done:
             if first.input_v in known:
-                self._feed_first(first, known[first.input_v])
+                value = known[first.input_v]
             else:
-                self._feed_first(first, self._first_frame(first.input_v, None, resolution_v).first)
+                value = self._first(first.input_v, resolution_v)
+            try:
+                first.feed(value)
+            except trim.TrimError as problem:
+                raise measure.MeasureError('first decision after park: %s' % problem) from None
         return settled, first.result
 
-    def _first_frame(self, input_v, settled_v, resolution_v):
-        """A frame whose first decision is resolved."""
-        frame = self.frame(input_v, settled_v=settled_v)
-        if frame.first is not None:
-            return frame
+    def _first(self, input_v, resolution_v):
+        """The first decision after park at this input, from a frame that ends with it."""
+        value = self.frame(input_v, periods=0).first
+        if value is not None:
+            return value
 
         # An unresolved level counts as an error and is no decision. The input then lies within the
         # latch's metastable window of the trip, so a frame a quarter of the resolution away answers.
-        frame = self.frame(input_v + resolution_v / 4, settled_v=settled_v)
-        if frame.first is None:
+        value = self.frame(input_v + resolution_v / 4, periods=0).first
+        if value is None:
             raise measure.MeasureError('first decision after park unresolved at %.3f mV' % (input_v * 1e3))
-        return frame
-
-    @staticmethod
-    def _feed_first(first, value):
-        try:
-            first.feed(value)
-        except trim.TrimError as problem:
-            raise measure.MeasureError('first decision after park: %s' % problem) from None
+        return value
 
 
 def ripple_pulse(vpp=RIPPLE_VPP, hz=RIPPLE_HZ, delay_ns=0.0):

@@ -20,10 +20,10 @@ def binned(frames, delay_ns):
     """Settled decisions whose period saw one ripple level from its edge to the strobe: {+1: [...], -1: [...]}."""
     bins = {1: ([], []), -1: ([], [])}
     for frame in frames:
-        for edge, input_v, value in list(zip(frame.decision_times_ns(), frame.inputs, frame.decisions))[1:]:
+        for edge, value in list(zip(frame.decision_times_ns(), frame.decisions))[1:]:
             level = corebench.flat_level(edge, edge + FLAT_NS, delay_ns=delay_ns)
             if level and value is not None:
-                bins[level][0].append(input_v)
+                bins[level][0].append(frame.input_v)
                 bins[level][1].append(value)
     return bins
 
@@ -31,8 +31,8 @@ def binned(frames, delay_ns):
 def ripple_trips(session, clean):
     """Trip points of the settled decisions at either ripple level, on a staircase around the clean
     trip point: ({+1: trip, -1: trip}, bins)."""
-    # Every level holds for a whole frame, because the latch leans towards its previous decision
-    # by up to about 0.15 mV; frames longer than a conversion carry more decisions a level.
+    # Every level holds for a whole frame, because a settled decision leans towards the decisions
+    # before it by up to about 0.15 mV; frames longer than a conversion carry more of them a level.
     delay_ns = session.next_edge_ns() + corebench.CHANGE_NS
     ripple = corebench.ripple_pulse(delay_ns=delay_ns)
     count = int(round(SPAN_V / STEP_V))
@@ -81,9 +81,7 @@ def main():
 
         with corebench.CoreSession(corner.directory, 'corner', corebench.at_corner(corner), COMMON_MODE, code,
                                    periods=PERIODS) as session:
-            # Read as the staircase is: one input a frame, so the latch's memory of earlier
-            # decisions enters the clean trip point as it enters the binned ones.
-            clean, clean_first = session.trip(-REACH_V, REACH_V, shared=False)
+            clean, clean_first = session.trip(-REACH_V, REACH_V)
             trips, bins = ripple_trips(session, clean)
             unresolved = session.unresolved
     except (spicerun.RunError, measure.MeasureError, trim.TrimError) as problem:

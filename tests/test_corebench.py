@@ -41,14 +41,6 @@ def test_frame_splits_first_and_settled():
     assert frame.decision_times_ns() == [110.0, 115.0, 120.0]
 
 
-def test_frame_keeps_the_input_of_each_decision():
-    frame = corebench.Frame(0.0, 1e-3, [1.2], VDDD)
-    assert frame.add(-2e-3, 0.0) == 0
-    assert frame.add(-2e-3, 0.6) is None
-    assert frame.inputs == [1e-3, -2e-3, -2e-3]
-    assert frame.decisions == [1, 0, None]
-
-
 # BISECTION
 def drive(generator, decide):
     probe = corebench.Probe(generator)
@@ -255,63 +247,43 @@ def test_session_trip_reads_the_offset(fake):
     assert made[0].commands[:2] == ['stop when time = %gn' % (corebench.START_NS + corebench.STEP_NS), 'run']
 
 
-def test_trip_shares_frames_between_both_bisections(fake):
-    made = fake(offset_v=0.7e-3, first_extra_v=-0.5e-3)
-    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
-        session.trip(-2e-3, 2e-3)
-        frames = session.frames
-    # 4 mV to 0.1 mV is six halvings each; every frame carries one step of both
-    assert len(frames) == 6
-    assert all(len(frame.decisions) == 3 for frame in frames)
-    assert any(frame.inputs[0] != frame.inputs[1] for frame in frames)
-    assert all(input_v == frame.inputs[1] for frame in frames for input_v in frame.inputs[1:])
-    assert [index for index, _ in made[0].reads[3:]] == [0, 1, 2] * 6  # after the warm frame
-
-
-@pytest.mark.parametrize('shift_v, frames', [(2.8e-3, 4), (0.0, 10)])
-def test_first_shift_moves_the_first_bracket(fake, shift_v, frames):
-    fake(offset_v=0.0, first_extra_v=-3e-3)
-    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
-        settled, first = session.trip(-1.2e-3, 1.2e-3, 0.15e-3, first_shift_v=shift_v)
-        assert len(session.frames) == frames
-    assert settled == pytest.approx(0.0, abs=0.15e-3)
-    assert first == pytest.approx(3e-3, abs=0.15e-3)
-
-
-def test_narrow_first_bracket_leaves_the_settled_steps_to_one_frame(fake):
-    fake(offset_v=0.0, first_extra_v=-3e-3)
-    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
-        settled, first = session.trip(-1.2e-3, 1.2e-3, 0.15e-3, first_shift_v=2.8e-3, first_span_v=0.6e-3)
-        lengths = [len(frame.decisions) for frame in session.frames]
-    assert lengths == [3, 3, 5]
-    assert settled == pytest.approx(0.0, abs=0.15e-3)
-    assert first == pytest.approx(3e-3, abs=0.15e-3)
-
-
 @pytest.mark.parametrize('first_extra_v, memory_v', [(0.0, 0.15e-3), (-1.4e-3, 0.0), (1.0e-3, 0.0)])
-def test_trip_alone_holds_one_input_a_frame(fake, first_extra_v, memory_v):
+def test_trip_holds_one_input_a_frame(fake, first_extra_v, memory_v):
     made = fake(offset_v=0.4e-3, first_extra_v=first_extra_v)
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
         made[0].memory_v = memory_v
-        settled, first = session.trip(-1.2e-3, 1.2e-3, shared=False)
+        settled, first = session.trip(-1.2e-3, 1.2e-3)
         frames = session.frames
-    assert all(len(set(frame.inputs)) == 1 for frame in frames)
+    assert all(len(frame.decisions) in (1, 3) for frame in frames)
     assert settled == pytest.approx(-0.4e-3, abs=0.1e-3)
     assert first == pytest.approx(-0.4e-3 - first_extra_v, abs=0.1e-3)
     if first_extra_v == 0.0:
         assert len(frames) == 5  # the first decisions' bracket comes from the settled bisection
 
 
-def test_split_settled_decisions_take_more_periods(fake):
+def test_first_shift_moves_the_first_bracket(fake):
+    probes = []
+    for shift_v, span_v in ((2.8e-3, 0.6e-3), (0.0, None)):
+        fake(offset_v=0.0, first_extra_v=-3e-3)
+        with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+            settled, first = session.trip(-1.2e-3, 1.2e-3, 0.15e-3, first_shift_v=shift_v, first_span_v=span_v)
+            lengths = [len(frame.decisions) for frame in session.frames]
+        assert settled == pytest.approx(0.0, abs=0.15e-3)
+        assert first == pytest.approx(3e-3, abs=0.15e-3)
+        assert lengths[:4] == [3] * 4 and set(lengths[4:]) == {1}
+        probes.append(len(lengths) - 4)
+    assert probes[0] == 3 < probes[1]
+
+
+def test_split_settled_decisions_take_the_later_period(fake):
     fake(offset_v=0.0, drift_v=0.2e-3)
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
-        # the first settled period trips at 0 mV, the later ones at 0.2 mV: at 0.1 mV a pair splits 1, 0
+        # decision 1 trips at 0 mV, decision 2 at 0.2 mV: at 0.1 mV each frame splits 1, 0
         assert session.settled(0.1e-3) == 0
-        assert len(session.frames[0].decisions) == 5
+        assert len(session.frames) == 2
         assert session.settled(0.3e-3) == 1
         assert session.settled(-0.1e-3) == 0
-        assert len(session.frames) == 1
-        assert session.frames[0].inputs[-2:] == [-0.1e-3, -0.1e-3]
+        assert len(session.frames) == 4
 
 
 def test_settled_trip_between_drifting_periods(fake):
@@ -327,7 +299,7 @@ def test_unresolved_decisions_are_no_decision(fake):
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
         with pytest.raises(spicerun.RunError):
             session.settled(0.3e-3)
-        assert session.unresolved == 5
+        assert session.unresolved == 6
 
 
 def test_unresolved_first_decision_fails_the_trip(fake):
@@ -338,21 +310,23 @@ def test_unresolved_first_decision_fails_the_trip(fake):
 
 
 def test_metastable_first_decision_is_counted_and_taken_again_nearby(fake, monkeypatch):
-    made = fake(offset_v=0.0)
     level = FakeSession.level
 
     def metastable(self):
         inputs = self.sources['vinp'] - self.sources['vinn']
-        if self.since_park == 0 and abs(inputs - 0.6e-3) < 1e-9:
+        if self.since_park == 0 and inputs > 2e-3 and not any(value > 2e-3 for _, value in self.reads):
+            self.reads.append((0, inputs))
             self.since_park += 1
             return 0.6
         return level(self)
     monkeypatch.setattr(FakeSession, 'level', metastable)
+    made = fake(offset_v=0.0, first_extra_v=-3e-3)
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
-        settled, first = session.trip(-1.2e-3, 1.2e-3, 0.15e-3, first_shift_v=0.6e-3)
+        settled, first = session.trip(-1.2e-3, 1.2e-3, 0.15e-3, first_shift_v=2.9e-3, first_span_v=0.3e-3)
         assert session.unresolved == 1
-    assert any(index == 0 and abs(value - (0.6e-3 + 0.15e-3 / 4)) < 1e-6 for index, value in made[0].reads)
-    assert first == pytest.approx(0.0, abs=0.15e-3)
+    probed = [value for index, value in made[0].reads if value > 2e-3]
+    assert probed[1] == pytest.approx(probed[0] + 0.15e-3 / 4, abs=1e-6)
+    assert first == pytest.approx(3e-3, abs=0.15e-3)
     assert settled == pytest.approx(0.0, abs=0.15e-3)
 
 
@@ -371,18 +345,6 @@ def test_session_changes_trim_only_when_the_code_changes(fake):
         session.frame(0.0, code=17)
     alters = [command for command in made[0].commands if command.startswith('alter vtrim')]
     assert alters == ['alter vtrim%d dc = %g' % (bit, value) for bit, value in zip((4, 3, 2, 1, 0), (1.2, 0, 0, 0, 1.2))]
-
-
-def test_settled_trials_continue_the_frame_until_the_code_changes(fake):
-    fake()
-    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
-        session.settled(0.0, code=16)
-        session.settled(-1e-3, code=16)
-        session.settled(-0.5e-3, code=16)
-        session.settled(0.0, code=15)
-        session.settled(0.0, code=15, common_mode=1.5)
-        lengths = [len(frame.decisions) for frame in session.frames]
-    assert lengths == [7, 3, 3]
 
 
 def test_park_lasts_two_periods_and_the_first_input_comes_inside_it(fake):
@@ -447,10 +409,11 @@ def test_first_decision_out_of_reach_fails(fake):
 def test_ripple_trips_follow_each_level(fake, low_v, high_v):
     made = fake(offset_v=0.4e-3)
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16, periods=ripple.PERIODS) as session:
-        clean, _ = session.trip(-ripple.REACH_V, ripple.REACH_V, shared=False)
+        clean, _ = session.trip(-ripple.REACH_V, ripple.REACH_V)
         made[0].ripple_shift_v = (low_v, high_v)
         trips, bins = ripple.ripple_trips(session, clean)
         lengths = {len(frame.decisions) for frame in session.frames[-7:]}
+        clean_frames = len(session.frames) - 7
     assert clean == pytest.approx(-0.4e-3, abs=0.1e-3)
     assert trips[-1] == pytest.approx(-0.4e-3 - low_v, abs=0.1e-3)
     assert trips[1] == pytest.approx(-0.4e-3 - high_v, abs=0.1e-3)
@@ -464,8 +427,8 @@ def test_ripple_staircase_holds_one_level_a_frame(fake):
         made[0].ripple_shift_v = (0.0, 0.2e-3)
         ripple.ripple_trips(session, 0.0)
         frames = session.frames
-    assert all(len(set(frame.inputs)) == 1 for frame in frames)
     assert sorted(round(frame.input_v * 1e4) for frame in frames) == list(range(-3, 4))
+    assert {len(frame.decisions) for frame in frames} == {1 + ripple.LEVEL_PERIODS}
 
 
 def test_ripple_level_out_of_reach_fails(fake):
