@@ -144,7 +144,7 @@ def deck(conditions, common_mode, code):
         '* CLOCK AND PARK',
         'vclk clk_source 0 pulse(0 %g %gn 50p 50p 2.45n 5n)' % (conditions.vddd, START_NS - 0.025),
         'rclk clk_source clk 50',
-        # park is switched from the session, so a frame can last any number of periods;
+        # park is switched between periods so that a frame can have any length;
         # 1k and 25f give about the 50 ps edge of a pulse source
         'vpark park_drive 0 dc 0',
         'rpark park_drive park_source 1k',
@@ -240,7 +240,7 @@ class CoreSession:
 
     def _period(self, commands, changes=(), read=False):
         """Runs the period from the next edge with the commands at its start and the changes CHANGE_NS
-        into it; returns decp at its end where read. The session stops STEP_NS after every edge."""
+        into it; returns decp at its end where read. The transient stops STEP_NS after every edge."""
         start = self.edge_ns(self.next)
         asked = list(commands)
         if changes:

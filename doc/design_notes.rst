@@ -423,3 +423,74 @@ Core layout, second round
   margin in the recovery bench at tt, where the schematic makes none; its outputs carry 52 and
   59 fF. The bias alone gave 0 and 767 ps. The converter's configuration keeps the layout key of
   the bias only.
+
+Core bench time
+---------------
+
+We profiled the core decks at tt with ``rusage all``. Forty periods (eight frames of five) took
+24,900 Newton iterations on 4,860 accepted and 1,230 rejected time points, and device evaluation
+took 89% of the time. A parked period costs as much as a deciding one (110 to 130 points each),
+because cl keeps switching through park, so the time follows the number of simulated periods.
+
+- A TMAX of 300 ps instead of 100 ps, ``itl4=40`` and ``maxord=3`` each left the iterations
+  within 1%: the step is held by the truncation error.
+- ``chgtol=3e-14`` saved 28% of the iterations and ``1e-13`` 42%, but both changed settled
+  decisions near the trip (by about 0.1 mV of input at 3e-14), so the tolerances stay at the
+  defaults.
+- Park is a dc source that the bench switches 0.275 ns after an edge, through 1 kOhm and 25 fF
+  (about the 50 ps edge of the former pulse source), so that a frame can have any length.
+- One warm-up frame (25 ns) instead of two: V_tr and nbias settle within 15 to 30 ns in the
+  recovery bench, and the first recorded settled decision comes at 40 ns.
+- A frame that only refines the first decision after park now ends with it (three periods
+  instead of five), and first decisions already read in the trip's frames are not read again.
+  After trim, the first decision's bracket is 0.6 mV either side of the settled trip moved by the
+  die's last distance between the two, instead of a reach that doubles from 2.4 mV.
+- A bisection stops when its bracket is the resolution wide but for rounding. Before, 2.4 mV at
+  0.15 mV sometimes took a fifth step.
+- An unresolved first decision (0.76 V, 0.03 mV from the trip) stopped a sample. It now counts
+  as unresolved, and a frame a quarter of the resolution away answers for it.
+- The ripple staircase has seven levels 0.1 mV apart around the clean trip instead of thirteen,
+  and twelve settled decisions a frame instead of seven, which leaves 24 to 28 decisions a ripple
+  level. A level whose decisions do not change sign still widens its side.
+
+Settled decisions near the trip follow the decisions before them. On tt sample 2 at trim code 14
+(settled trip about -0.19 mV), with the first decision of each frame set apart from the settled
+ones:
+
+.. list-table:: Decisions of one frame (first, then two settled)
+   :header-rows: 1
+
+   * - settled input (mV)
+     - first at the same input
+     - first 2 mV higher
+     - first 2 mV lower
+   * - -0.05
+     - 1, 1 1
+     - 1, 1 1
+     - 0, 0 0
+   * - -0.15
+     - 1, 1 1
+     - 1, 1 1
+     - 0, 0 0
+   * - -0.25
+     - 0, 0 0
+     - 1, 1 1
+     - 0, 0 0
+   * - -0.35
+     - 0, 0 0
+     - 1, 1 0
+     - 0, 0 0
+
+- The lean is at least 0.15 mV either way, and it crosses park: at -0.2 mV a frame read 1 1 1
+  after a frame at +2 mV and 1 0 0 after one at -2 mV. Within a conversion-long frame, inputs of
+  -0.05 and -0.25 mV between steps of ±1.2 mV repeated the decision before them. The cause is
+  not found. Attempt 3's 0.3 ns reset left about 1 mV of such hysteresis, so the reset and the
+  latch's recovery come first.
+- We first bisected the settled decisions inside a frame (a new input every two periods, the
+  first decision's bisection in the same frames, and the search's trials at one code in one
+  frame). It took about 40% fewer periods at tt, but the settled offset after trim at 1.5 V on
+  sample 2 read -0.075 mV against 0.225 mV, because the settled pair then followed a first
+  decision at another input. A new input each period for the ripple levels moved their trip
+  points by up to 0.32 mV, because the decision before belonged to the other level. Both went
+  back: every settled reading again comes from a frame whose first decision has the same input.
+  With the lean below a tenth of the 0.15 mV resolution, the in-frame bisection would be valid.
