@@ -135,6 +135,22 @@ def test_session_alters_and_resumes(tmp_path):
     assert second['before'] == pytest.approx(0.5, rel=1e-3)
 
 
+def test_park_edge_of_the_core_deck(tmp_path):
+    park = [line for line in corebench.deck(conditions(), 1.25, 16).splitlines()
+            if line.split()[:1] and line.split()[0] in ('vpark', 'rpark', 'cpark')]
+    assert len(park) == 3
+    deck = '\n'.join(['park edge'] + park + ['.tran 5p 10n 0 10p', '.end']) + '\n'
+    with spicerun.Session(str(tmp_path), 'park', deck) as session:
+        session.ask(['stop when time = 1n', 'run', 'alter vpark dc = 1.2', 'stop when time = 2n', 'resume'])
+        levels = session.figures(['meas tran before find v(park_source) at=0.99n',
+                                  'meas tran middle find v(park_source) at=1.0173n',
+                                  'meas tran after find v(park_source) at=1.2n'])
+    # 1k and 25f: half-way 17 ps after the step, settled long before the next edge
+    assert levels['before'] == pytest.approx(0.0, abs=1e-3)
+    assert levels['middle'] == pytest.approx(0.6, abs=0.1)
+    assert levels['after'] == pytest.approx(1.2, abs=1e-3)
+
+
 def test_session_failed_measure_raises(tmp_path):
     with spicerun.Session(str(tmp_path), 'divider', DIVIDER) as session:
         session.ask(['stop when time = 10n', 'run'])
