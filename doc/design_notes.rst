@@ -494,3 +494,73 @@ ones:
   points by up to 0.32 mV, because the decision before belonged to the other level. Both went
   back: every settled reading again comes from a frame whose first decision has the same input.
   With the lean below a tenth of the 0.15 mV resolution, the in-frame bisection would be valid.
+
+The readings before and after these changes, on the schematic core with the extracted bias. The
+machine was shared (load 6 to 8 on 8 threads), so we count simulated periods, which the Newton
+iterations follow to within 2% (about 530 a period at slow); the CPU times are those of
+``/usr/bin/time`` around ``signoff sim`` and vary with the load by about 20%.
+
+.. list-table:: Offset bench, trim code and offsets in mV (before, after)
+   :header-rows: 1
+
+   * - sample
+     - trim code
+     - before trim, settled and first
+     - 1.25 V settled and first
+     - 1.50 V settled and first
+     - after_trim_mv
+     - periods
+   * - tt 1
+     - 11, 11
+     - 4.125 2.625, 4.125 2.625
+     - -0.225 -1.637, -0.225 -1.650
+     - 0.975 -1.494, 0.975 -1.533
+     - 1.637, 1.650
+     - 220, 184
+   * - tt 2
+     - 14, 14
+     - 1.875 1.875, 1.875 1.875
+     - 0.225 0.225, 0.225 0.225
+     - 0.225 0.225, 0.225 0.225
+     - 0.225, 0.225
+     - 140, 135
+   * - slow 2
+     - 14, 14
+     - 1.125 1.125, 1.125 1.125
+     - -0.412 -0.338, -0.338 -0.338
+     - -0.338 -0.338, -0.338 -0.375
+     - 0.412, 0.375
+     - 170, 121
+
+.. list-table:: Ripple bench at tt, offsets in mV (before, after)
+   :header-rows: 1
+
+   * - sample
+     - clean, settled and first
+     - low level
+     - high level
+     - shift_mv
+     - periods
+   * - 1
+     - -0.263 -1.681, -0.263 -1.714
+     - -0.212, -0.163
+     - -0.312, -0.263
+     - 0.050, 0.100
+     - 305, 228
+   * - 2
+     - 0.188 0.263, 0.188 0.263
+     - 0.237, 0.138
+     - 0.237, 0.138
+     - 0.050, 0.050
+     - 235, 195
+
+- Every figure stays within its resolution. The trim code, the residual and the readings before
+  trim did not move; the first decision after trim moved by up to 0.04 mV, the settled ones on
+  slow sample 2 by 0.07 mV, and the ripple levels by 0.05 and 0.1 mV.
+- CPU for two samples at tt: offset 333 s before and 313 s after, ripple 490 s and 345 s.
+- Slow sample 1 stopped with a time step too small in the latch's npn13G2 before and after, at
+  124 and 184 ns.
+- The offset bench still takes about 0.89 of its periods at tt and 0.71 at slow, and the ripple
+  bench 0.78 at tt, far short of the 150-minute aim. Each settled trial costs a five-period frame, and
+  the production search alone takes 13 or 14 of them. The next step is the latch's lean, which
+  would let a frame carry several settled trials.
