@@ -434,9 +434,10 @@ because cl keeps switching through park, so the time follows the number of simul
 
 - A TMAX of 300 ps instead of 100 ps, ``itl4=40`` and ``maxord=3`` each left the iterations
   within 1%: the step is held by the truncation error.
-- ``chgtol=3e-14`` saved 28% of the iterations and ``1e-13`` 42%, but both changed settled
-  decisions near the trip (by about 0.1 mV of input at 3e-14), so the tolerances stay at the
-  defaults.
+- ``chgtol=3e-14`` saved 28% of the iterations, ``1e-13`` 42% and ``trtol=20`` 29%, but each
+  moved the settled trip up by about 0.1 mV. Tighter settings (``reltol=3e-4``, ``trtol=3``)
+  moved it down by about 0.05 mV, so the defaults already carry that much integration error, and
+  they stay.
 - Park is a dc source that the bench switches 0.275 ns after an edge, through 1 kOhm and 25 fF
   (about the 50 ps edge of the former pulse source), so that a frame can have any length.
 - One warm-up frame (25 ns) instead of two: V_tr and nbias settle within 15 to 30 ns in the
