@@ -436,7 +436,7 @@ because cl keeps switching through park, so the time follows the number of simul
   within 1%: the step is held by the truncation error.
 - ``chgtol=3e-14`` saved 28% of the iterations, ``1e-13`` 42% and ``trtol=20`` 29%, but each
   moved the settled trip up by about 0.1 mV. Tighter settings (``reltol=3e-4``, ``trtol=3``)
-  moved it down by about 0.05 mV, so the defaults already carry that much integration error, and
+  moved it down by up to 0.05 mV, so the defaults already carry that much integration error, and
   they stay.
 - Park is a dc source that the bench switches 0.275 ns after an edge, through 1 kOhm and 25 fF
   (about the 50 ps edge of the former pulse source), so that a frame can have any length.
