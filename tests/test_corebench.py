@@ -194,7 +194,8 @@ class FakeSession:
         self.last = False
 
     def ask(self, commands):
-        return self.figures(commands) and []
+        self.figures(commands)
+        return []
 
     def figures(self, commands):
         self.commands += commands
