@@ -532,6 +532,20 @@ iterations follow to within 2% (about 530 a period at slow); the CPU times are t
      - -0.338 -0.338, -0.338 -0.375
      - 0.412, 0.375
      - 170, 121
+   * - fast 1
+     - 11, 11
+     - 3.375 1.875, 3.375 1.875
+     - -0.638 -0.825, -0.638 -0.825
+     - 0.525 -0.868, 0.525 -0.830
+     - 0.868, 0.830
+     - 200, 133
+   * - fast 2
+     - 14, 14
+     - 1.875 1.875, 1.875 1.875
+     - 0.525 0.674, 0.525 0.750
+     - 0.225 0.319, 0.225 0.319
+     - 0.674, 0.750
+     - 200, 127
 
 .. list-table:: Ripple bench at tt, offsets in mV (before, after)
    :header-rows: 1
@@ -556,12 +570,13 @@ iterations follow to within 2% (about 530 a period at slow); the CPU times are t
      - 235, 195
 
 - Every figure stays within its resolution. The trim code, the residual and the readings before
-  trim did not move; the first decision after trim moved by up to 0.04 mV, the settled ones on
-  slow sample 2 by 0.07 mV, and the ripple levels by 0.05 and 0.1 mV.
+  trim did not move; the first decision after trim moved by up to 0.08 mV, the settled ones on
+  slow sample 2 by 0.07 mV, and the ripple levels by 0.05 and 0.1 mV. Three samples read one
+  more unresolved decision, from a metastable first decision that a frame nearby then answered.
 - CPU for two samples at tt: offset 333 s before and 313 s after, ripple 490 s and 345 s.
 - Slow sample 1 stopped with a time step too small in the latch's npn13G2 before and after, at
   124 and 184 ns.
-- The offset bench still takes about 0.89 of its periods at tt and 0.71 at slow, and the ripple
-  bench 0.78 at tt, far short of the 150-minute aim. Each settled trial costs a five-period frame, and
+- The offset bench still takes 0.89 of its periods at tt, 0.71 at slow and 0.65 at fast, and the
+  ripple bench 0.78 at tt, far short of the 150-minute aim. Each settled trial costs a five-period frame, and
   the production search alone takes 13 or 14 of them. The next step is the latch's lean, which
   would let a frame carry several settled trials.
