@@ -572,8 +572,7 @@ iterations follow to within 2% (about 530 a period at slow); the CPU times are t
 - Every figure stays within its resolution. The trim code, the residual and the readings before
   trim did not move; the first decision after trim moved by up to 0.08 mV, the settled ones on
   slow sample 2 by 0.07 mV, and the ripple levels by 0.05 and 0.1 mV. Four samples read one
-  more unresolved decision (a settled one in three, a first one at fast sample 2), because their
-  frames put other inputs near the trip.
+  more unresolved decision, because their frames put other inputs near the trip.
 - CPU for two samples at tt: offset 333 s before and 313 s after, ripple 490 s and 345 s.
 - Slow sample 1 stopped with a time step too small in the latch's npn13G2 before and after, at
   124 and 184 ns.
