@@ -482,14 +482,14 @@ ones:
      - 1, 1 0
      - 0, 0 0
 
-- The lean is at least 0.15 mV either way, and it crosses park: at -0.2 mV a frame read 1 1 1
+- The lean is about 0.15 mV either way, and it crosses park: at -0.2 mV a frame read 1 1 1
   after a frame at +2 mV and 1 0 0 after one at -2 mV. Within a conversion-long frame, inputs of
   -0.05 and -0.25 mV between steps of ±1.2 mV repeated the decision before them. The cause is
   not found. Attempt 3's 0.3 ns reset left about 1 mV of such hysteresis, so the reset and the
   latch's recovery come first.
 - We first bisected the settled decisions inside a frame (a new input every two periods, the
   first decision's bisection in the same frames, and the search's trials at one code in one
-  frame). It took about 40% fewer periods at tt, but the settled offset after trim at 1.5 V on
+  frame). It took up to 40% fewer periods at tt, but the settled offset after trim at 1.5 V on
   sample 2 read -0.075 mV against 0.225 mV, because the settled pair then followed a first
   decision at another input. A new input each period for the ripple levels moved their trip
   points by up to 0.32 mV, because the decision before belonged to the other level. Both went
