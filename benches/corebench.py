@@ -12,12 +12,12 @@ PERIOD_NS = 5.0
 START_NS = 5.0  # first rising clk edge
 PARK_PERIODS = 2  # parked as in the converter: sample is high for two periods
 FRAME_PERIODS = 5  # two parked, then the first decision and two settled ones
-WARM_FRAMES = 2  # replica and bias settle from the clock's start
+WARM_FRAMES = 1  # V_tr and nbias settle within 30 ns of the clock's start
 LOGIC_DELAY_NS = 0.3  # sample leaves the SAR logic this long after the edge
-CHANGE_NS = 1.0  # inputs and trim change this long after the edge that starts a frame
+STEP_NS = LOGIC_DELAY_NS - 0.025  # park switches this long after an edge, as the logic's sample output does
+CHANGE_NS = 1.0  # the first decision's input and the trim change this long after the edge that starts a frame
 READ_NS = 0.1  # decp is read this long before the edge that ends its period
 RESOLUTION_MV = 0.1  # bisection resolution of the offset readings
-FIRST_WIDENINGS = 4  # the first decision's trip is looked for up to 16 times the bracket away
 RIPPLE_HZ = 37e6
 RIPPLE_VPP = 0.05
 RIPPLE_EDGE_NS = 1.0
@@ -62,7 +62,7 @@ def majority(values):
 
 
 class Frame:
-    """Decisions of one frame: the first after park, then the settled ones."""
+    """Decisions of one frame at one input: the first after park, then the settled ones."""
 
     def __init__(self, start_ns, input_v, levels, vddd):
         self.start_ns = start_ns
@@ -83,12 +83,57 @@ class Frame:
         return [self.start_ns + (PARK_PERIODS + index) * PERIOD_NS for index in range(len(self.levels))]
 
 
-def deck(conditions, common_mode, code, periods=FRAME_PERIODS):
-    lines = ['Hipsar comparator core, parked frames of %d periods' % periods, conditions.header,
+def bisection(low, high, resolution):
+    """trim.bisect as a generator: yields each input to try, is sent its decision, returns the trip point.
+
+    A bracket that is the resolution wide but for rounding counts as resolved, which saves a frame
+    where the span is a power of two times the resolution.
+    """
+    for _ in range(trim.WIDENINGS + 1):
+        seen_low = seen_high = False
+        bottom, top = low, high
+        while top - bottom > resolution * (1 + 1e-9):
+            middle = 0.5 * (bottom + top)
+            if (yield middle):
+                top, seen_high = middle, True
+            else:
+                bottom, seen_low = middle, True
+        width = high - low
+        if not seen_low and (yield low) != 0:
+            low, high = low - width, low + resolution
+            continue
+        if not seen_high and (yield high) != 1:
+            low, high = high - resolution, high + width
+            continue
+        return 0.5 * (bottom + top)
+    raise trim.TrimError('no trip between %.3f and %.3f mV' % (low * 1e3, high * 1e3))
+
+
+class Probe:
+    """A bisection driven from outside: the input it asks for next, and its result once done."""
+
+    def __init__(self, generator):
+        self.generator = generator
+        self.result = None
+        self.input_v = next(generator)
+
+    @property
+    def done(self):
+        return self.input_v is None
+
+    def feed(self, value):
+        try:
+            self.input_v = self.generator.send(value)
+        except StopIteration as stop:
+            self.input_v = None
+            self.result = stop.value
+
+
+def deck(conditions, common_mode, code):
+    lines = ['Hipsar comparator core, parked frames', conditions.header,
              conditions.netlist, '.include %s' % STDCELLS,
              '.include %s' % os.path.join(spicerun.ROOT, 'spice', 'hipsar_core.spice'),
              '.options method=gear rshunt=1e10']
-    park_width = PARK_PERIODS * PERIOD_NS - 0.05
     lines += [
         '* SUPPLIES AND BIAS',
         'vdda_source vdda_source 0 dc %g' % conditions.vdd,
@@ -99,8 +144,11 @@ def deck(conditions, common_mode, code, periods=FRAME_PERIODS):
         '* CLOCK AND PARK',
         'vclk clk_source 0 pulse(0 %g %gn 50p 50p 2.45n 5n)' % (conditions.vddd, START_NS - 0.025),
         'rclk clk_source clk 50',
-        'vpark park_source 0 pulse(0 %g %gn 50p 50p %gn %gn)' % (
-            conditions.vddd, START_NS + LOGIC_DELAY_NS - 0.025, park_width, periods * PERIOD_NS),
+        # park is switched between periods so that a frame can have any length;
+        # 1k and 25f give about the 50 ps edge of a pulse source
+        'vpark park_drive 0 dc 0',
+        'rpark park_drive park_source 1k',
+        'cpark park_source 0 25f',
         'xpark park park_source vlogic 0 sg13g2_buf_1',
         '* TRIM PINS',
     ]
@@ -127,31 +175,38 @@ def deck(conditions, common_mode, code, periods=FRAME_PERIODS):
 
 
 class CoreSession:
-    """The core in one transient, driven frame by frame: trim and input change while it is parked."""
+    """The core in one transient, driven a period at a time: trim and input change while it is parked."""
 
     def __init__(self, directory, name, conditions, common_mode, code, periods=FRAME_PERIODS):
         self.conditions = conditions
         self.common_mode = common_mode
         self.code = code
-        self.periods = periods
+        self.settled_periods = periods - PARK_PERIODS - 1
         self.frames = []
         self.pending = []
         self.unresolved = 0
-        text = deck(conditions, common_mode, code, periods)
+        self.applied = (0.0, common_mode)  # differential input and common mode at the pins
+        self.next = 0  # period that starts at the next edge
+        text = deck(conditions, common_mode, code)
         try:
             self.session = self._start(directory, name, text)
         except spicerun.OperatingPointError:
             # A few mismatch samples leave the latch's npn13G2 without an initial solution.
             self.session = self._start(directory, name + '_gmin', text.replace('\n.end\n', '\n.options gmin=1e-10\n.end\n'))
-        self.index = WARM_FRAMES
+        for _ in range(WARM_FRAMES):
+            self.frame(0.0, record=False)
 
-    def frame_start(self, index):
-        return START_NS + index * self.periods * PERIOD_NS
+    def edge_ns(self, period):
+        return START_NS + period * PERIOD_NS
+
+    def next_edge_ns(self):
+        """Edge that starts the next period, and the next frame where one is started."""
+        return self.edge_ns(self.next)
 
     def _start(self, directory, name, text):
         session = spicerun.Session(directory, name, text)
         try:
-            session.ask(['stop when time = %gn' % (self.frame_start(WARM_FRAMES) + CHANGE_NS), 'run'])
+            session.ask(['stop when time = %gn' % (self.edge_ns(0) + STEP_NS), 'run'])
         except spicerun.RunError:
             session.close()
             raise
@@ -175,38 +230,61 @@ class CoreSession:
         if common_mode is not None:
             self.common_mode = common_mode
 
-    def frame(self, input_v, code=None, common_mode=None, ripple=None):
-        """Runs one frame at this input; returns its decisions."""
-        self.set(code, common_mode)
-        commands, self.pending = self.pending, []
-        commands.append('alter vinp dc = %.7f' % (self.common_mode + input_v / 2))
-        commands.append('alter vinn dc = %.7f' % (self.common_mode - input_v / 2))
-        if ripple is not None:
-            commands.append('alter @vripple[pulse] = [ %s ]' % ripple)
+    def _inputs(self, input_v):
+        """Alters for this input at the present common mode, none where the pins already hold it."""
+        if self.applied == (input_v, self.common_mode):
+            return []
+        self.applied = (input_v, self.common_mode)
+        return ['alter vinp dc = %.7f' % (self.common_mode + input_v / 2),
+                'alter vinn dc = %.7f' % (self.common_mode - input_v / 2)]
 
-        start = self.frame_start(self.index)
-        commands.append('stop when time = %gn' % (self.frame_start(self.index + 1) + CHANGE_NS))
-        commands.append('resume')
-        reads = [start + (period + 1) * PERIOD_NS - READ_NS for period in range(PARK_PERIODS, self.periods)]
-        for number, time in enumerate(reads):
-            commands.append('meas tran decision%d find v(decp) at=%gn' % (number, time))
-        figures = self.session.figures(commands)
-        try:
-            levels = [figures['decision%d' % number] for number in range(len(reads))]
-        except KeyError as missing:
-            raise spicerun.RunError('decision %s of frame %d was not measured' % (missing, self.index)) from None
+    def _period(self, commands, changes=(), read=False):
+        """Runs the period from the next edge with the commands at its start and the changes CHANGE_NS
+        into it; returns decp at its end where read. The transient stops STEP_NS after every edge."""
+        start = self.edge_ns(self.next)
+        asked = list(commands)
+        if changes:
+            asked += ['stop when time = %gn' % (start + CHANGE_NS), 'resume'] + list(changes)
+        asked += ['stop when time = %gn' % (start + PERIOD_NS + STEP_NS), 'resume']
+        if read:
+            asked.append('meas tran decision find v(decp) at=%gn' % (start + PERIOD_NS - READ_NS))
+        figures = self.session.figures(asked)
+        self.next += 1
+        if not read:
+            return None
+        if 'decision' not in figures:
+            raise spicerun.RunError('decision of the period at %.1f ns was not measured' % start)
+        return figures['decision']
+
+    def frame(self, input_v, code=None, common_mode=None, ripple=None, periods=None, record=True):
+        """Parks the core and runs one frame at this input: the first decision, then the session's
+        number of settled ones, or periods of them."""
+        self.set(code, common_mode)
+        changes, self.pending = self.pending, []
+        changes += self._inputs(input_v)
+        if ripple is not None:
+            changes.append('alter @vripple[pulse] = [ %s ]' % ripple)
+
+        start = self.edge_ns(self.next)
+        self._period(['alter vpark dc = %g' % self.conditions.vddd], changes)
+        for _ in range(PARK_PERIODS - 1):
+            self._period([])
+        levels = [self._period(['alter vpark dc = 0'], read=True)]
+        for _ in range(self.settled_periods if periods is None else periods):
+            levels.append(self._period([], read=True))
 
         frame = Frame(start, input_v, levels, self.conditions.vddd)
-        self.unresolved += frame.decisions.count(None)
-        self.frames.append(frame)
-        self.index += 1
+        if record:
+            self.unresolved += frame.decisions.count(None)
+            self.frames.append(frame)
         return frame
 
     def settled(self, input_v, code=None, common_mode=None):
-        """Majority of the settled decisions at this input; one more frame where there is none."""
+        """Majority of the settled decisions of a frame at this input; one more frame where there is none."""
+        self.set(code, common_mode)
         resolved = []
         for _ in range(2):
-            frame = self.frame(input_v, code, common_mode)
+            frame = self.frame(input_v)
             if frame.settled is not None:
                 return frame.settled
             resolved += [value for value in frame.decisions[1:] if value is not None]
@@ -226,52 +304,53 @@ class CoreSession:
             return [128 if self.settled(input_mv * 1e-3, code) else 127]
         return measure_codes
 
-    def trip(self, low_v, high_v, resolution_v=RESOLUTION_MV * 1e-3, code=None, common_mode=None):
-        """Trip point of the settled decisions by bisection, and of the first decision after park
-        from the same frames, refined where they leave it wider than the resolution."""
+    def trip(self, low_v, high_v, resolution_v=RESOLUTION_MV * 1e-3, code=None, common_mode=None,
+             first_shift_v=0.0, first_span_v=None):
+        """Trip points of the settled decisions by bisection, and of the first decision after park.
+
+        The first decision's bracket comes from the bisection's frames where their first decisions
+        change sign, else it lies first_span_v (half the settled bracket) either side of the settled
+        trip moved by first_shift_v, and widens as the settled one does. Frames that read the first
+        decision alone end with it, and first decisions already read are not read again.
+        """
         self.set(code, common_mode)
         start = len(self.frames)
-        settled_trip = trim.bisect(self.settled, low_v, high_v, resolution_v, 'trim code %d' % self.code)
+        settled = trim.bisect(self.settled, low_v, high_v, resolution_v, 'trim code %d' % self.code)
 
-        # The first decision after park may trip far from the settled ones: look outwards first.
-        reach = max(high_v - low_v, 1e-3)
-        for _ in range(FIRST_WIDENINGS):
-            try:
-                low_v, high_v = first_bracket(self.frames[start:])
-                break
-            except measure.MeasureError:
-                ones = [frame.first for frame in self.frames[start:] if frame.first is not None]
-                if not ones or not all(value == ones[0] for value in ones):
-                    raise
-                reach *= 2
-                self.frame(settled_trip + (reach if ones[0] == 0 else -reach))
+        known = {frame.input_v: frame.first for frame in self.frames[start:] if frame.first is not None}
+        zeros = [value for value, first in known.items() if first == 0]
+        ones = [value for value, first in known.items() if first == 1]
+        if zeros and ones and max(zeros) >= min(ones):
+            raise measure.MeasureError('first decisions after park are not monotonic: 0 at %.3f mV, 1 at %.3f mV'
+                                       % (max(zeros) * 1e3, min(ones) * 1e3))
+        if zeros and ones:
+            first = Probe(bisection(max(zeros), min(ones), resolution_v))
         else:
-            low_v, high_v = first_bracket(self.frames[start:])
-        for _ in range(16):
-            if high_v - low_v <= resolution_v:
-                break
-            middle = 0.5 * (low_v + high_v)
-            value = self.frame(middle).first
-            if value is None:
-                raise measure.MeasureError('first decision after park unresolved at %.3f mV' % (middle * 1e3))
-            if value:
-                high_v = middle
+            span = 0.5 * (high_v - low_v) if first_span_v is None else first_span_v
+            first = Probe(bisection(settled + first_shift_v - span, settled + first_shift_v + span, resolution_v))
+        while not first.done:
+            if first.input_v in known:
+                value = known[first.input_v]
             else:
-                low_v = middle
-        return settled_trip, 0.5 * (low_v + high_v)
+                value = self._first(first.input_v, resolution_v)
+            try:
+                first.feed(value)
+            except trim.TrimError as problem:
+                raise measure.MeasureError('first decision after park: %s' % problem) from None
+        return settled, first.result
 
+    def _first(self, input_v, resolution_v):
+        """The first decision after park at this input, from a frame that ends with it."""
+        value = self.frame(input_v, periods=0).first
+        if value is not None:
+            return value
 
-def first_bracket(frames):
-    """Highest input with a first decision of 0 and lowest with 1; they must not cross."""
-    zeros = [frame.input_v for frame in frames if frame.first == 0]
-    ones = [frame.input_v for frame in frames if frame.first == 1]
-    if not zeros or not ones:
-        raise measure.MeasureError('first decisions after park do not change sign over the inputs')
-    low, high = max(zeros), min(ones)
-    if low >= high:
-        raise measure.MeasureError('first decisions after park are not monotonic: 0 at %.3f mV, 1 at %.3f mV'
-                                   % (low * 1e3, high * 1e3))
-    return low, high
+        # An unresolved level counts as an error and is no decision. The input then lies within the
+        # latch's metastable window of the trip, so a frame a quarter of the resolution away answers.
+        value = self.frame(input_v + resolution_v / 4, periods=0).first
+        if value is None:
+            raise measure.MeasureError('first decision after park unresolved at %.3f mV' % (input_v * 1e3))
+        return value
 
 
 def ripple_pulse(vpp=RIPPLE_VPP, hz=RIPPLE_HZ, delay_ns=0.0):

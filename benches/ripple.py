@@ -7,8 +7,10 @@ from corebench import trim
 
 COMMON_MODE = 1.25
 PERIODS = 10  # a whole conversion a frame: two parked periods, eight decisions
-SPAN_V = 0.6e-3  # staircase half-width around the clean offset, widened where a bin needs it
+REACH_V = 1.2e-3  # the clean trip is looked for this far either side of zero
+SPAN_V = 0.3e-3  # staircase half-width around the clean offset, widened where a bin needs it
 STEP_V = 0.1e-3
+LEVEL_PERIODS = 12  # settled decisions of a staircase frame, about 22 a ripple level over seven levels
 WIDENINGS = 3
 FLAT_NS = 4.0  # the supply must be flat from the edge until the strobe has fired
 LEAST_DECISIONS = 20  # a bin
@@ -26,6 +28,46 @@ def binned(frames, delay_ns):
     return bins
 
 
+def ripple_trips(session, clean):
+    """Trip points of the settled decisions at either ripple level, on a staircase around the clean
+    trip point: ({+1: trip, -1: trip}, bins)."""
+    # Every level holds for a whole frame, because a settled decision leans towards the decisions
+    # before it by up to about 0.15 mV; frames longer than a conversion carry more of them a level.
+    delay_ns = session.next_edge_ns() + corebench.CHANGE_NS
+    ripple = corebench.ripple_pulse(delay_ns=delay_ns)
+    count = int(round(SPAN_V / STEP_V))
+    levels = corebench.scrambled([clean + STEP_V * index for index in range(-count, count + 1)])
+    start = len(session.frames)
+    for level in levels:
+        session.frame(level, ripple=ripple, periods=LEVEL_PERIODS)
+        ripple = None
+
+    # A bin whose decisions do not change sign gets three more levels on its far side.
+    low, high = min(levels), max(levels)
+    for _ in range(WIDENINGS):
+        bins = binned(session.frames[start:], delay_ns)
+        added = []
+        for inputs, values in bins.values():
+            if values and all(values):
+                added += [low - STEP_V * index for index in (1, 2, 3)]
+            elif values and not any(values):
+                added += [high + STEP_V * index for index in (1, 2, 3)]
+        if not added:
+            break
+        for level in added:
+            session.frame(level, periods=LEVEL_PERIODS)
+        low, high = min([low] + added), max([high] + added)
+
+    bins = binned(session.frames[start:], delay_ns)
+    trips = {}
+    for level, (inputs, values) in sorted(bins.items()):
+        if len(values) < LEAST_DECISIONS:
+            raise measure.MeasureError('%d decisions at ripple level %+d, %d needed'
+                                       % (len(values), level, LEAST_DECISIONS))
+        trips[level] = measure.trip_point(inputs, values)
+    return trips, bins
+
+
 def main():
     try:
         corner = spicerun.Corner()
@@ -39,38 +81,8 @@ def main():
 
         with corebench.CoreSession(corner.directory, 'corner', corebench.at_corner(corner), COMMON_MODE, code,
                                    periods=PERIODS) as session:
-            clean, clean_first = session.trip(-2 * SPAN_V, 2 * SPAN_V)
-            delay_ns = session.frame_start(session.index) + corebench.CHANGE_NS
-            ripple = corebench.ripple_pulse(delay_ns=delay_ns)
-            count = int(round(SPAN_V / STEP_V))
-            levels = corebench.scrambled([clean + STEP_V * index for index in range(-count, count + 1)])
-            start = len(session.frames)
-            for level in levels:
-                session.frame(level, ripple=ripple)
-                ripple = None
-
-            # A bin whose decisions do not change sign gets three more levels on its far side.
-            low, high = min(levels), max(levels)
-            for _ in range(WIDENINGS):
-                bins = binned(session.frames[start:], delay_ns)
-                added = []
-                for inputs, values in bins.values():
-                    if values and all(values):
-                        added += [low - STEP_V * index for index in (1, 2, 3)]
-                    elif values and not any(values):
-                        added += [high + STEP_V * index for index in (1, 2, 3)]
-                if not added:
-                    break
-                for level in added:
-                    session.frame(level)
-                low, high = min([low] + added), max([high] + added)
-
-            trips = {}
-            for level, (inputs, values) in sorted(bins.items()):
-                if len(values) < LEAST_DECISIONS:
-                    raise measure.MeasureError('%d decisions at ripple level %+d, %d needed'
-                                               % (len(values), level, LEAST_DECISIONS))
-                trips[level] = measure.trip_point(inputs, values)
+            clean, clean_first = session.trip(-REACH_V, REACH_V)
+            trips, bins = ripple_trips(session, clean)
             unresolved = session.unresolved
     except (spicerun.RunError, measure.MeasureError, trim.TrimError) as problem:
         print('ripple: %s' % problem, file=sys.stderr)

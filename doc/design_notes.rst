@@ -423,3 +423,160 @@ Core layout, second round
   margin in the recovery bench at tt, where the schematic makes none; its outputs carry 52 and
   59 fF. The bias alone gave 0 and 767 ps. The converter's configuration keeps the layout key of
   the bias only.
+
+Core bench time
+---------------
+
+We profiled the core decks at tt with ``rusage all``. Forty periods (eight frames of five) took
+24,900 Newton iterations on 4,860 accepted and 1,230 rejected time points, and device evaluation
+took 89% of the time. A parked period costs as much as a deciding one (110 to 130 points each),
+because cl keeps switching through park, so the time follows the number of simulated periods.
+
+- A TMAX of 300 ps instead of 100 ps, ``itl4=40`` and ``maxord=3`` each left the iterations
+  within 1%: the step is held by the truncation error.
+- ``chgtol=3e-14`` saved 28% of the iterations, ``1e-13`` 42% and ``trtol=20`` 29%, but each
+  moved the settled trip up by about 0.1 mV. Tighter settings (``reltol=3e-4``, ``trtol=3``)
+  moved it down by up to 0.05 mV, so the defaults already carry that much integration error, and
+  they stay.
+- Park is a dc source that the bench switches 0.275 ns after an edge, through 1 kOhm and 25 fF
+  (about the 50 ps edge of the former pulse source), so that a frame can have any length.
+- One warm-up frame (25 ns) instead of two: V_tr and nbias settle within 15 to 30 ns in the
+  recovery bench, and the first recorded settled decision comes at 40 ns.
+- A frame that only refines the first decision after park now ends with it (three periods
+  instead of five), and first decisions already read in the trip's frames are not read again.
+  After trim, the first decision's bracket is 0.6 mV either side of the settled trip moved by the
+  die's last distance between the two, instead of a reach that doubles from 2.4 mV.
+- A bisection stops when its bracket is the resolution wide but for rounding. Before, 2.4 mV at
+  0.15 mV sometimes took a fifth step.
+- An unresolved first decision (0.76 V, 0.03 mV from the trip) stopped a sample. It now counts
+  as unresolved, and a frame a quarter of the resolution away answers for it.
+- The ripple staircase has seven levels 0.1 mV apart around the clean trip instead of thirteen,
+  and twelve settled decisions a frame instead of seven, which leaves 24 to 28 decisions a ripple
+  level. A level whose decisions do not change sign still widens its side.
+
+Settled decisions near the trip follow the decisions before them. On tt sample 2 at trim code 14
+(settled trip about -0.19 mV), with the first decision of each frame set apart from the settled
+ones:
+
+.. list-table:: Decisions of one frame (first, then two settled)
+   :header-rows: 1
+
+   * - settled input (mV)
+     - first at the same input
+     - first 2 mV higher
+     - first 2 mV lower
+   * - -0.05
+     - 1, 1 1
+     - 1, 1 1
+     - 0, 0 0
+   * - -0.15
+     - 1, 1 1
+     - 1, 1 1
+     - 0, 0 0
+   * - -0.25
+     - 0, 0 0
+     - 1, 1 1
+     - 0, 0 0
+   * - -0.35
+     - 0, 0 0
+     - 1, 1 0
+     - 0, 0 0
+
+- The lean is about 0.15 mV either way, and it crosses park: at -0.2 mV a frame read 1 1 1
+  after a frame at +2 mV and 1 0 0 after one at -2 mV. Within a conversion-long frame, inputs of
+  -0.05 and -0.25 mV between steps of ±1.2 mV repeated the decision before them. The cause is
+  not found. Attempt 3's 0.3 ns reset left about 1 mV of such hysteresis, so the reset and the
+  latch's recovery come first.
+- We first bisected the settled decisions inside a frame (a new input every two periods, the
+  first decision's bisection in the same frames, and the search's trials at one code in one
+  frame). It took up to 40% fewer periods at tt, but the settled offset after trim at 1.5 V on
+  sample 2 read -0.075 mV against 0.225 mV, because the settled pair then followed a first
+  decision at another input. A new input each period for the ripple levels moved their trip
+  points by up to 0.32 mV, because the decision before belonged to the other level. Both went
+  back: every settled reading again comes from a frame whose first decision has the same input.
+  With the lean below a tenth of the 0.15 mV resolution, the in-frame bisection would be valid.
+
+The readings before and after these changes, on the schematic core with the extracted bias. The
+machine was shared (load 6 to 8 on 8 threads), so we count simulated periods, which the Newton
+iterations follow to within 2% (about 530 a period at slow); the CPU times are those of
+``/usr/bin/time`` around ``signoff sim`` and vary with the load by about 20%.
+
+.. list-table:: Offset bench, trim code and offsets in mV (before, after)
+   :header-rows: 1
+
+   * - sample
+     - trim code
+     - before trim, settled and first
+     - 1.25 V settled and first
+     - 1.50 V settled and first
+     - after_trim_mv
+     - periods
+   * - tt 1
+     - 11, 11
+     - 4.125 2.625, 4.125 2.625
+     - -0.225 -1.637, -0.225 -1.650
+     - 0.975 -1.494, 0.975 -1.533
+     - 1.637, 1.650
+     - 220, 184
+   * - tt 2
+     - 14, 14
+     - 1.875 1.875, 1.875 1.875
+     - 0.225 0.225, 0.225 0.225
+     - 0.225 0.225, 0.225 0.225
+     - 0.225, 0.225
+     - 140, 135
+   * - slow 2
+     - 14, 14
+     - 1.125 1.125, 1.125 1.125
+     - -0.412 -0.338, -0.338 -0.338
+     - -0.338 -0.338, -0.338 -0.375
+     - 0.412, 0.375
+     - 170, 121
+   * - fast 1
+     - 11, 11
+     - 3.375 1.875, 3.375 1.875
+     - -0.638 -0.825, -0.638 -0.825
+     - 0.525 -0.868, 0.525 -0.830
+     - 0.868, 0.830
+     - 200, 133
+   * - fast 2
+     - 14, 14
+     - 1.875 1.875, 1.875 1.875
+     - 0.525 0.674, 0.525 0.750
+     - 0.225 0.319, 0.225 0.319
+     - 0.674, 0.750
+     - 200, 127
+
+.. list-table:: Ripple bench at tt, offsets in mV (before, after)
+   :header-rows: 1
+
+   * - sample
+     - clean, settled and first
+     - low level
+     - high level
+     - shift_mv
+     - periods
+   * - 1
+     - -0.263 -1.681, -0.263 -1.714
+     - -0.212, -0.163
+     - -0.312, -0.263
+     - 0.050, 0.100
+     - 305, 228
+   * - 2
+     - 0.188 0.263, 0.188 0.263
+     - 0.237, 0.138
+     - 0.237, 0.138
+     - 0.050, 0.050
+     - 235, 195
+
+- Every figure stays within its resolution. The trim code, the residual and the readings before
+  trim did not move; the first decision after trim moved by up to 0.08 mV, the settled ones on
+  slow sample 2 by 0.07 mV, and the ripple levels by 0.05 and 0.1 mV. Four samples read one
+  more unresolved decision, because their frames put other inputs near the trip.
+- CPU for two samples at tt: offset 333 s before and 313 s after, ripple 490 s and 345 s.
+- Slow sample 1 stopped with a time step too small in the latch's npn13G2 before and after, at
+  124 and 184 ns.
+- The offset bench still takes 0.89 of its periods at tt, 0.71 at slow and 0.65 at fast, and the
+  ripple bench 0.78 at tt, far short of the 150-minute aim. Each settled trial costs a five-period frame, and
+  the production search alone takes 13 or 14 of them. The next step is the latch's lean, which
+  would let a frame carry several settled trials.

@@ -41,24 +41,36 @@ def test_frame_splits_first_and_settled():
     assert frame.decision_times_ns() == [110.0, 115.0, 120.0]
 
 
-def test_first_bracket_both_orders():
-    frames = [corebench.Frame(0, value, [level, 0, 0], VDDD)
-              for value, level in ((0.3e-3, 1.2), (-0.2e-3, 0.0), (0.1e-3, 0.0), (0.5e-3, 1.2))]
-    assert corebench.first_bracket(frames) == (0.1e-3, 0.3e-3)
-    assert corebench.first_bracket(frames[::-1]) == (0.1e-3, 0.3e-3)
+# BISECTION
+def drive(generator, decide):
+    probe = corebench.Probe(generator)
+    asked = []
+    while not probe.done:
+        asked.append(probe.input_v)
+        probe.feed(decide(probe.input_v))
+    return probe.result, asked
 
 
-@pytest.mark.parametrize('levels', [[1.2, 1.2], [0.0, 0.0]])
-def test_first_bracket_without_a_change_fails(levels):
-    frames = [corebench.Frame(0, value, [level, 0, 0], VDDD) for value, level in zip((0.0, 1e-3), levels)]
-    with pytest.raises(measure.MeasureError):
-        corebench.first_bracket(frames)
+@pytest.mark.parametrize('trip', [-7.3, -2.05, -0.4, 0.0, 0.33, 1.9, 4.4, 9.1])
+def test_bisection_follows_the_production_bisect(trip):
+    def decide(value):
+        return 1 if value > trip else 0
+    result, asked = drive(corebench.bisection(-2.0, 2.0, 0.15), decide)
+    called = []
+    expected = corebench.trim.bisect(lambda value: called.append(value) or decide(value), -2.0, 2.0, 0.15, 'test')
+    assert result == expected
+    assert asked == called
+    assert abs(result - trip) <= 0.15
 
 
-def test_first_bracket_that_crosses_fails():
-    frames = [corebench.Frame(0, 1e-3, [0.0, 0, 0], VDDD), corebench.Frame(0, 0.0, [1.2, 0, 0], VDDD)]
-    with pytest.raises(measure.MeasureError):
-        corebench.first_bracket(frames)
+def test_bisection_out_of_reach_fails():
+    with pytest.raises(corebench.trim.TrimError):
+        drive(corebench.bisection(-1.0, 1.0, 0.1), lambda value: 1 if value > 30.0 else 0)
+
+
+def test_bisection_with_the_sign_swapped_fails():
+    with pytest.raises(corebench.trim.TrimError):
+        drive(corebench.bisection(-1.0, 1.0, 0.1), lambda value: 0 if value > 0.2 else 1)
 
 
 # RIPPLE
@@ -123,6 +135,22 @@ def test_session_alters_and_resumes(tmp_path):
     assert second['before'] == pytest.approx(0.5, rel=1e-3)
 
 
+def test_park_edge_of_the_core_deck(tmp_path):
+    park = [line for line in corebench.deck(conditions(), 1.25, 16).splitlines()
+            if line.split()[:1] and line.split()[0] in ('vpark', 'rpark', 'cpark')]
+    assert len(park) == 3
+    deck = '\n'.join(['park edge'] + park + ['.tran 5p 10n 0 10p', '.end']) + '\n'
+    with spicerun.Session(str(tmp_path), 'park', deck) as session:
+        session.ask(['stop when time = 1n', 'run', 'alter vpark dc = 1.2', 'stop when time = 2n', 'resume'])
+        levels = session.figures(['meas tran before find v(park_source) at=0.99n',
+                                  'meas tran middle find v(park_source) at=1.0173n',
+                                  'meas tran after find v(park_source) at=1.2n'])
+    # 1k and 25f: half-way 17 ps after the step, settled long before the next edge
+    assert levels['before'] == pytest.approx(0.0, abs=1e-3)
+    assert levels['middle'] == pytest.approx(0.6, abs=0.1)
+    assert levels['after'] == pytest.approx(1.2, abs=1e-3)
+
+
 def test_session_failed_measure_raises(tmp_path):
     with spicerun.Session(str(tmp_path), 'divider', DIVIDER) as session:
         session.ask(['stop when time = 10n', 'run'])
@@ -149,33 +177,62 @@ class FakeSession:
     def __init__(self, directory, name, deck, offset_v=0.7e-3, first_extra_v=0.0, drift_v=0.0, unresolved=False):
         self.offset_v = offset_v
         self.first_extra_v = first_extra_v
-        self.drift_v = drift_v  # trip point moves by this from one decision to the next
+        self.drift_v = drift_v  # the settled trip moves by this from the first settled period to the next
         self.unresolved = unresolved
         self.sources = {}
         for line in deck.splitlines():
             fields = line.split()
-            if len(fields) >= 5 and fields[3] == 'dc' and fields[0].startswith(('vinp', 'vinn', 'vtrim')):
+            if len(fields) >= 5 and fields[3] == 'dc' and fields[0].startswith(('vinp', 'vinn', 'vtrim', 'vpark')):
                 self.sources[fields[0]] = float(fields[4])
         self.commands = []
+        self.since_park = None  # decisions since park ended
+        self.reads = []  # (period after park, input) of each decision
+        self.ripple_shift_v = (0.0, 0.0)  # added to the input at the low and the high ripple level
+        self.ripple_delay_ns = None
+        self.read_ns = None
+        self.memory_v = 0.0  # a settled decision leans this far towards the previous one
+        self.last = False
 
     def ask(self, commands):
-        self.commands += commands
+        self.figures(commands)
         return []
 
     def figures(self, commands):
         self.commands += commands
+        figures = {}
         for command in commands:
             fields = command.split()
             if fields[0] == 'alter' and fields[2] == 'dc':
                 self.sources[fields[1]] = float(fields[4])
+                if fields[1] == 'vpark':
+                    self.since_park = None if float(fields[4]) > 0.6 else 0
+            if command.startswith('alter @vripple[pulse]'):
+                self.ripple_delay_ns = float(command.split('[')[2].split()[2].rstrip('n'))
+            if fields[0] == 'meas':
+                self.read_ns = float(fields[-1].split('=')[1].rstrip('n'))
+                figures[fields[2]] = self.level()
+        return figures
+
+    def level(self):
+        if self.since_park is None:
+            raise AssertionError('decision read while parked')
+        index, self.since_park = self.since_park, self.since_park + 1
         code = sum(1 << bit for bit in range(5) if self.sources['vtrim%d' % bit] > 0.6)
         effective = self.sources['vinp'] - self.sources['vinn'] + self.offset_v + (code - 16) * 0.8e-3
-        reads = [command for command in commands if command.startswith('meas')]
+        self.reads.append((index, self.sources['vinp'] - self.sources['vinn']))
         if self.unresolved:
-            return {'decision%d' % index: 0.6 for index in range(len(reads))}
-        return {'decision%d' % index: (1.2 if effective + (self.first_extra_v if index == 0 else 0)
-                                       - self.drift_v * index > 0 else 0.0)
-                for index in range(len(reads))}
+            return 0.6
+        if self.ripple_delay_ns is not None:
+            edge = self.read_ns + corebench.READ_NS - corebench.PERIOD_NS
+            high = corebench.ripple_level(edge + 2.5, delay_ns=self.ripple_delay_ns) > 0
+            effective += self.ripple_shift_v[1 if high else 0]
+        if index == 0:
+            effective += self.first_extra_v
+        else:
+            effective -= self.drift_v * min(index - 1, 1)
+            effective += self.memory_v if self.last else -self.memory_v
+        self.last = effective > 0
+        return 1.2 if self.last else 0.0
 
     def close(self):
         pass
@@ -204,17 +261,45 @@ def test_session_trip_reads_the_offset(fake):
         settled, first = session.trip(-2e-3, 2e-3)
     assert settled == pytest.approx(-0.7e-3, abs=0.1e-3)
     assert first == pytest.approx(-0.2e-3, abs=0.1e-3)
-    assert made[0].commands[:2] == ['stop when time = %gn' % (corebench.START_NS + 50 + 1), 'run']
+    assert made[0].commands[:2] == ['stop when time = %gn' % (corebench.START_NS + corebench.STEP_NS), 'run']
+
+
+@pytest.mark.parametrize('first_extra_v, memory_v', [(0.0, 0.15e-3), (-1.4e-3, 0.0), (1.0e-3, 0.0)])
+def test_trip_holds_one_input_a_frame(fake, first_extra_v, memory_v):
+    made = fake(offset_v=0.4e-3, first_extra_v=first_extra_v)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        made[0].memory_v = memory_v
+        settled, first = session.trip(-1.2e-3, 1.2e-3)
+        frames = session.frames
+    assert all(len(frame.decisions) in (1, 3) for frame in frames)
+    assert settled == pytest.approx(-0.4e-3, abs=0.1e-3)
+    assert first == pytest.approx(-0.4e-3 - first_extra_v, abs=0.1e-3)
+    if first_extra_v == 0.0:
+        assert len(frames) == 5  # the first decisions' bracket comes from the settled bisection
+
+
+def test_first_shift_moves_the_first_bracket(fake):
+    probes = []
+    for shift_v, span_v in ((2.8e-3, 0.6e-3), (0.0, None)):
+        fake(offset_v=0.0, first_extra_v=-3e-3)
+        with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+            settled, first = session.trip(-1.2e-3, 1.2e-3, 0.15e-3, first_shift_v=shift_v, first_span_v=span_v)
+            lengths = [len(frame.decisions) for frame in session.frames]
+        assert settled == pytest.approx(0.0, abs=0.15e-3)
+        assert first == pytest.approx(3e-3, abs=0.15e-3)
+        assert lengths[:4] == [3] * 4 and set(lengths[4:]) == {1}
+        probes.append(len(lengths) - 4)
+    assert probes[0] == 3 < probes[1]
 
 
 def test_split_settled_decisions_take_the_later_period(fake):
     fake(offset_v=0.0, drift_v=0.2e-3)
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
-        # decision 1 trips at 0.2 mV, decision 2 at 0.4 mV: each frame splits 1, 0
-        assert session.settled(0.3e-3) == 0
-        assert len(session.frames) == 2
-        assert session.settled(0.5e-3) == 1
+        # decision 1 trips at 0 mV, decision 2 at 0.2 mV: at 0.1 mV each frame splits 1, 0
         assert session.settled(0.1e-3) == 0
+        assert len(session.frames) == 2
+        assert session.settled(0.3e-3) == 1
+        assert session.settled(-0.1e-3) == 0
         assert len(session.frames) == 4
 
 
@@ -222,7 +307,7 @@ def test_settled_trip_between_drifting_periods(fake):
     fake(offset_v=0.0, drift_v=0.2e-3)
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
         settled, first = session.trip(-2e-3, 2e-3)
-    assert 0.2e-3 - 0.1e-3 <= settled <= 0.4e-3 + 0.1e-3
+    assert -0.1e-3 <= settled <= 0.2e-3 + 0.1e-3
     assert first == pytest.approx(0.0, abs=0.1e-3)
 
 
@@ -232,6 +317,34 @@ def test_unresolved_decisions_are_no_decision(fake):
         with pytest.raises(spicerun.RunError):
             session.settled(0.3e-3)
         assert session.unresolved == 6
+
+
+def test_unresolved_first_decision_fails_the_trip(fake):
+    fake(unresolved=True)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        with pytest.raises((measure.MeasureError, spicerun.RunError)):
+            session.trip(-1e-3, 1e-3)
+
+
+def test_metastable_first_decision_is_counted_and_taken_again_nearby(fake, monkeypatch):
+    level = FakeSession.level
+
+    def metastable(self):
+        inputs = self.sources['vinp'] - self.sources['vinn']
+        if self.since_park == 0 and inputs > 2e-3 and not any(value > 2e-3 for _, value in self.reads):
+            self.reads.append((0, inputs))
+            self.since_park += 1
+            return 0.6
+        return level(self)
+    monkeypatch.setattr(FakeSession, 'level', metastable)
+    made = fake(offset_v=0.0, first_extra_v=-3e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        settled, first = session.trip(-1.2e-3, 1.2e-3, 0.15e-3, first_shift_v=2.9e-3, first_span_v=0.3e-3)
+        assert session.unresolved == 1
+    probed = [value for index, value in made[0].reads if value > 2e-3]
+    assert probed[1] == pytest.approx(probed[0] + 0.15e-3 / 4, abs=1e-6)
+    assert first == pytest.approx(3e-3, abs=0.15e-3)
+    assert settled == pytest.approx(0.0, abs=0.15e-3)
 
 
 def test_session_trip_with_a_negative_offset_and_other_code(fake):
@@ -251,6 +364,21 @@ def test_session_changes_trim_only_when_the_code_changes(fake):
     assert alters == ['alter vtrim%d dc = %g' % (bit, value) for bit, value in zip((4, 3, 2, 1, 0), (1.2, 0, 0, 0, 1.2))]
 
 
+def test_park_lasts_two_periods_and_the_first_input_comes_inside_it(fake):
+    made = fake()
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        start = session.next_edge_ns()
+        session.frame(1e-3)
+    commands = made[0].commands
+    high = commands.index('alter vpark dc = 1.2', commands.index('stop when time = %gn' % (start + corebench.STEP_NS)))
+    low = commands.index('alter vpark dc = 0', high)
+    stops = [command for command in commands[high:low] if command.startswith('stop')]
+    assert stops == ['stop when time = %gn' % (start + corebench.CHANGE_NS),
+                     'stop when time = %gn' % (start + 5 + corebench.STEP_NS),
+                     'stop when time = %gn' % (start + 10 + corebench.STEP_NS)]
+    assert commands.index('alter vinp dc = %.7f' % (1.25 + 0.5e-3)) == commands.index(stops[0]) + 2
+
+
 def test_session_frames_follow_each_other(fake):
     made = fake()
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
@@ -258,7 +386,7 @@ def test_session_frames_follow_each_other(fake):
         second = session.frame(1e-3)
     assert second.start_ns - first.start_ns == corebench.FRAME_PERIODS * corebench.PERIOD_NS
     reads = [command for command in made[0].commands if command.startswith('meas')]
-    assert reads[0].endswith('at=%gn' % (first.start_ns + 15 - corebench.READ_NS))
+    assert reads[3].endswith('at=%gn' % (first.start_ns + 15 - corebench.READ_NS))
     assert first.settled == 1
 
 
@@ -291,6 +419,41 @@ def test_first_decision_out_of_reach_fails(fake):
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
         with pytest.raises(measure.MeasureError):
             session.trip(-1e-3, 1e-3)
+
+
+# RIPPLE LEVELS, on the stand-in
+@pytest.mark.parametrize('low_v, high_v', [(0.0, 0.0), (-0.5e-3, 0.3e-3), (0.9e-3, 0.2e-3)])
+def test_ripple_trips_follow_each_level(fake, low_v, high_v):
+    made = fake(offset_v=0.4e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16, periods=ripple.PERIODS) as session:
+        clean, _ = session.trip(-ripple.REACH_V, ripple.REACH_V)
+        made[0].ripple_shift_v = (low_v, high_v)
+        trips, bins = ripple.ripple_trips(session, clean)
+        lengths = {len(frame.decisions) for frame in session.frames[-7:]}
+        clean_frames = len(session.frames) - 7
+    assert clean == pytest.approx(-0.4e-3, abs=0.1e-3)
+    assert trips[-1] == pytest.approx(-0.4e-3 - low_v, abs=0.1e-3)
+    assert trips[1] == pytest.approx(-0.4e-3 - high_v, abs=0.1e-3)
+    assert all(len(values) >= ripple.LEAST_DECISIONS for _, values in bins.values())
+    assert lengths == {1 + ripple.LEVEL_PERIODS}
+
+
+def test_ripple_staircase_holds_one_level_a_frame(fake):
+    made = fake(offset_v=0.0)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16, periods=ripple.PERIODS) as session:
+        made[0].ripple_shift_v = (0.0, 0.2e-3)
+        ripple.ripple_trips(session, 0.0)
+        frames = session.frames
+    assert sorted(round(frame.input_v * 1e4) for frame in frames) == list(range(-3, 4))
+    assert {len(frame.decisions) for frame in frames} == {1 + ripple.LEVEL_PERIODS}
+
+
+def test_ripple_level_out_of_reach_fails(fake):
+    made = fake(offset_v=0.0)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16, periods=ripple.PERIODS) as session:
+        made[0].ripple_shift_v = (0.0, 20e-3)
+        with pytest.raises(measure.MeasureError):
+            ripple.ripple_trips(session, 0.0)
 
 
 @pytest.mark.parametrize('line', ['/x/core.sp: No such file or directory',
