@@ -18,6 +18,8 @@ STEP_NS = LOGIC_DELAY_NS - 0.025  # park switches this long after an edge, as th
 CHANGE_NS = 1.0  # the first decision's input and the trim change this long after the edge that starts a frame
 READ_NS = 0.1  # decp is read this long before the edge that ends its period
 RESOLUTION_MV = 0.1  # bisection resolution of the offset readings
+TRAN = '.tran 10p 1m 0 100p'
+RETRY_TRAN = '.tran 10p 1m 0 90p'  # a second trajectory for a session stopped by a time step
 RIPPLE_HZ = 37e6
 RIPPLE_VPP = 0.05
 RIPPLE_EDGE_NS = 1.0
@@ -168,7 +170,7 @@ def deck(conditions, common_mode, code):
         'xloadn loadn decn vlogic 0 sg13g2_buf_1',
         'xcore inp inn clk park trim[4] trim[3] trim[2] trim[1] trim[0] ibias decp decn vdda vddd vdda vddd 0 hipsar_core',
         '.save v(decp)',
-        '.tran 10p 1m 0 100p',
+        TRAN,
         '.end',
     ]
     return '\n'.join(lines) + '\n'
@@ -187,12 +189,17 @@ class CoreSession:
         self.unresolved = 0
         self.applied = (0.0, common_mode)  # differential input and common mode at the pins
         self.next = 0  # period that starts at the next edge
-        text = deck(conditions, common_mode, code)
+        self.directory = directory
+        self.name = name
+        self.history = []  # commands of every period run so far
+        self.retried = False
+        self.text = deck(conditions, common_mode, code)
         try:
-            self.session = self._start(directory, name, text)
+            self.session = self._start(directory, name, self.text)
         except spicerun.OperatingPointError:
             # A few mismatch samples leave the latch's npn13G2 without an initial solution.
-            self.session = self._start(directory, name + '_gmin', text.replace('\n.end\n', '\n.options gmin=1e-10\n.end\n'))
+            self.text = self.text.replace('\n.end\n', '\n.options gmin=1e-10\n.end\n')
+            self.session = self._start(directory, name + '_gmin', self.text)
         for _ in range(WARM_FRAMES):
             self.frame(0.0, record=False)
 
@@ -248,13 +255,36 @@ class CoreSession:
         asked += ['stop when time = %gn' % (start + PERIOD_NS + STEP_NS), 'resume']
         if read:
             asked.append('meas tran decision find v(decp) at=%gn' % (start + PERIOD_NS - READ_NS))
-        figures = self.session.figures(asked)
+        figures = self._ask(asked)
         self.next += 1
         if not read:
             return None
         if 'decision' not in figures:
             raise spicerun.RunError('decision of the period at %.1f ns was not measured' % start)
         return figures['decision']
+
+    def _ask(self, commands):
+        try:
+            figures = self.session.figures(commands)
+        except spicerun.RunError as problem:
+            if self.retried or 'timestep too small' not in str(problem).lower():
+                raise
+            self._replay()
+            figures = self.session.figures(commands)
+        self.history.append(commands)
+        return figures
+
+    def _replay(self):
+        """Starts again with another TMAX and runs the periods so far once more.
+
+        The latch's npn13G2 now and then stops a transient with a time step too small at one point
+        of one trajectory; the same periods pass on another. A second stop fails the session.
+        """
+        self.retried = True
+        self.session.close()
+        self.session = self._start(self.directory, self.name + '_retry', self.text.replace(TRAN, RETRY_TRAN))
+        for commands in self.history:
+            self.session.figures(commands)
 
     def frame(self, input_v, code=None, common_mode=None, ripple=None, periods=None, record=True):
         """Parks the core and runs one frame at this input: the first decision, then the session's
@@ -321,8 +351,12 @@ class CoreSession:
         zeros = [value for value, first in known.items() if first == 0]
         ones = [value for value, first in known.items() if first == 1]
         if zeros and ones and max(zeros) >= min(ones):
-            raise measure.MeasureError('first decisions after park are not monotonic: 0 at %.3f mV, 1 at %.3f mV'
-                                       % (max(zeros) * 1e3, min(ones) * 1e3))
+            # A decision leans towards the ones before it, so first decisions taken after frames of
+            # other inputs may cross by that lean; within the resolution the trip is their middle.
+            if max(zeros) - min(ones) > resolution_v:
+                raise measure.MeasureError('first decisions after park are not monotonic: 0 at %.3f mV, 1 at %.3f mV'
+                                           % (max(zeros) * 1e3, min(ones) * 1e3))
+            return settled, 0.5 * (max(zeros) + min(ones))
         if zeros and ones:
             first = Probe(bisection(max(zeros), min(ones), resolution_v))
         else:

@@ -175,6 +175,7 @@ class FakeSession:
     """Answers the core session's commands as a comparator with a fixed offset and an 0.8 mV trim step."""
 
     def __init__(self, directory, name, deck, offset_v=0.7e-3, first_extra_v=0.0, drift_v=0.0, unresolved=False):
+        self.deck = deck
         self.offset_v = offset_v
         self.first_extra_v = first_extra_v
         self.drift_v = drift_v  # the settled trip moves by this from the first settled period to the next
@@ -460,3 +461,62 @@ def test_ripple_level_out_of_reach_fails(fake):
                                   'No circuit loaded. Stopping is not possible.'])
 def test_session_problem_lines(line):
     assert spicerun.PROBLEM.search(line)
+
+
+def test_time_step_stop_replays_on_another_trajectory(fake, monkeypatch):
+    made = fake(offset_v=0.3e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        session.frame(1e-3)
+        first = made[0]
+        answer = first.figures
+
+        def stopped(commands):
+            if any(command.startswith('meas') for command in commands):
+                raise spicerun.RunError('core failed: doAnalyses: TRAN:  Timestep too small; time = 1e-07')
+            return answer(commands)
+        monkeypatch.setattr(first, 'figures', stopped)
+        frame = session.frame(-1e-3)
+    assert len(made) == 2
+    assert corebench.RETRY_TRAN in made[1].deck and corebench.TRAN not in made[1].deck
+    assert frame.decisions == [0, 0, 0]
+    replayed = [command for command in made[1].commands if command.startswith('alter vinp')]
+    assert replayed == ['alter vinp dc = %.7f' % (1.25 + 0.5e-3), 'alter vinp dc = %.7f' % (1.25 - 0.5e-3)]
+
+
+def test_second_time_step_stop_fails(fake, monkeypatch):
+    made = fake()
+
+    def stopped(commands):
+        raise spicerun.RunError('core failed: doAnalyses: TRAN:  Timestep too small; time = 1e-07')
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        monkeypatch.setattr(made[0], 'figures', stopped)
+        monkeypatch.setattr(FakeSession, 'figures', lambda self, commands: stopped(commands))
+        with pytest.raises(spicerun.RunError, match='Timestep too small'):
+            session.frame(0.0)
+    assert len(made) == 2
+
+
+def test_other_run_errors_are_not_replayed(fake, monkeypatch):
+    made = fake()
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        monkeypatch.setattr(made[0], 'figures', lambda commands: (_ for _ in ()).throw(spicerun.RunError('core: ngspice has exited')))
+        with pytest.raises(spicerun.RunError, match='exited'):
+            session.frame(0.0)
+    assert len(made) == 1
+
+
+@pytest.mark.parametrize('lean_v, fails', [(0.1e-3, False), (0.3e-3, True)])
+def test_first_decisions_crossing_within_the_resolution(fake, monkeypatch, lean_v, fails):
+    fake(offset_v=0.0)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        def bisect(decide, low, high, resolution, what):
+            # a first decision of 1 below one of 0, lean_v apart
+            session.frames.append(corebench.Frame(0.0, -lean_v / 2, [1.2, 1.2, 1.2], 1.2))
+            session.frames.append(corebench.Frame(0.0, lean_v / 2, [0.0, 0.0, 0.0], 1.2))
+            return 0.0
+        monkeypatch.setattr(corebench.trim, 'bisect', bisect)
+        if fails:
+            with pytest.raises(measure.MeasureError, match='not monotonic'):
+                session.trip(-1e-3, 1e-3, 0.15e-3)
+        else:
+            assert session.trip(-1e-3, 1e-3, 0.15e-3) == (0.0, pytest.approx(0.0, abs=1e-12))
