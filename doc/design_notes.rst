@@ -193,6 +193,27 @@ Offset and trim
 - Ten of the 60 offset samples and four of the five ripple samples at slow stopped with
   "timestep too small" in the latch's npn13G2 (VBIC model). gmin=1e-10 and cshunt=1e-17 were
   each tried on the ripple bench at slow without success, and a looser reltol fails sooner.
+- The first decision after park tripped up to 1.5 mV away from the settled ones, by an amount
+  that changed sign from one mismatch sample to the next. While parked, the 0.5 uA keep-alive
+  held emit one VBE below the reset outputs (1.21 V at tt), so the latch npn13G2 still conducted
+  when the first track began; after a decision emit starts track at about 1.33 V with the latch
+  off. Holding emit at 1.35 V through park with an ideal switch cut the gap at tt sample 8 from
+  1.05 to 0.31 mV, and holding src at 0.56 V as well to 0.19 mV. The keep-alive now runs through a
+  1 um pMOS (M10) whose gate is dump, so it stops while parked: the gap came to 0.13 mV at tt
+  sample 8, 0.19 mV at slow sample 5 and 0.19 mV at fast sample 7 at trim code 16, and 0 at tt
+  sample 1 at code 11 (schematic, 0.1 mV bisection in the offset bench's session). The V_tr
+  step across park did not cause the gap: it grew to 1.0 to 1.9 mV with the change. Recovery
+  still passes on the schematic (0 errors; 816, 533 and 1031 ps of margin at tt, slow and fast),
+  and three offset samples at slow that way read at most 1.49 mV, with the first decision within
+  0.24 mV of the settled ones.
+- With the two trip points that close, the first decisions of neighbouring frames were no longer
+  monotonic within 0.06 mV, since a decision leans towards the ones before it (see Core bench
+  time). The core sessions now take such a crossing narrower than their resolution as the trip.
+- The "timestep too small" failures in the latch's npn13G2 are numerical accidents of one
+  trajectory. The failing frame of slow sample 3 failed again when replayed alone, at the same
+  time point and with itl4=100, but passed with TMAX 90 or 50 ps, reltol 3e-4, abstol 1e-14, or
+  self-heating off. A core session that meets one now starts again with a 90 ps TMAX, replays its
+  frames and goes on; a second failure fails the sample.
 
 Fourth waveform generator
 -------------------------
