@@ -100,11 +100,12 @@ proc tie {kind x y1 y2 {oxide hv}} {
 # A channel stacks one track per entry upwards from y and returns the y above it. A net
 # may come more than once, as a shield; stubs land on its first track. A track runs from
 # its net's spine to the net's last stub in the channel, a shield to the channel's last
-# stub, and a track with no stub is left out.
+# stub, and a track with no stub is left out. A dot keeps a slot empty.
 proc channel {name nets y} {
     global tracks channels pitch
     foreach net $nets {
         set y [expr {$y + $pitch}]
+        if {$net eq "."} continue
         if {![dict exists $tracks $name $net]} {dict set tracks $name $net $y}
         dict lappend channels $name [list $net $y]
     }
@@ -123,8 +124,10 @@ proc connect {net channel x y} {
             dict set rights $key $x
         }
     }
-    if {![dict exists $lefts $net] || [dict get $lefts $net] > $x} {
-        dict set lefts $net $x
+    foreach key [list $net [list $channel $net]] {
+        if {![dict exists $lefts $key] || [dict get $lefts $key] > $x} {
+            dict set lefts $key $x
+        }
     }
 }
 
@@ -147,13 +150,14 @@ proc reach {net y x} {
 # net's highest track, and the port labels sit at the feet on plain metal1, clear of the
 # vias.
 proc finish {cell ports internal {order {}}} {
-    global spans channels rights lefts local pitch
+    global spans channels rights lefts local anchors pitch
     if {$order eq {}} {set order [concat $ports $internal]}
     foreach net [concat $ports $internal] {
         if {$net ni $order} {error "$cell: net $net has no spine"}
     }
 
     set lines $spans
+    set starts {}
     dict for {name entries} $channels {
         if {![dict exists $rights $name]} {error "$cell: channel $name has no stub"}
         set seen {}
@@ -163,6 +167,7 @@ proc finish {cell ports internal {order {}}} {
                 dict set lines $entry [dict get $rights $name]
             } elseif {[dict exists $rights [list $name $net]]} {
                 dict set lines $entry [dict get $rights [list $name $net]]
+                dict set starts $entry [dict get $lefts [list $name $net]]
             }
             lappend seen $net
         }
@@ -179,6 +184,10 @@ proc finish {cell ports internal {order {}}} {
         set high [tcl::mathfunc::max {*}$heights]
         set x [expr {[dict get $lefts $net] - 0.6}]
         set moved 1
+        if {[dict exists $anchors $net]} {
+            set x [dict get $anchors $net]
+            set moved 0
+        }
         while {$moved} {
             set moved 0
             foreach {other entry} $risers {
@@ -201,7 +210,9 @@ proc finish {cell ports internal {order {}}} {
         lassign $key net y
         if {[dict exists $risers $net]} {
             set x [lindex [dict get $risers $net] 0]
-            rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+            set left [expr {[dict exists $starts $key] ? min($x, [dict get $starts $key]) : $x}]
+            set right [expr {max($x, $right)}]
+            rect metal2 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
             square via2 $x $y 0.3
             continue
         }
@@ -255,7 +266,7 @@ proc finish {cell ports internal {order {}}} {
 }
 
 proc start {cell} {
-    global tracks channels rights lefts spans local
+    global tracks channels rights lefts spans local anchors
     load $cell
     set tracks {}
     set channels {}
@@ -263,6 +274,7 @@ proc start {cell} {
     set lefts {}
     set spans {}
     set local {}
+    set anchors {}
 }
 
 # Nets wired where their devices are instead of on a spine at the cell's edge: each track
@@ -272,6 +284,13 @@ proc start {cell} {
 proc local {nets} {
     global local
     set local $nets
+}
+
+# A local net whose riser stands at x, with its tracks reaching out to both sides; for a
+# net whose stubs lie on both sides of a row's centre
+proc anchor {net x} {
+    global anchors
+    dict set anchors $net $x
 }
 
 proc save_gds {cell} {
@@ -346,6 +365,9 @@ proc comparator {} {
     # origin of the device rows, clear of the fifteen spines
     set x0 14.0
     set centre [expr {$x0 + 28.0}]
+    # output risers at the rows' common centre, so both outputs' tracks run the same length
+    anchor outp [expr {$centre - 0.45}]
+    anchor outn [expr {$centre + 0.45}]
 
     # tail row
     set high [expr {[param tail w] / 2.0}]
@@ -353,7 +375,7 @@ proc comparator {} {
     set ya [expr {$y + $high + 0.8}]
     tie n [expr {$x0 + 1.0}] [expr {$ya - $high}] [expr {$ya + $high}]
     connect vss below_tail [expr {$x0 + 1.0}] [expr {$ya - $high + 0.1}]
-    set y [channel above_tail {nbias trk rgn dump vss trimp vss trimn vss outn vss outp vss} [expr {$ya + $high + 0.6}]]
+    set y [channel above_tail {nbias trk rgn dump vss trimp vss trimn vss . outn . . outp .} [expr {$ya + $high + 0.6}]]
     set x [expr {$x0 + 1.8}]
     set row {}
     foreach {key nets} {tail {tail nbias vss} tail {tail nbias vss} tail {tail nbias vss}
@@ -396,7 +418,7 @@ proc comparator {} {
     connect vss above_tail $x [expr {$yb - $high + 0.1}]
     set x [expr {$x + 2.0}]
     set left $x
-    set y [channel above_pair {vss inp vss inn vss outp vss outn vss} [expr {$yb + $high + 0.6}]]
+    set y [channel above_pair {vss inp vss inn vss . outp . . outn .} [expr {$yb + $high + 0.6}]]
     foreach device {dummy A B B A B A A B dummy} {
         place pair $x $yb
         switch $device {
@@ -425,7 +447,7 @@ proc comparator {} {
         set x [expr {$x + 7.1}]
     }
     mark $cell "npn latch" [expr {$centre - 4.0 * 7.1}] [expr {$yc - 3.0}] [expr {$centre + 4.0 * 7.1}] [expr {$yc + 3.0}]
-    set y [channel above_latch {vss outp vss outn vss vdda} [expr {$yc + 3.9}]]
+    set y [channel above_latch {. outp . . outn . vdda} [expr {$yc + 3.9}]]
     foreach {device x} $latch {
         if {$device eq "A"} {set nets {outp outn}} else {set nets {outn outp}}
         lassign $nets collector base
