@@ -79,13 +79,13 @@ C {lab_pin.sym} 2120 270 0 1 {name=l41 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2080 300 0 0 {name=l42 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2120 330 0 1 {name=l43 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 2120 300 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M3 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M3 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l45 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 600 0 0 {name=l46 sig_type=std_logic lab=cl}
 C {lab_pin.sym} 20 570 0 1 {name=l47 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 600 0 1 {name=l48 sig_type=std_logic lab=vdda}
-T {load: triode in track, current source in regeneration} 40 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 600 0 0 {name=M4 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load: triode in track, current source in regeneration; 6 um resets and tracks 30 fF of wiring} 40 645 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 600 0 0 {name=M4 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 630 0 1 {name=l49 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 400 600 0 0 {name=l50 sig_type=std_logic lab=cl}
 C {lab_pin.sym} 440 570 0 1 {name=l51 sig_type=std_logic lab=vdda}
@@ -103,34 +103,34 @@ C {lab_pin.sym} 1240 600 0 0 {name=l58 sig_type=std_logic lab=rgn}
 C {lab_pin.sym} 1280 630 0 1 {name=l59 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1280 600 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {steering to the latch} 1300 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=M7 w=24u l=1u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=M7 w=48u l=1u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 570 0 1 {name=l61 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1660 600 0 0 {name=l62 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1700 630 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 600 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {tail: 12 units of the nbias diode, 24 uA} 1720 645 0 0 0.15 0.15 {}
+T {tail: 24 units of the nbias diode, 48 uA, for gain 1.6 with the wider loads} 1720 645 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 600 0 0 {name=M8 w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l65 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 2080 600 0 0 {name=l66 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2120 630 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 600 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {keep-alive 0.5 uA: HBT self-heating stalls at zero current} 2140 645 0 0 0.15 0.15 {}
-C {capa.sym} 0 900 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 0 900 0 0 {name=Cw1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 870 0 1 {name=l69 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 930 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {estimated wire load} 40 945 0 0 0.15 0.15 {}
-C {capa.sym} 420 900 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+T {wire load: 25 fF drawn} 40 945 0 0 0.15 0.15 {}
+C {capa.sym} 420 900 0 0 {name=Cw2 m=1 value=30f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 420 870 0 1 {name=l71 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 420 930 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {estimated wire load} 460 945 0 0 0.15 0.15 {}
-C {capa.sym} 840 900 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire load: 25 fF drawn} 460 945 0 0 0.15 0.15 {}
+C {capa.sym} 840 900 0 0 {name=Cw3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 840 870 0 1 {name=l73 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 840 930 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {estimated wire load} 880 945 0 0 0.15 0.15 {}
-C {capa.sym} 1260 900 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {wire load: 20 fF drawn} 880 945 0 0 0.15 0.15 {}
+C {capa.sym} 1260 900 0 0 {name=Cw4 m=1 value=12f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1260 870 0 1 {name=l75 sig_type=std_logic lab=src}
 C {lab_pin.sym} 1260 930 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {estimated wire load} 1300 945 0 0 0.15 0.15 {}
+T {wire load: 11 fF drawn} 1300 945 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=M9 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l77 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 1200 0 0 {name=l78 sig_type=std_logic lab=dump}

@@ -136,12 +136,16 @@ proc connect_pin {key pin net channel x y} {
     connect $net $channel [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
-# A metal2 track at height y outside the channels, run from the net's spine to x
+# A metal2 track at height y outside the channels, run from the net's spine to x, or for a
+# local net from its riser over every x given
 proc reach {net y x} {
-    global spans
+    global spans firsts
     set key [list $net $y]
     if {![dict exists $spans $key] || [dict get $spans $key] < $x} {
         dict set spans $key $x
+    }
+    if {![dict exists $firsts $key] || [dict get $firsts $key] > $x} {
+        dict set firsts $key $x
     }
 }
 
@@ -150,14 +154,14 @@ proc reach {net y x} {
 # net's highest track, and the port labels sit at the feet on plain metal1, clear of the
 # vias.
 proc finish {cell ports internal {order {}}} {
-    global spans channels rights lefts local anchors pitch
+    global spans firsts channels rights lefts local anchors pitch
     if {$order eq {}} {set order [concat $ports $internal]}
     foreach net [concat $ports $internal] {
         if {$net ni $order} {error "$cell: net $net has no spine"}
     }
 
     set lines $spans
-    set starts {}
+    set starts $firsts
     dict for {name entries} $channels {
         if {![dict exists $rights $name]} {error "$cell: channel $name has no stub"}
         set seen {}
@@ -266,13 +270,14 @@ proc finish {cell ports internal {order {}}} {
 }
 
 proc start {cell} {
-    global tracks channels rights lefts spans local anchors
+    global tracks channels rights lefts spans firsts local anchors
     load $cell
     set tracks {}
     set channels {}
     set rights {}
     set lefts {}
     set spans {}
+    set firsts {}
     set local {}
     set anchors {}
 }
@@ -350,17 +355,17 @@ proc capacitor {key x y} {
 # Rows from the bottom: tail and trim resistors, input pair, npn latch, pMOS loads.
 proc comparator {} {
     size pair    sg13_hv_nmos w 10 l 1       ;# XM1, XM2: four a side, 40 um each
-    size tail    sg13_hv_nmos w 8 l 1        ;# XM7: three, 24 um
+    size tail    sg13_hv_nmos w 8 l 1        ;# XM7: six, 48 um
     size switch  sg13_hv_nmos w 4 l 0.45     ;# XM5, XM6, XM9
     size sink    sg13_hv_nmos w 1 l 2        ;# XM8 keep-alive
-    size load    sg13_hv_pmos w 2 l 0.45     ;# XM3, XM4: two a side, 4 um each
+    size load    sg13_hv_pmos w 3 l 0.45     ;# XM3, XM4: two a side, 6 um each
     size trim    rppd w 0.5 l 3.6 bar 0      ;# XR1, XR2
 
     set cell hipsar_comparator
     set ports {inp inn outp outn cl trk rgn dump trimp trimn nbias vdda vss}
     set internal {src tail emit}
     start $cell
-    local {outp outn}
+    local {outp outn src emit}
     file delete $::output/$cell.marks
     # origin of the device rows, clear of the fifteen spines
     set x0 14.0
@@ -375,10 +380,11 @@ proc comparator {} {
     set ya [expr {$y + $high + 0.8}]
     tie n [expr {$x0 + 1.0}] [expr {$ya - $high}] [expr {$ya + $high}]
     connect vss below_tail [expr {$x0 + 1.0}] [expr {$ya - $high + 0.1}]
-    set y [channel above_tail {nbias trk rgn dump vss trimp vss trimn vss . outn . . outp .} [expr {$ya + $high + 0.6}]]
+    set y [channel above_tail {nbias trk rgn dump vss . trimp . trimn . . outn . . outp .} [expr {$ya + $high + 0.6}]]
     set x [expr {$x0 + 1.8}]
     set row {}
     foreach {key nets} {tail {tail nbias vss} tail {tail nbias vss} tail {tail nbias vss}
+                        tail {tail nbias vss} tail {tail nbias vss} tail {tail nbias vss}
                         switch {src trk tail} switch {emit rgn tail} sink {emit nbias vss}
                         switch {vdda dump tail}} {
         set x [expr {$x + [half_width $key] + 0.2}]
