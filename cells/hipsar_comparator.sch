@@ -84,7 +84,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l45 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 600 0 0 {name=l46 sig_type=std_logic lab=cl}
 C {lab_pin.sym} 20 570 0 1 {name=l47 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 600 0 1 {name=l48 sig_type=std_logic lab=vdda}
-T {load: triode in track, current source in regeneration; 6 um resets and tracks 30 fF of wiring} 40 645 0 0 0.15 0.15 {}
+T {load: triode in track, current source in regeneration; 6 um resets and tracks 26 fF of wiring} 40 645 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 600 0 0 {name=M4 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 630 0 1 {name=l49 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 400 600 0 0 {name=l50 sig_type=std_logic lab=cl}
@@ -115,22 +115,22 @@ C {lab_pin.sym} 2080 600 0 0 {name=l66 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2120 630 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 600 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {keep-alive 0.5 uA: HBT self-heating stalls at zero current} 2140 645 0 0 0.15 0.15 {}
-C {capa.sym} 0 900 0 0 {name=Cw1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 0 900 0 0 {name=Cw1 m=1 value=26f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 870 0 1 {name=l69 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 930 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {wire load: 25 fF drawn} 40 945 0 0 0.15 0.15 {}
-C {capa.sym} 420 900 0 0 {name=Cw2 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+T {wire load: 26 fF drawn} 40 945 0 0 0.15 0.15 {}
+C {capa.sym} 420 900 0 0 {name=Cw2 m=1 value=26f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 420 870 0 1 {name=l71 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 420 930 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {wire load: 25 fF drawn} 460 945 0 0 0.15 0.15 {}
-C {capa.sym} 840 900 0 0 {name=Cw3 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+T {wire load: 26 fF drawn} 460 945 0 0 0.15 0.15 {}
+C {capa.sym} 840 900 0 0 {name=Cw3 m=1 value=14f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 840 870 0 1 {name=l73 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 840 930 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {wire load: 20 fF drawn} 880 945 0 0 0.15 0.15 {}
-C {capa.sym} 1260 900 0 0 {name=Cw4 m=1 value=12f footprint=1206 device="ceramic capacitor"}
+T {wire load: 13 fF drawn} 880 945 0 0 0.15 0.15 {}
+C {capa.sym} 1260 900 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1260 870 0 1 {name=l75 sig_type=std_logic lab=src}
 C {lab_pin.sym} 1260 930 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {wire load: 11 fF drawn} 1300 945 0 0 0.15 0.15 {}
+T {wire load: 4 fF drawn} 1300 945 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=M9 w=4u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l77 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 1200 0 0 {name=l78 sig_type=std_logic lab=dump}
