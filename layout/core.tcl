@@ -365,14 +365,14 @@ proc comparator {} {
     set ports {inp inn outp outn cl trk rgn dump trimp trimn nbias vdda vss}
     set internal {src tail emit}
     start $cell
-    local {outp outn src emit}
+    local {outp outn src emit trimp trimn}
     file delete $::output/$cell.marks
     # origin of the device rows, clear of the fifteen spines
     set x0 14.0
     set centre [expr {$x0 + 28.0}]
     # output risers at the rows' common centre, so both outputs' tracks run the same length
-    anchor outp [expr {$centre - 0.45}]
-    anchor outn [expr {$centre + 0.45}]
+    anchor outp [expr {$centre - 1.5}]
+    anchor outn [expr {$centre + 1.5}]
 
     # tail row
     set high [expr {[param tail w] / 2.0}]
