@@ -371,8 +371,8 @@ proc comparator {} {
     set x0 14.0
     set centre [expr {$x0 + 28.0}]
     # output risers at the rows' common centre, so both outputs' tracks run the same length
-    anchor outp [expr {$centre - 1.5}]
-    anchor outn [expr {$centre + 1.5}]
+    anchor outp [expr {$centre - 1.2}]
+    anchor outn [expr {$centre + 1.2}]
 
     # tail row
     set high [expr {[param tail w] / 2.0}]
