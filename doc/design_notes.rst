@@ -423,3 +423,47 @@ Core layout, second round
   margin in the recovery bench at tt, where the schematic makes none; its outputs carry 52 and
   59 fF. The bias alone gave 0 and 767 ps. The converter's configuration keeps the layout key of
   the bias only.
+
+Core layout, third round
+------------------------
+
+This is the third recorded attempt at an extracted comparator that keeps recovery. Figures are
+from the recovery bench with only the comparator extracted, the rest schematic, unless stated.
+
+- The outputs carried 52.5 and 59.1 fF, and the 6.6 fF between them alone gave the comparator
+  about +8 mV of offset: trip points of 18 and above -3 mV at trim codes 0 and 31, so the code 31
+  staircase never crossed (7 errors at tt). The schematic with 52 and 59 fF on Cw1 and Cw2 gave
+  the same 7 errors and the same trips, so wiring, not the devices, set the offset. Most of it
+  was sidewall to the vss shields 0.3 um away (about 0.3 fF a um of track) and track from a
+  riser at the cell's left edge. The output risers now stand 2.4 um apart at the rows' centre and
+  the tracks have empty slots beside them: 24.0 and 24.7 fF, of which about 4 fF lies between the
+  two. The trim nodes, src and emit are wired locally and went from 30, 11.4 and 19.8 fF to 11.5,
+  4.3 and 13.7 fF.
+- With 30 fF on each output (Cw1 and Cw2) the schematic still gave 3 to 5 errors at tt, always
+  the -0.5 LSB decision after a +128 LSB one. The previous decision's 0.8 V split was still about
+  70 mV when track began, because cl is at 0 V for only about 0.4 ns and the 4 um loads reset
+  with a 0.25 ns time constant, and the rest decayed with r_L C of about 0.33 ns in track. The
+  loads are 6 um now, and the tail 48 uA instead of 24 uA, so that the track gain stays near 1.6.
+  The schematic with Cw1 and Cw2 at 30 fF, Cw3 at 20 fF and Cw4 at 12 fF then gave 0 errors at tt
+  (855 ps) and slow (636 ps), and 1 error at fast. With the estimates at what the drawn cell
+  carries (26 fF on each output, 14 fF on emit, 5 fF on src) the schematic keeps recovery at every
+  corner in the converter's configuration: 0 errors and 943, 654 and 1054 ps at tt, slow and fast.
+- Tried and dropped: a second tail for regeneration only (8 errors, trips 6 mV higher); pull-ups
+  to vdda and equalizers between the outputs made of pMOS in series on trk and rgn. trk is high in
+  reset as well as in track, so these conduct only while parked and in the gap between
+  regeneration and reset, and they add drain capacitance: the pull-ups gave 6 and 8 errors, and a
+  one-path equalizer, whose middle node followed outn in track and was emptied onto outp in
+  regeneration, turned every staircase decision negative. No gate of the cell is low in reset
+  alone except cl, so the loads are the only reset devices.
+- Extracted with these sizes and the first compact layout (trim nodes on spines), the comparator
+  kept recovery at tt (0 errors, 871 ps) but missed at slow (1 error, 543 ps) and fast (2 errors,
+  0 ps). With the trim nodes local it gives 0 errors and 889 ps at tt, 1 error and 987 ps at
+  fast, and 1 error and 562 ps at slow. The misses we read are first decisions after park at an end trim code,
+  0 at fast and 31 at slow. On the extracted netlist at fast, 8 um loads with a 64 uA tail, 8 um
+  steering switches, or a two-path equalizer each moved the misses between decisions without
+  removing them, so the next step is the circuit's margin on the first decision after park, not
+  the wiring. The comparator keeps its schematic in the converter's configuration.
+- With the output risers 3 um apart, the tt run printed 0 errors with every decision right, but
+  ngspice stopped at 465 ns, with the clock stopped, on the npn13G2 time-step failure already seen
+  on the ripple and offset benches, and the run was void. The risers are 2.4 um apart now, where
+  the same run completes.

@@ -39,11 +39,22 @@ A spine at the edge and tracks that start there cost the small devices of the fl
 waveform generator most of their node capacitance. The nets a cell names with ``local`` get no
 spine: each of their tracks starts 0.6 um left of the net's leftmost stub, and a metal3 riser
 there joins the tracks through via2. A port label of such a net sits on its lowest track. Risers
-that would come closer than 0.6 um to another riser over the same heights move left.
+that would come closer than 0.6 um to another riser over the same heights move left. A metal2
+line outside the channels (``reach``) of a local net spans its first and last point and the
+riser.
 
-The local nets are outp and outn in the comparator, qp, qn, x1 and x2 in ff_sense, every inner
-net and output of ff_level, trk, rgn, cl, trkf and rgnf in the waveform generator and u0 to u4
-in the trim DAC.
+A net can also be anchored (``anchor``): its riser stands where the cell puts it, and each track
+runs from its leftmost to its rightmost stub through the riser. The comparator anchors outp and
+outn 1.2 um left and right of the rows' common centre, so that both outputs have tracks of the
+same length on both sides of the riser.
+
+The local nets are outp, outn, trimp, trimn, src and emit in the comparator, qp, qn, x1 and x2
+in ff_sense, every inner net and output of ff_level, trk, rgn, cl, trkf and rgnf in the waveform
+generator and u0 to u4 in the trim DAC.
+
+A dot in a channel's list keeps its slot empty. The comparator uses empty slots beside the
+outputs and trim nodes in place of ground shields, because a shield at 0.3 um spacing added
+about 0.3 fF for every um of track.
 
 Each cell's procedure opens with a table of its device sizes, one line a variant, with the
 schematic devices it stands for. A resize on the schematic is an edit of that line.
@@ -56,7 +67,7 @@ schematic devices it stands for. A resize on the schematic is an edit of that li
      - Size (um)
    * - hipsar_comparator
      - tail mirror, switches and trim resistors; input pair; npn latch; pMOS loads
-     - 70 x 54
+     - 70 x 60
    * - hipsar_trim_dac
      - six rows of seven 20 um2 units; steering switches; dummy sink and reference copy; bit
        inverters on vddd; pMOS mirror on vdda
@@ -83,11 +94,12 @@ Matching
   are tied to vss.
 - The latch is one row of eight kit npn13G2 cells, ``A B B A A B B A``, at a 7.1 um pitch, which
   keeps their pSD 0.4 um apart. Their emitters share one metal2 line.
-- The pMOS loads are four 2 um devices in one well, ``A B B A``, between the latch's middle
+- The pMOS loads are four 3 um devices in one well, ``A B B A``, between the latch's middle
   collector stubs.
-- In the comparator each side's tracks and spines (outputs, inputs, trim nodes) lie between vss
-  shields. The two sides' stubs alternate along the rows, so their tracks end within one device
-  pitch of each other and both sides see nearly the same wiring.
+- In the comparator the input tracks and the spines lie between vss shields. The outputs and the
+  trim nodes have an empty slot on either side instead. Both outputs rise on risers at the
+  rows' centre, and the two sides' stubs alternate along the rows, so each output has tracks of
+  the same length and the extracted outputs differ by less than 1 fF.
 - In the trim DAC the 31 bit units, the half-range unit H, the seven reference units R and three
   dummies fill six rows of seven. Each group is point symmetric about the array's centre, and bit 0
   and H sit next to each other at the centre.
@@ -124,7 +136,7 @@ From ``signoff run signoff/hipsar_core.toml --only drc,lvs,pex`` and ``make chec
    * - hipsar_comparator
      - clean
      - match
-     - 16.57
+     - 17.43
      - pass
    * - hipsar_trim_dac
      - clean
@@ -204,59 +216,88 @@ shorter filter resistor.
 The u nodes of the higher trim bits gain least, because their units are spread over all six rows
 of the array and each row's track still crosses it.
 
-The planted fault ``pair_tie_missing`` leaves out the tie at the right end of the input pair row.
-The own LU.b measure then finds N+ 40.9 um from a tie, and the ``faults`` check counts it caught.
-
-Open points
------------
-
-Every cell is DRC clean and matches its schematic, but the extracted core still misses recovery
-at tt, where the schematic makes no error. We ran the recovery bench at tt (``signoff sim ...
-recovery --corner tt``) with groups of cells extracted, the rest schematic, all with local
-wiring:
+In the third round the comparator's outputs rose on anchored risers at the rows' centre, with
+empty slots instead of shields beside the outputs and trim nodes, and the trim nodes, src and
+emit became local. The cell's wiring_fF went from 306.9 to 207.5 fF. Its schematic now carries
+these loads as Cw1 to Cw4, with the 6 um loads and 48 uA tail that recovery needs with them:
 
 .. list-table::
    :header-rows: 1
 
-   * - Extracted
-     - Wrong decisions
-     - Setup margin (ps)
-     - Trip points found
-   * - none (schematic)
-     - 0
-     - met
-     - not read here
-   * - bias
-     - 0
-     - 767
-     - not read here
-   * - comparator
-     - 7
-     - 0
-     - not read here
-   * - comparator and bias
-     - 7
-     - 0
-     - 2
-   * - comparator, bias, ff_sense and ff_level
-     - 10
-     - 0
-     - 1
-   * - all six
-     - 12
-     - 0
-     - 0
+   * - Net
+     - Second round (fF)
+     - Third round (fF)
+     - Schematic estimate (fF)
+   * - outp, outn
+     - 52.5, 59.1
+     - 24.0, 24.7
+     - 26 (Cw1, Cw2)
+   * - emit
+     - 19.8
+     - 13.7
+     - 14 (Cw3)
+   * - src
+     - 11.4
+     - 4.3
+     - 5 (Cw4)
+   * - trimp, trimn
+     - 29.8, 30.2
+     - 11.7, 11.3
+     - none
 
-Only the bias keeps recovery at tt, so it alone has its layout key in the converter's
-configuration; the comparator went back to its schematic there. With the bias alone extracted,
-recovery also holds at slow (0 errors, 456 ps of setup margin) and fast (0 errors, 1052 ps). Slow and fast were not run on
-the whole drawn core while tt misses. The comparator outputs still carry 52 and 59 fF
-against the 3 fF estimate, mostly the latch's collector and base tracks, which cross the eight
-npn cells; that is the next node to shorten. The trim DAC's u3 and u4 still carry 150 to 180 fF.
+The planted fault ``pair_tie_missing`` leaves out the tie at the right end of the input pair row.
+The own LU.b measure then finds N+ 37.95 um from a tie, and the ``faults`` check counts it caught.
+
+Open points
+-----------
+
+Every cell is DRC clean and matches its schematic. In the third round the comparator was drawn
+compactly and its schematic re-sized to carry the drawn wiring. We ran the recovery bench with
+only the comparator extracted, the rest schematic (``signoff sim CONFIG recovery --corner X`` on
+a copy of ``signoff/hipsar_core.toml`` whose other drawn cells have ``layout = ""``), and the
+comparator's schematic with its wire estimates in the converter's configuration
+(``signoff sim signoff/hipsar.toml recovery --corner X``, bias extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted comparator: errors
+     - Setup margin (ps)
+     - Schematic with Cw1 to Cw4: errors
+     - Setup margin (ps)
+   * - tt
+     - 0
+     - 889
+     - 0
+     - 943
+   * - slow
+     - 1
+     - 562
+     - 0
+     - 654
+   * - fast
+     - 1
+     - 987
+     - 0
+     - 1054
+
+All three trip points are found at every corner. The extracted comparator keeps recovery at tt
+only, so the converter's configuration still extracts the bias alone, and the comparator runs
+there from its schematic, which now carries the drawn wire loads. The misses at slow and fast
+are each the first decision after park, at trim code 31 at slow and code 0 at fast; see the
+design notes, Core layout, third round.
+
+With all six cells extracted (``signoff sim signoff/hipsar_core.toml recovery --corner tt``)
+decp still never rises: 12 errors, no setup margin and no trip point. The flip-flops, the
+waveform generator and the trim DAC fail when extracted alone, and were not changed in this
+round.
 
 Other points:
 
-- The comparator's schematic still holds its estimated wire loads (Cw1 to Cw4). They are
-  dropped for LVS only, and should go from the schematic.
+- The doubled tail doubles the mirror's gate load on nbias. With the extracted comparator at tt,
+  V_tr and nbias still settle to 0.1 mV in 45 and 35 ns, as before the change.
+- The comparator energy in the recovery bench rose from 2.65 to 2.87 pJ at tt on the schematic
+  with the 48 uA tail; that row is a stretch row and was missed before.
 - The level shifter has no layout of its own. Its instances are flat in the waveform generator.
 - Antenna rules are not run, and there is no LEF abstract.

@@ -484,7 +484,7 @@ proc comparator {} {
     }
     rect nwell [expr {$centre - $end - 1.0}] [expr {$yd - $high - 1.1}] [expr {$centre + $end + 1.0}] [expr {$yd + $high + 0.9}]
 
-    # each side of the pair, the latch and the trim inputs between ground shields
+    # input spines between ground shields; the local nets keep their slots unused
     finish $cell $ports $internal {
         vss outp vss outn vss inp vss inn vss trimp vss trimn vss
         cl trk rgn dump nbias vdda src tail emit
