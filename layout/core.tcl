@@ -100,11 +100,12 @@ proc tie {kind x y1 y2 {oxide hv}} {
 # A channel stacks one track per entry upwards from y and returns the y above it. A net
 # may come more than once, as a shield; stubs land on its first track. A track runs from
 # its net's spine to the net's last stub in the channel, a shield to the channel's last
-# stub, and a track with no stub is left out.
+# stub, and a track with no stub is left out. A dot keeps a slot empty.
 proc channel {name nets y} {
     global tracks channels pitch
     foreach net $nets {
         set y [expr {$y + $pitch}]
+        if {$net eq "."} continue
         if {![dict exists $tracks $name $net]} {dict set tracks $name $net $y}
         dict lappend channels $name [list $net $y]
     }
@@ -123,8 +124,10 @@ proc connect {net channel x y} {
             dict set rights $key $x
         }
     }
-    if {![dict exists $lefts $net] || [dict get $lefts $net] > $x} {
-        dict set lefts $net $x
+    foreach key [list $net [list $channel $net]] {
+        if {![dict exists $lefts $key] || [dict get $lefts $key] > $x} {
+            dict set lefts $key $x
+        }
     }
 }
 
@@ -133,12 +136,16 @@ proc connect_pin {key pin net channel x y} {
     connect $net $channel [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
-# A metal2 track at height y outside the channels, run from the net's spine to x
+# A metal2 track at height y outside the channels, run from the net's spine to x, or for a
+# local net from its riser over every x given
 proc reach {net y x} {
-    global spans
+    global spans firsts
     set key [list $net $y]
     if {![dict exists $spans $key] || [dict get $spans $key] < $x} {
         dict set spans $key $x
+    }
+    if {![dict exists $firsts $key] || [dict get $firsts $key] > $x} {
+        dict set firsts $key $x
     }
 }
 
@@ -147,13 +154,14 @@ proc reach {net y x} {
 # net's highest track, and the port labels sit at the feet on plain metal1, clear of the
 # vias.
 proc finish {cell ports internal {order {}}} {
-    global spans channels rights lefts local pitch
+    global spans firsts channels rights lefts local anchors pitch
     if {$order eq {}} {set order [concat $ports $internal]}
     foreach net [concat $ports $internal] {
         if {$net ni $order} {error "$cell: net $net has no spine"}
     }
 
     set lines $spans
+    set starts $firsts
     dict for {name entries} $channels {
         if {![dict exists $rights $name]} {error "$cell: channel $name has no stub"}
         set seen {}
@@ -163,6 +171,7 @@ proc finish {cell ports internal {order {}}} {
                 dict set lines $entry [dict get $rights $name]
             } elseif {[dict exists $rights [list $name $net]]} {
                 dict set lines $entry [dict get $rights [list $name $net]]
+                dict set starts $entry [dict get $lefts [list $name $net]]
             }
             lappend seen $net
         }
@@ -179,6 +188,10 @@ proc finish {cell ports internal {order {}}} {
         set high [tcl::mathfunc::max {*}$heights]
         set x [expr {[dict get $lefts $net] - 0.6}]
         set moved 1
+        if {[dict exists $anchors $net]} {
+            set x [dict get $anchors $net]
+            set moved 0
+        }
         while {$moved} {
             set moved 0
             foreach {other entry} $risers {
@@ -201,7 +214,9 @@ proc finish {cell ports internal {order {}}} {
         lassign $key net y
         if {[dict exists $risers $net]} {
             set x [lindex [dict get $risers $net] 0]
-            rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+            set left [expr {[dict exists $starts $key] ? min($x, [dict get $starts $key]) : $x}]
+            set right [expr {max($x, $right)}]
+            rect metal2 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
             square via2 $x $y 0.3
             continue
         }
@@ -255,14 +270,16 @@ proc finish {cell ports internal {order {}}} {
 }
 
 proc start {cell} {
-    global tracks channels rights lefts spans local
+    global tracks channels rights lefts spans firsts local anchors
     load $cell
     set tracks {}
     set channels {}
     set rights {}
     set lefts {}
     set spans {}
+    set firsts {}
     set local {}
+    set anchors {}
 }
 
 # Nets wired where their devices are instead of on a spine at the cell's edge: each track
@@ -272,6 +289,13 @@ proc start {cell} {
 proc local {nets} {
     global local
     set local $nets
+}
+
+# A local net whose riser stands at x, with its tracks reaching out to both sides; for a
+# net whose stubs lie on both sides of a row's centre
+proc anchor {net x} {
+    global anchors
+    dict set anchors $net $x
 }
 
 proc save_gds {cell} {
@@ -331,22 +355,25 @@ proc capacitor {key x y} {
 # Rows from the bottom: tail and trim resistors, input pair, npn latch, pMOS loads.
 proc comparator {} {
     size pair    sg13_hv_nmos w 10 l 1       ;# XM1, XM2: four a side, 40 um each
-    size tail    sg13_hv_nmos w 8 l 1        ;# XM7: three, 24 um
+    size tail    sg13_hv_nmos w 8 l 1        ;# XM7: six, 48 um
     size switch  sg13_hv_nmos w 4 l 0.45     ;# XM5, XM6, XM9
     size sink    sg13_hv_nmos w 1 l 2        ;# XM8 keep-alive
     size keep    sg13_hv_pmos w 1 l 0.45     ;# XM10 keep-alive switch
-    size load    sg13_hv_pmos w 2 l 0.45     ;# XM3, XM4: two a side, 4 um each
+    size load    sg13_hv_pmos w 3 l 0.45     ;# XM3, XM4: two a side, 6 um each
     size trim    rppd w 0.5 l 3.6 bar 0      ;# XR1, XR2
 
     set cell hipsar_comparator
     set ports {inp inn outp outn cl trk rgn dump trimp trimn nbias vdda vss}
     set internal {src tail emit keep}
     start $cell
-    local {outp outn}
+    local {outp outn src emit trimp trimn}
     file delete $::output/$cell.marks
     # origin of the device rows, clear of the fifteen spines
     set x0 14.0
     set centre [expr {$x0 + 28.0}]
+    # output risers at the rows' common centre, so both outputs' tracks run the same length
+    anchor outp [expr {$centre - 1.2}]
+    anchor outn [expr {$centre + 1.2}]
 
     # tail row
     set high [expr {[param tail w] / 2.0}]
@@ -354,10 +381,11 @@ proc comparator {} {
     set ya [expr {$y + $high + 0.8}]
     tie n [expr {$x0 + 1.0}] [expr {$ya - $high}] [expr {$ya + $high}]
     connect vss below_tail [expr {$x0 + 1.0}] [expr {$ya - $high + 0.1}]
-    set y [channel above_tail {nbias trk rgn dump vss trimp vss trimn vss outn vss outp vss} [expr {$ya + $high + 0.6}]]
+    set y [channel above_tail {nbias trk rgn dump vss . trimp . trimn . . outn . . outp .} [expr {$ya + $high + 0.6}]]
     set x [expr {$x0 + 1.8}]
     set row {}
     foreach {key nets} {tail {tail nbias vss} tail {tail nbias vss} tail {tail nbias vss}
+                        tail {tail nbias vss} tail {tail nbias vss} tail {tail nbias vss}
                         switch {src trk tail} switch {emit rgn tail} sink {keep nbias vss}
                         switch {vdda dump tail}} {
         set x [expr {$x + [half_width $key] + 0.2}]
@@ -397,7 +425,7 @@ proc comparator {} {
     connect vss above_tail $x [expr {$yb - $high + 0.1}]
     set x [expr {$x + 2.0}]
     set left $x
-    set y [channel above_pair {vss inp vss inn vss outp vss outn vss} [expr {$yb + $high + 0.6}]]
+    set y [channel above_pair {vss inp vss inn vss . outp . . outn .} [expr {$yb + $high + 0.6}]]
     foreach device {dummy A B B A B A A B dummy} {
         place pair $x $yb
         switch $device {
@@ -426,7 +454,7 @@ proc comparator {} {
         set x [expr {$x + 7.1}]
     }
     mark $cell "npn latch" [expr {$centre - 4.0 * 7.1}] [expr {$yc - 3.0}] [expr {$centre + 4.0 * 7.1}] [expr {$yc + 3.0}]
-    set y [channel above_latch {vss outp vss outn vss vdda emit keep} [expr {$yc + 3.9}]]
+    set y [channel above_latch {. outp . . outn . vdda emit keep} [expr {$yc + 3.9}]]
     foreach {device x} $latch {
         if {$device eq "A"} {set nets {outp outn}} else {set nets {outn outp}}
         lassign $nets collector base
@@ -464,7 +492,7 @@ proc comparator {} {
     }
     rect nwell [expr {$centre - $end - 1.0}] [expr {$yd - $high - 1.1}] [expr {$far + 1.0}] [expr {$yd + $high + 0.9}]
 
-    # each side of the pair, the latch and the trim inputs between ground shields
+    # input spines between ground shields; the local nets keep their slots unused
     finish $cell $ports $internal {
         vss outp vss outn vss inp vss inn vss trimp vss trimn vss
         cl trk rgn dump nbias vdda src tail emit keep
