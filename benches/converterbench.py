@@ -99,24 +99,25 @@ class ConverterSession:
     next trial are set right then, while the comparator is parked and the switches track.
     """
 
-    def __init__(self, directory, name, header, netlist, vddd, delay_ns):
+    def __init__(self, directory, name, header, netlist, vddd, delay_ns, start_reltol=START_RELTOL):
         self.directory = os.path.join(directory, name)
         self.name = name
         self.header = header
         self.netlist = netlist
         self.vddd = vddd
         self.delay_ns = delay_ns
+        self.start_reltol = start_reltol
         self.session = None
         self.conversion = 0  # next conversion to be read
         self.input_v = None
         self.code = None
 
     def _read(self):
-        first = self.conversion == 0
-        if first:
-            self.session.ask(['option reltol=%g' % START_RELTOL])
-        self.session.run_to(read_ns(self.conversion), first=first)
-        if first:
+        tight = self.conversion == 0 and self.start_reltol != RELTOL
+        if tight:
+            self.session.ask(['option reltol=%g' % self.start_reltol])
+        self.session.run_to(read_ns(self.conversion), first=self.conversion == 0)
+        if tight:
             self.session.ask(['option reltol=%g' % RELTOL])
         code = word(self.session.last_values(DATA), self.vddd)
         self.conversion += 1

@@ -1,5 +1,6 @@
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), '..', 'model'))
@@ -14,48 +15,102 @@ LSB = measure.LSB_V
 # Code centres inside the smallest full scale: the ends, mid-scale at +-0.5 and +-1.5 LSB, and
 # 1.5 LSB either side of the 63/64 and 191/192 transitions, which follow the largest DAC step.
 INPUTS = [k * LSB for k in (-115.5, -65.5, -62.5, -32.5, -1.5, -0.5, 0.5, 1.5, 32.5, 62.5, 65.5, 115.5)]
-INPUTS_A_SESSION = 3
-PARALLEL_SESSIONS = 4
+
+# The input session converts at the mid code while the search runs, so that its start-up and most
+# of its conversions overlap the search. The nominal die trims to the mid code; any other code
+# makes the session convert its inputs again.
+GUESSED_CODE = trim.MID_CODE
+SEARCH_SHARE = 3  # last inputs, converted by the search session where the corner is at its conditions
+
+# The input session starts at the default reltol. Its first conversion, taken while the bias and
+# V_tr settle, is not read, and the search session keeps the tight start-up for its decisions.
+INPUTS_START_RELTOL = converterbench.RELTOL
 
 
-def input_groups(inputs, size=INPUTS_A_SESSION):
-    if size < 1:
-        raise ValueError('a session needs at least one input')
-    return [inputs[start:start + size] for start in range(0, len(inputs), size)]
+def split_inputs(inputs, shared, search_share=SEARCH_SHARE):
+    """Inputs of the input session and of the search session."""
+    if search_share < 0 or search_share >= len(inputs):
+        raise ValueError('the input session needs at least one input')
+    if not shared or search_share == 0:
+        return list(inputs), []
+    return list(inputs[:-search_share]), list(inputs[-search_share:])
 
 
-def convert_inputs(corner, code, delay_ns):
-    """Codes of every input at one trim code, from parallel sessions of a few inputs each."""
-    groups = input_groups(INPUTS)
+class SearchEnd:
+    """Trim code found by the search, for the sessions that wait on it."""
 
-    def one(index):
-        session = converterbench.ConverterSession(corner.directory, 'inputs%d' % index, corner.header,
-                                                  corner.netlist, corner.vddd, delay_ns)
+    def __init__(self):
+        self.event = threading.Event()
+        self.code = None
+
+    def found(self, code):
+        self.code = code
+        self.event.set()
+
+    def close(self):
+        self.event.set()
+
+    def differs_from(self, code):
+        return self.event.is_set() and self.code != code
+
+    def wait(self):
+        self.event.wait()
+        if self.code is None:
+            raise spicerun.RunError('the trim search ended without a code')
+        return self.code
+
+
+def convert_ahead(session, inputs, guess, search_end):
+    """Codes of the inputs at the searched trim code, converted at the guessed code meanwhile."""
+    codes = []
+    for value in inputs:
+        if search_end.differs_from(guess):
+            break
+        codes.append(session.convert(guess, value))
+    code = search_end.wait()
+    if code != guess:
+        codes = [session.convert(code, value) for value in inputs]
+    return codes
+
+
+def run(corner, delay_ns, report=print):
+    """Trim code and the codes of every input, the search and the input session running side by side."""
+    ahead_inputs, search_inputs = split_inputs(INPUTS, corner.at_search_conditions())
+    search_end = SearchEnd()
+    inputs = converterbench.ConverterSession(corner.directory, 'inputs', corner.header, corner.netlist,
+                                             corner.vddd, delay_ns, INPUTS_START_RELTOL)
+    search = converterbench.ConverterSession(corner.directory, 'search', corner.search_header(), corner.netlist,
+                                             spicerun.SEARCH_VDDD, delay_ns)
+
+    def ahead():
         try:
-            return [session.convert(code, value) for value in groups[index]]
+            return convert_ahead(inputs, ahead_inputs, GUESSED_CODE, search_end)
         finally:
-            session.close()
+            inputs.close()
 
-    with ThreadPoolExecutor(max_workers=PARALLEL_SESSIONS) as pool:
-        results = list(pool.map(one, range(len(groups))))
-    return [value for codes in results for value in codes]
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        ahead_codes = pool.submit(ahead)
+        try:
+            # Sign-only: a residual under one trim step (0.18 LSB) leaves the code centres read here
+            # 0.3 LSB from a transition, and the neighbour's two bisections would cost 12 conversions.
+            result = trim.search(converterbench.trim_measure(search), neighbour=False)
+            search_end.found(result.code)
+            report(result.report())
+            search_codes = [search.convert(result.code, value) for value in search_inputs]
+        finally:
+            search_end.close()
+            search.close()
+        codes = ahead_codes.result() + search_codes
+
+    if result.code != GUESSED_CODE:
+        report('# inputs converted again at trim code %d after %d' % (result.code, GUESSED_CODE))
+    return result, codes
 
 
 def main():
     try:
         corner = spicerun.Corner()
-        delay_ns = converterbench.logic_delay_ns(corner.name)
-        search = converterbench.ConverterSession(corner.directory, 'search', corner.search_header(), corner.netlist,
-                                                 spicerun.SEARCH_VDDD, delay_ns)
-        try:
-            # Sign-only: a residual under one trim step (0.18 LSB) leaves the code centres read here
-            # 0.3 LSB from a transition, and the neighbour's two bisections would cost 12 conversions.
-            result = trim.search(converterbench.trim_measure(search), neighbour=False)
-        finally:
-            search.close()
-        print(result.report())
-
-        codes = convert_inputs(corner, result.code, delay_ns)
+        result, codes = run(corner, converterbench.logic_delay_ns(corner.name))
         print('# inputs_lsb %s' % ' '.join('%.1f' % (value / LSB) for value in INPUTS))
         print('# codes %s' % ' '.join(str(code) for code in codes))
         error = measure.endpoint_error(INPUTS, codes)

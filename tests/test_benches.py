@@ -114,14 +114,112 @@ def test_word_without_valid_or_with_a_bad_level_fails(levels):
         converterbench.word(levels, 1.2)
 
 
-def test_input_groups_split_the_inputs():
+def test_inputs_split_between_the_sessions():
     inputs = list(range(12))
-    groups = linearity.input_groups(inputs)
-    assert len(groups) == 4 and len(groups) <= linearity.PARALLEL_SESSIONS
-    assert groups[0] == [0, 1, 2] and groups[-1] == [9, 10, 11]
-    assert linearity.input_groups([5, 6, 7, 8, 9], 3) == [[5, 6, 7], [8, 9]]
-    with pytest.raises(ValueError):
-        linearity.input_groups(inputs, 0)
+    assert linearity.split_inputs(inputs, shared=True) == (list(range(9)), [9, 10, 11])
+    assert linearity.split_inputs(inputs, shared=False) == (inputs, [])
+    assert linearity.split_inputs(inputs, shared=True, search_share=0) == (inputs, [])
+    for share in (-1, 12):
+        with pytest.raises(ValueError):
+            linearity.split_inputs(inputs, True, share)
+
+
+# LINEARITY SESSIONS
+class Quantizer:
+    """Converter stand-in: an ideal 8-bit quantizer with an offset that the trim cancels at 0.7 mV a step."""
+
+    def __init__(self, name, offset_mv, log, fail_at=None):
+        self.name = name
+        self.offset_mv = offset_mv
+        self.log = log
+        self.fail_at = fail_at
+        self.closed = False
+
+    def convert(self, code, input_v):
+        if len(self.log) == self.fail_at:
+            raise spicerun.RunError('%s failed' % self.name)
+        self.log.append((self.name, code, round(input_v / linearity.LSB, 1)))
+        effective = input_v + (self.offset_mv + (code - 16) * 0.7) * 1e-3
+        return min(255, max(0, 128 + int(effective // linearity.LSB)))
+
+    def close(self):
+        self.closed = True
+
+
+class LinearityCorner:
+    def __init__(self, name, shared):
+        self.name = name
+        self.shared = shared
+        self.directory = '/tmp'
+        self.header = '* %s' % name
+        self.netlist = '* cells'
+        self.vddd = 1.2
+
+    def at_search_conditions(self):
+        return self.shared
+
+    def search_header(self):
+        return '* search'
+
+
+def run_linearity(monkeypatch, shared, offset_mv=0.0, fail=None):
+    log = []
+    sessions = {}
+
+    def session(directory, name, header, netlist, vddd, delay_ns, *start):
+        sessions[name] = Quantizer(name, offset_mv, log, fail if name == 'inputs' else None)
+        sessions[name].header = header
+        return sessions[name]
+
+    monkeypatch.setattr(converterbench, 'ConverterSession', session)
+    reports = []
+    result, codes = linearity.run(LinearityCorner('tt' if shared else 'slow', shared), 0.23, reports.append)
+    return result, codes, log, sessions, reports
+
+
+IDEAL_CODES = [12, 62, 65, 95, 126, 127, 128, 129, 160, 190, 193, 243]
+
+
+def test_mid_code_die_converts_every_input_once(monkeypatch):
+    result, codes, log, sessions, reports = run_linearity(monkeypatch, shared=True)
+    assert result.code == 16 and codes == IDEAL_CODES
+    inputs = [round(value / linearity.LSB, 1) for value in linearity.INPUTS]
+    assert [entry[1:] for entry in log if entry[0] == 'inputs'] == [(16, value) for value in inputs[:9]]
+    assert [entry[1:] for entry in log if entry[0] == 'search'][-3:] == [(16, value) for value in inputs[9:]]
+    assert sessions['inputs'].header == '* tt' and sessions['search'].header == '* search'
+    assert sessions['inputs'].closed and sessions['search'].closed
+    assert not [line for line in reports if 'again' in line]
+
+
+def test_input_session_alone_away_from_search_conditions(monkeypatch):
+    _, codes, log, _, _ = run_linearity(monkeypatch, shared=False)
+    assert codes == IDEAL_CODES
+    assert [entry[2] for entry in log if entry[0] == 'inputs'] == [round(value / linearity.LSB, 1)
+                                                                   for value in linearity.INPUTS]
+
+
+def test_other_trim_code_converts_the_inputs_again(monkeypatch):
+    result, codes, log, _, reports = run_linearity(monkeypatch, shared=False, offset_mv=1.0)
+    assert result.code == 15
+    # a 1 mV offset with 0.7 mV trimmed off shifts no code centre
+    assert codes == IDEAL_CODES
+    final = [entry for entry in log if entry[0] == 'inputs'][-12:]
+    assert [entry[1] for entry in final] == [15] * 12
+    assert reports[-1] == '# inputs converted again at trim code 15 after 16'
+
+
+def test_failed_input_session_fails_the_run(monkeypatch):
+    with pytest.raises(spicerun.RunError):
+        run_linearity(monkeypatch, shared=True, fail=4)
+
+
+def test_search_without_a_code_stops_the_input_session():
+    search_end = linearity.SearchEnd()
+    search_end.close()
+    log = []
+    with pytest.raises(spicerun.RunError):
+        linearity.convert_ahead(Quantizer('inputs', 0.0, log), [0.0, 0.1], 16, search_end)
+    assert log == []
 
 
 # CONVERTER SESSION
