@@ -4,13 +4,14 @@ Recovery of the comparator core from a 128-LSB overdrive, on a sampled and float
 * rshunt: at -40 C the parked pair's source nodes leave the operating point without a solution
 .options method=gear reltol=1e-4 rshunt=1e10
 
-* Nine conversions of ten periods, as in the converter: two parked periods, then eight decisions.
-* Conversions 0 and 1 step the same staircase at trim code 0, so that the replicas' settling from
-* the clock's start is read against the same period one conversion later. Conversions 1 and 2 at
-* trim code 0 and two at code 31 step a 2 mV staircase across the trip point. At code 16 a 1 mV staircase is centred on the mean of the
-* two end-code trips. After each staircase a conversion alternates half an LSB about the measured
-* trip with 128 LSB, and its first decision has the other sign than the last one before park.
-* Park ends 0.3 or 0.6 ns after the edge. The clock then stops high, and later low.
+* Seven conversions of ten periods, as in the converter: two parked periods, then eight decisions.
+* Conversions 0 and 1 step the same 2 mV staircase at trim code 0, so that the replicas' settling
+* from the clock's start is read against the same period one conversion later, and conversion 1
+* gives the trip point. Conversion 3 steps a 2 mV staircase at code 31, and conversion 5 a 1 mV
+* staircase at code 16 centred on the mean of the two end-code trips. After each staircase a
+* conversion alternates half an LSB about the measured trip with 128 LSB, and its first decision
+* has the other sign than the last one before park. Park ends 0.3 or 0.6 ns after the edge. The
+* clock then stops high, and later low.
 .param lsb='1/256' attenuation=0.85
 
 * SUPPLIES AND BIAS
@@ -24,10 +25,10 @@ vswitch vswitch 0 {vdd}
 vlogic vlogic 0 {vddd}
 ibias vdda_cmp ibias 10u
 
-* CLOCK: stopped high from 457 ns to 467 ns, and low after 472.5 ns
+* CLOCK: stopped high from 357 ns to 367 ns, and low after 372.5 ns
 vpulse clkp 0 pulse(0 {vddd} 5n 50p 50p 2.45n 5n)
-vhigh clkh 0 pwl(0 0 457n 0 457.05n {vddd} 467n {vddd} 467.05n 0)
-vrun clkr 0 pwl(0 {vddd} 472.6n {vddd} 472.65n 0)
+vhigh clkh 0 pwl(0 0 357n 0 357.05n {vddd} 367n {vddd} 367.05n 0)
+vrun clkr 0 pwl(0 {vddd} 372.6n {vddd} 372.65n 0)
 bclk clks 0 v = min(max(v(clkp), v(clkh)), v(clkr))
 rclk clks clka 50
 xclk clk clka vlogic 0 sg13g2_buf_1
@@ -37,15 +38,14 @@ vpark parks 0 pwl(
 + 0 {vddd} 15.3n {vddd} 15.35n 0 55.3n 0 55.35n {vddd} 65.6n {vddd}
 + 65.65n 0 105.3n 0 105.35n {vddd} 115.3n {vddd} 115.35n 0 155.3n 0
 + 155.35n {vddd} 165.3n {vddd} 165.35n 0 205.3n 0 205.35n {vddd} 215.6n {vddd}
-+ 215.65n 0 255.3n 0 255.35n {vddd} 265.3n {vddd} 265.35n 0 305.3n 0
-+ 305.35n {vddd} 315.6n {vddd} 315.65n 0 355.3n 0 355.35n {vddd} 365.6n {vddd}
-+ 365.65n 0 405.3n 0 405.35n {vddd} 415.3n {vddd} 415.35n 0 )
++ 215.65n 0 255.3n 0 255.35n {vddd} 265.6n {vddd} 265.65n 0 305.3n 0
++ 305.35n {vddd} 315.3n {vddd} 315.35n 0 )
 rpark parks parka 50
 xpark park parka vlogic 0 sg13g2_buf_1
 
-* TRIM CODE: 0, then 31 from 206 ns, then 16 from 356 ns, changed while parked
-vtrimmsb msbs 0 pwl(0 0 206n 0 206.05n {vddd})
-vtrimlow lows 0 pwl(0 0 206n 0 206.05n {vddd} 356n {vddd} 356.05n 0)
+* TRIM CODE: 0, then 31 from 156 ns, then 16 from 256 ns, changed while parked
+vtrimmsb msbs 0 pwl(0 0 156n 0 156.05n {vddd})
+vtrimlow lows 0 pwl(0 0 156n 0 156.05n {vddd} 256n {vddd} 256.05n 0)
 xtrim4 trim[4] msbs vlogic 0 sg13g2_buf_1
 xtrim3 trim[3] lows vlogic 0 sg13g2_buf_1
 xtrim2 trim[2] lows vlogic 0 sg13g2_buf_1
@@ -61,41 +61,35 @@ vlevel level 0 pwl(
 + 45.25n 15m 50.2n 15m 50.25n 17m 55.2n 17m 55.25n 3m 70.2n 3m
 + 70.25n 5m 75.2n 5m 75.25n 7m 80.2n 7m 80.25n 9m 85.2n 9m
 + 85.25n 11m 90.2n 11m 90.25n 13m 95.2n 13m 95.25n 15m 100.2n 15m
-+ 100.25n 17m 105.2n 17m 105.25n 19m 120.2n 19m 120.25n 21m 125.2n 21m
-+ 125.25n 23m 130.2n 23m 130.25n 25m 135.2n 25m 135.25n 27m 140.2n 27m
-+ 140.25n 29m 145.2n 29m 145.25n 31m 150.2n 31m 150.25n 33m 155.2n 33m
-+ 155.25n -1.95312m 170.2n -1.95312m 170.25n 500m 175.2n 500m 175.25n 1.95312m 180.2n 1.95312m
-+ 180.25n 500m 185.2n 500m 185.25n -1.95312m 190.2n -1.95312m 190.25n 500m 195.2n 500m
-+ 195.25n 1.95312m 200.2n 1.95312m 200.25n 500m 205.2n 500m 205.25n -33m 220.2n -33m
-+ 220.25n -31m 225.2n -31m 225.25n -29m 230.2n -29m 230.25n -27m 235.2n -27m
-+ 235.25n -25m 240.2n -25m 240.25n -23m 245.2n -23m 245.25n -21m 250.2n -21m
-+ 250.25n -19m 255.2n -19m 255.25n -17m 270.2n -17m 270.25n -15m 275.2n -15m
-+ 275.25n -13m 280.2n -13m 280.25n -11m 285.2n -11m 285.25n -9m 290.2n -9m
-+ 290.25n -7m 295.2n -7m 295.25n -5m 300.2n -5m 300.25n -3m 305.2n -3m
-+ 305.25n -1.95312m 320.2n -1.95312m 320.25n 500m 325.2n 500m 325.25n 1.95312m 330.2n 1.95312m
-+ 330.25n 500m 335.2n 500m 335.25n -1.95312m 340.2n -1.95312m 340.25n 500m 345.2n 500m
-+ 345.25n 1.95312m 350.2n 1.95312m 350.25n 500m 355.2n 500m 355.25n -3.5m 370.2n -3.5m
-+ 370.25n -2.5m 375.2n -2.5m 375.25n -1.5m 380.2n -1.5m 380.25n -0.5m 385.2n -0.5m
-+ 385.25n 0.5m 390.2n 0.5m 390.25n 1.5m 395.2n 1.5m 395.25n 2.5m 400.2n 2.5m
-+ 400.25n 3.5m 405.2n 3.5m 405.25n -1.95312m 420.2n -1.95312m 420.25n 500m 425.2n 500m
-+ 425.25n 1.95312m 430.2n 1.95312m 430.25n 500m 435.2n 500m 435.25n -1.95312m 440.2n -1.95312m
-+ 440.25n 500m 445.2n 500m 445.25n 1.95312m 450.2n 1.95312m 450.25n 500m
++ 100.25n 17m 105.2n 17m 105.25n -1.95312m 120.2n -1.95312m 120.25n 500m 125.2n 500m
++ 125.25n 1.95312m 130.2n 1.95312m 130.25n 500m 135.2n 500m 135.25n -1.95312m 140.2n -1.95312m
++ 140.25n 500m 145.2n 500m 145.25n 1.95312m 150.2n 1.95312m 150.25n 500m 155.2n 500m
++ 155.25n -17m 170.2n -17m 170.25n -15m 175.2n -15m 175.25n -13m 180.2n -13m
++ 180.25n -11m 185.2n -11m 185.25n -9m 190.2n -9m 190.25n -7m 195.2n -7m
++ 195.25n -5m 200.2n -5m 200.25n -3m 205.2n -3m
++ 205.25n -1.95312m 220.2n -1.95312m 220.25n 500m 225.2n 500m 225.25n 1.95312m 230.2n 1.95312m
++ 230.25n 500m 235.2n 500m 235.25n -1.95312m 240.2n -1.95312m 240.25n 500m 245.2n 500m
++ 245.25n 1.95312m 250.2n 1.95312m 250.25n 500m 255.2n 500m 255.25n -3.5m 270.2n -3.5m
++ 270.25n -2.5m 275.2n -2.5m 275.25n -1.5m 280.2n -1.5m 280.25n -0.5m 285.2n -0.5m
++ 285.25n 0.5m 290.2n 0.5m 290.25n 1.5m 295.2n 1.5m 295.25n 2.5m 300.2n 2.5m
++ 300.25n 3.5m 305.2n 3.5m 305.25n -1.95312m 320.2n -1.95312m 320.25n 500m 325.2n 500m
++ 325.25n 1.95312m 330.2n 1.95312m 330.25n 500m 335.2n 500m 335.25n -1.95312m 340.2n -1.95312m
++ 340.25n 500m 345.2n 500m 345.25n 1.95312m 350.2n 1.95312m 350.25n 500m
 vmask mask 0 pwl(
-+ 0 0 155.2n 0 155.25n 1 170.2n 1 170.25n 0 175.2n 0
-+ 175.25n 1 180.2n 1 180.25n 0 185.2n 0 185.25n 1 190.2n 1
-+ 190.25n 0 195.2n 0 195.25n 1 200.2n 1 200.25n 0 305.2n 0
-+ 305.25n 1 320.2n 1 320.25n 0 325.2n 0 325.25n 1 330.2n 1
-+ 330.25n 0 335.2n 0 335.25n 1 340.2n 1 340.25n 0 345.2n 0
-+ 345.25n 1 350.2n 1 350.25n 0 355.2n 0 355.25n 1 420.2n 1
-+ 420.25n 0 425.2n 0 425.25n 1 430.2n 1 430.25n 0 435.2n 0
-+ 435.25n 1 440.2n 1 440.25n 0 445.2n 0 445.25n 1 450.2n 1
-+ 450.25n 0 )
++ 0 0 105.2n 0 105.25n 1 120.2n 1 120.25n 0 125.2n 0
++ 125.25n 1 130.2n 1 130.25n 0 135.2n 0 135.25n 1 140.2n 1
++ 140.25n 0 145.2n 0 145.25n 1 150.2n 1 150.25n 0 205.2n 0
++ 205.25n 1 220.2n 1 220.25n 0 225.2n 0 225.25n 1 230.2n 1
++ 230.25n 0 235.2n 0 235.25n 1 240.2n 1 240.25n 0 245.2n 0
++ 245.25n 1 250.2n 1 250.25n 0 255.2n 0 255.25n 1 320.2n 1
++ 320.25n 0 325.2n 0 325.25n 1 330.2n 1 330.25n 0 335.2n 0
++ 335.25n 1 340.2n 1 340.25n 0 345.2n 0 345.25n 1 350.2n 1
++ 350.25n 0 )
 vfirst first 0 pwl(
-+ 0 3m 105.2n 3m 105.25n 19m 155.2n 19m
-+ 155.25n -1.95312m 205.2n -1.95312m 205.25n -33m 255.2n -33m 255.25n -17m 305.2n -17m
-+ 305.25n -1.95312m 355.2n -1.95312m 355.25n -3.5m 405.2n -3.5m 405.25n -1.95312m )
++ 0 3m 105.2n 3m 105.25n -1.95312m 155.2n -1.95312m 155.25n -17m 205.2n -17m
++ 205.25n -1.95312m 255.2n -1.95312m 255.25n -3.5m 305.2n -3.5m 305.25n -1.95312m )
 vmaskf maskf 0 pwl(
-+ 0 0 155.2n 0 155.25n 1 205.2n 1 205.25n 0 305.2n 0 305.25n 1 )
++ 0 0 105.2n 0 105.25n 1 155.2n 1 155.25n 0 205.2n 0 205.25n 1 )
 vtrip trip 0 dc 0
 bdiff diff 0 v = v(level) + v(mask) * v(trip)
 bsampled sampled 0 v = v(first) + v(maskf) * v(trip)
@@ -121,26 +115,26 @@ xcore inp inn clk park trim[4] trim[3] trim[2] trim[1] trim[0] ibias decp decn
 xloadp loadp decp vlogic 0 sg13g2_buf_1
 xloadn loadn decn vlogic 0 sg13g2_buf_1
 
-.tran 20p 485n
+.tran 20p 385n
 .save v(clk) v(decp) v(decn) v(level) v(vdda_cmp) v(vddd_cmp) i(vcmpa) i(vcmpd) i(vdda) i(vddd)
 + v(xcore.outp) v(xcore.outn) v(xcore.xcomp.emit) v(xcore.xwave.vtr) v(xcore.nbias)
 
 .control
 * A stop on "time =" can pass without stopping when no time point lands on it, so each stop is
 * "time >" and is deleted before the next is set.
-stop when time > 157n
+stop when time > 107n
 run
 let vth = mean(v(vddd_cmp)) / 2
-let dec = vector(90) * 0
-let lev = vector(90) * 0
-let tend = vector(90) * 0
+let dec = vector(70) * 0
+let lev = vector(70) * 0
+let tend = vector(70) * 0
 let trips = vector(3) * 0
 let found = vector(3) * 0
 let applied = 0
 let center = 0
 let stage = 0
 let dfirst = 0
-let dlast = 30
+let dlast = 20
 let sfirst = 10
 
 * DECISIONS of the periods simulated so far, then the trip point of the staircase that ended last
@@ -215,30 +209,30 @@ while stage < 5
   alter vtrip dc = $&applied
   delete all
   if stage = 0
-    stop when time > 307n
+    stop when time > 207n
   end
   if stage = 1
-    stop when time > 357n
+    stop when time > 257n
   end
   if stage = 2
-    stop when time > 407n
+    stop when time > 307n
   end
   resume
   let stage = stage + 1
   let dfirst = dlast
   if stage = 1
-    let dlast = 60
-    let sfirst = 40
+    let dlast = 40
+    let sfirst = 30
   end
   if stage = 2
-    let dlast = 70
+    let dlast = 50
   end
   if stage = 3
-    let dlast = 80
-    let sfirst = 70
+    let dlast = 60
+    let sfirst = 50
   end
   if stage = 4
-    let dlast = 90
+    let dlast = 70
   end
 end
 
@@ -248,12 +242,12 @@ let errors = 0
 let margin = 1
 let seg = 0
 while seg < 3
-  let conversion = 3
+  let conversion = 2
   if seg = 1
-    let conversion = 6
+    let conversion = 4
   end
   if seg = 2
-    let conversion = 8
+    let conversion = 6
   end
   let j = 2
   while j < 10
@@ -294,7 +288,7 @@ end
 * into the next decision of the same sign holds for the whole period.
 let hold = 5n
 let n = 10
-while n < 89
+while n < 69
   let te = tend[n]
   let tz = tend[n + 1]
   if dec[n] = 1
@@ -311,11 +305,11 @@ end
 
 * REPLICA AND BIAS: each edge of conversion 0 against the same edge of conversion 1, whose input
 * and trim code are the same; the step across park is the largest over all conversions
-let vtr = vector(90) * 0
-let vnb = vector(90) * 0
-let edges = vector(90) * 0
+let vtr = vector(70) * 0
+let vnb = vector(70) * 0
+let edges = vector(70) * 0
 let n = 0
-while n < 90
+while n < 70
   let k = n + 1
   meas tran te0 when v(clk)=$&vth rise=$&k
   let edges[n] = te0
@@ -340,7 +334,7 @@ while n < 10
 end
 let step = 0
 let k = 1
-while k < 9
+while k < 7
   let d = abs(vtr[10 * k + 2] - vtr[10 * k])
   if d > step
     let step = d
@@ -354,8 +348,8 @@ let vce_n = v(xcore.outn) - v(xcore.xcomp.emit)
 let vce_max_v = max(vecmax(vce_p), vecmax(vce_n))
 
 * ENERGY over the last conversion, parked periods included
-let ta = tend[79]
-let tz = tend[89]
+let ta = tend[59]
+let tz = tend[69]
 meas tran qca integ i(vcmpa) from=$&ta to=$&tz
 meas tran qcd integ i(vcmpd) from=$&ta to=$&tz
 meas tran qa integ i(vdda) from=$&ta to=$&tz

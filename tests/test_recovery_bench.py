@@ -124,3 +124,35 @@ def test_unresolved_outputs_fail(tmp_path):
     figures = run_bench(tmp_path, sign='0')
     assert figures['errors'] == 12
     assert figures['setup_margin_ps'] == 0
+
+
+# STIMULUS THE REVIEW ASKED FOR
+def pwl_points(name):
+    text = open(DECK).read().replace('\n+', ' ')
+    match = re.search(r'^%s \S+ 0 pwl\(([^)]*)\)' % name, text, re.M)
+    assert match, name
+    fields = match.group(1).split()
+    times = [float(field.rstrip('n')) for field in fields[0::2]]
+    return list(zip(times, fields[1::2]))
+
+
+def test_park_ends_after_the_edge_in_both_alternation_delays():
+    points = pwl_points('vpark')
+    releases = [start for (start, level), (_, after) in zip(points, points[1:])
+                if level == '{vddd}' and after == '0' and start > 0]
+    conversion_ns = 50.0
+    delays = {}
+    for release in releases:
+        conversion = int((release - 5.0) // conversion_ns)
+        delays[conversion] = round(release - 5.0 - conversion_ns * conversion - 10.0, 2)
+    assert len(delays) == 7
+    assert {delays[2], delays[4], delays[6]} == {0.3, 0.6}
+
+
+def test_clock_stops_high_then_low_after_the_last_decision():
+    high = pwl_points('vhigh')
+    low = pwl_points('vrun')
+    last_edge_ns = 5.0 + 5.0 * 70
+    assert high[1][0] > last_edge_ns and high[2][1] == '{vddd}'
+    assert high[3][0] - high[2][0] >= 5.0
+    assert low[1][0] > high[3][0] and low[2][1] == '0'
