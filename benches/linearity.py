@@ -16,24 +16,30 @@ LSB = measure.LSB_V
 # 1.5 LSB either side of the 63/64 and 191/192 transitions, which follow the largest DAC step.
 INPUTS = [k * LSB for k in (-115.5, -65.5, -62.5, -32.5, -1.5, -0.5, 0.5, 1.5, 32.5, 62.5, 65.5, 115.5)]
 
-# The input session converts at the mid code while the search runs, so that its start-up and most
-# of its conversions overlap the search. The nominal die trims to the mid code; any other code
-# makes the session convert its inputs again.
+# Input sessions convert at the mid code while the search runs, so that their start-up and most
+# of their conversions overlap the search. The nominal die trims to the mid code; any other code
+# makes them convert their inputs again.
 GUESSED_CODE = trim.MID_CODE
 SEARCH_SHARE = 3  # last inputs, converted by the search session where the corner is at its conditions
+SESSIONS_AWAY = 2  # input sessions where the corner's conditions are not the search's
 
-# The input session starts at the default reltol. Its first conversion, taken while the bias and
+# Input sessions start at the default reltol. Their first conversion, taken while the bias and
 # V_tr settle, is not read, and the search session keeps the tight start-up for its decisions.
 INPUTS_START_RELTOL = converterbench.RELTOL
 
 
-def split_inputs(inputs, shared, search_share=SEARCH_SHARE):
-    """Inputs of the input session and of the search session."""
+def split_inputs(inputs, shared, search_share=SEARCH_SHARE, sessions_away=SESSIONS_AWAY):
+    """Inputs of each input session, and those of the search session."""
     if search_share < 0 or search_share >= len(inputs):
-        raise ValueError('the input session needs at least one input')
-    if not shared or search_share == 0:
-        return list(inputs), []
-    return list(inputs[:-search_share]), list(inputs[-search_share:])
+        raise ValueError('an input session needs at least one input')
+    if not 1 <= sessions_away <= len(inputs):
+        raise ValueError('%d input sessions for %d inputs' % (sessions_away, len(inputs)))
+    inputs = list(inputs)
+    if shared:
+        split = len(inputs) - search_share
+        return [inputs[:split]], inputs[split:]
+    size = -(-len(inputs) // sessions_away)
+    return [inputs[start:start + size] for start in range(0, len(inputs), size)], []
 
 
 class SearchEnd:
@@ -74,22 +80,23 @@ def convert_ahead(session, inputs, guess, search_end):
 
 
 def run(corner, delay_ns, report=print):
-    """Trim code and the codes of every input, the search and the input session running side by side."""
-    ahead_inputs, search_inputs = split_inputs(INPUTS, corner.at_search_conditions())
+    """Trim code and the codes of every input, the search and the input sessions running side by side."""
+    groups, search_inputs = split_inputs(INPUTS, corner.at_search_conditions())
     search_end = SearchEnd()
-    inputs = converterbench.ConverterSession(corner.directory, 'inputs', corner.header, corner.netlist,
-                                             corner.vddd, delay_ns, INPUTS_START_RELTOL)
+    sessions = [converterbench.ConverterSession(corner.directory, 'inputs%d' % index, corner.header, corner.netlist,
+                                                corner.vddd, delay_ns, INPUTS_START_RELTOL)
+                for index in range(len(groups))]
     search = converterbench.ConverterSession(corner.directory, 'search', corner.search_header(), corner.netlist,
                                              spicerun.SEARCH_VDDD, delay_ns)
 
-    def ahead():
+    def ahead(index):
         try:
-            return convert_ahead(inputs, ahead_inputs, GUESSED_CODE, search_end)
+            return convert_ahead(sessions[index], groups[index], GUESSED_CODE, search_end)
         finally:
-            inputs.close()
+            sessions[index].close()
 
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        ahead_codes = pool.submit(ahead)
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        ahead_codes = [pool.submit(ahead, index) for index in range(len(groups))]
         try:
             # Sign-only: a residual under one trim step (0.18 LSB) leaves the code centres read here
             # 0.3 LSB from a transition, and the neighbour's two bisections would cost 12 conversions.
@@ -100,7 +107,7 @@ def run(corner, delay_ns, report=print):
         finally:
             search_end.close()
             search.close()
-        codes = ahead_codes.result() + search_codes
+        codes = [code for future in ahead_codes for code in future.result()] + search_codes
 
     if result.code != GUESSED_CODE:
         report('# inputs converted again at trim code %d after %d' % (result.code, GUESSED_CODE))

@@ -116,12 +116,17 @@ def test_word_without_valid_or_with_a_bad_level_fails(levels):
 
 def test_inputs_split_between_the_sessions():
     inputs = list(range(12))
-    assert linearity.split_inputs(inputs, shared=True) == (list(range(9)), [9, 10, 11])
-    assert linearity.split_inputs(inputs, shared=False) == (inputs, [])
-    assert linearity.split_inputs(inputs, shared=True, search_share=0) == (inputs, [])
+    assert linearity.split_inputs(inputs, shared=True) == ([list(range(9))], [9, 10, 11])
+    assert linearity.split_inputs(inputs, shared=False) == ([list(range(6)), list(range(6, 12))], [])
+    assert linearity.split_inputs(inputs, shared=False, sessions_away=5) == (
+        [[0, 1, 2], [3, 4, 5], [6, 7, 8], [9, 10, 11]], [])
+    assert linearity.split_inputs(inputs, shared=True, search_share=0) == ([inputs], [])
     for share in (-1, 12):
         with pytest.raises(ValueError):
             linearity.split_inputs(inputs, True, share)
+    for sessions in (0, 13):
+        with pytest.raises(ValueError):
+            linearity.split_inputs(inputs, False, sessions_away=sessions)
 
 
 # LINEARITY SESSIONS
@@ -167,7 +172,7 @@ def run_linearity(monkeypatch, shared, offset_mv=0.0, fail=None):
     sessions = {}
 
     def session(directory, name, header, netlist, vddd, delay_ns, *start):
-        sessions[name] = Quantizer(name, offset_mv, log, fail if name == 'inputs' else None)
+        sessions[name] = Quantizer(name, offset_mv, log, fail if name == 'inputs0' else None)
         sessions[name].header = header
         return sessions[name]
 
@@ -184,18 +189,21 @@ def test_mid_code_die_converts_every_input_once(monkeypatch):
     result, codes, log, sessions, reports = run_linearity(monkeypatch, shared=True)
     assert result.code == 16 and codes == IDEAL_CODES
     inputs = [round(value / linearity.LSB, 1) for value in linearity.INPUTS]
-    assert [entry[1:] for entry in log if entry[0] == 'inputs'] == [(16, value) for value in inputs[:9]]
+    assert [entry[1:] for entry in log if entry[0] == 'inputs0'] == [(16, value) for value in inputs[:9]]
     assert [entry[1:] for entry in log if entry[0] == 'search'][-3:] == [(16, value) for value in inputs[9:]]
-    assert sessions['inputs'].header == '* tt' and sessions['search'].header == '* search'
-    assert sessions['inputs'].closed and sessions['search'].closed
+    assert sorted(sessions) == ['inputs0', 'search']
+    assert sessions['inputs0'].header == '* tt' and sessions['search'].header == '* search'
+    assert sessions['inputs0'].closed and sessions['search'].closed
     assert not [line for line in reports if 'again' in line]
 
 
-def test_input_session_alone_away_from_search_conditions(monkeypatch):
-    _, codes, log, _, _ = run_linearity(monkeypatch, shared=False)
+def test_input_sessions_alone_away_from_search_conditions(monkeypatch):
+    _, codes, log, sessions, _ = run_linearity(monkeypatch, shared=False)
     assert codes == IDEAL_CODES
-    assert [entry[2] for entry in log if entry[0] == 'inputs'] == [round(value / linearity.LSB, 1)
-                                                                   for value in linearity.INPUTS]
+    inputs = [round(value / linearity.LSB, 1) for value in linearity.INPUTS]
+    assert [entry[2] for entry in log if entry[0] == 'inputs0'] == inputs[:6]
+    assert [entry[2] for entry in log if entry[0] == 'inputs1'] == inputs[6:]
+    assert sessions['inputs1'].header == '* slow' and sessions['inputs1'].closed
 
 
 def test_other_trim_code_converts_the_inputs_again(monkeypatch):
@@ -203,8 +211,9 @@ def test_other_trim_code_converts_the_inputs_again(monkeypatch):
     assert result.code == 15
     # a 1 mV offset with 0.7 mV trimmed off shifts no code centre
     assert codes == IDEAL_CODES
-    final = [entry for entry in log if entry[0] == 'inputs'][-12:]
-    assert [entry[1] for entry in final] == [15] * 12
+    for name in ('inputs0', 'inputs1'):
+        final = [entry for entry in log if entry[0] == name][-6:]
+        assert [entry[1] for entry in final] == [15] * 6
     assert reports[-1] == '# inputs converted again at trim code 15 after 16'
 
 
