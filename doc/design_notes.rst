@@ -423,3 +423,141 @@ Core layout, second round
   margin in the recovery bench at tt, where the schematic makes none; its outputs carry 52 and
   59 fF. The bias alone gave 0 and 767 ps. The converter's configuration keeps the layout key of
   the bias only.
+
+Converter bench time
+--------------------
+
+We timed the linearity and recovery benches with ``/usr/bin/time`` around ``signoff sim
+signoff/hipsar.toml BENCH --corner X``. Other jobs kept the machine at a load of 4 to 7 on 8 cores,
+so the CPU minutes below run high against an idle machine.
+
+Linearity
+~~~~~~~~~
+
+- A session's start-up (operating point, reset and the first conversion, which is not read; 62 ns)
+  took 15,900 Newton iterations at the default reltol against 13,600 for one conversion, and
+  roughly twice that at 1e-4. The bench paid it five times at 1e-4: the search session and four
+  input sessions of three inputs.
+- The input sessions now run beside the search from the start and convert at the mid code. The
+  nominal die trims to the mid code, so their codes stand; any other code makes them convert
+  their inputs again. At tt, whose conditions are the search's, one input session takes nine
+  inputs and the search session the last three after its search. At slow and fast two input
+  sessions take six each.
+- The input sessions start at the default reltol, since their first conversion is not read. The
+  search session keeps its start-up at 1e-4, because its first trial decides the trim code's MSB
+  0.4 mV from the trip point.
+- The search found code 16 at every corner, and the twelve codes at tt are the same as before.
+  Seventeen conversions (five trials and twelve inputs) now set the floor at about 17 CPU minutes
+  under this load, so 15 minutes holds only on an idle machine.
+- One input session at slow and fast costs one start-up less, but at fast it took 15.1 minutes of
+  wall time against 9.3 for two. The fast runs differ by more than a start-up in CPU time, because
+  three sessions at once met more contention on the shared machine.
+
+.. list-table:: Linearity
+   :header-rows: 1
+
+   * - corner
+     - codes
+     - max_error_lsb
+     - CPU (min)
+     - wall (min)
+   * - tt, before
+     - 13 63 66 96 126 127 128 129 160 189 192 242
+     - 0.719
+     - 33.1
+     - 15.3
+   * - tt
+     - 13 63 66 96 126 127 128 129 160 189 192 242
+     - 0.719
+     - 22.2
+     - 11.7
+   * - slow, one input session
+     - 15 63 67 96 126 127 128 129 159 188 191 240
+     - 0.701
+     - 19.8
+     - 12.8
+   * - fast, one input session
+     - 10 61 64 95 126 127 128 129 160 191 194 245
+     - 0.563
+     - 23.0
+     - 15.1
+   * - fast
+     - 10 61 64 95 126 127 128 129 160 191 194 245
+     - 0.563
+     - 27.0
+     - 9.3
+
+Recovery
+~~~~~~~~
+
+- The deck runs seven conversions instead of nine. The code-0 staircase is conversion 1 alone (3 to
+  17 mV) and the code-31 staircase one conversion (-17 to -3 mV). The halves beyond 17 mV were never
+  crossed, since the trip points lie at 10 to 14 mV either side at every corner. A trip point
+  outside the range leaves trips_found below 3 and counts errors.
+- Park still ends 0.3 ns after the edge in two of the alternating conversions and 0.6 ns in the
+  third, the clock still stops high and then low, and every conversion still samples its first
+  level onto a floating top plate.
+- The default reltol, throughout or after the two settling conversions, took 131 s at slow, and a
+  50 ps TMAX 133 s at tt. Both moved vtr_park_step, by 0.03 and 0.08 mV at tt and slow and by
+  0.12 mV with the 50 ps TMAX; trtol 20 at reltol 1e-4 moved it as much. The step follows the
+  time step near the edges, so the deck keeps reltol 1e-4 and 20 ps throughout.
+- Switching reltol to 1e-4 only across each park window moved vtr_park_step to 0.37 mV and
+  vtr_settle_ns from 25 to 30 ns, because each switch disturbs V_tr.
+
+.. list-table:: Recovery, nine conversions against seven
+   :header-rows: 1
+
+   * - figure
+     - tt, nine
+     - tt, seven
+     - slow, nine
+     - slow, seven
+   * - errors, trips_found
+     - 0, 3
+     - 0, 3
+     - 0, 3
+     - 0, 3
+   * - setup_margin_ps
+     - 767.1
+     - 767.5
+     - 456.2
+     - 456.2
+   * - vce_max_v
+     - 0.8506
+     - 0.8506
+     - 0.9100
+     - 0.9100
+   * - energy_pj (whole core)
+     - 2.652 (2.799)
+     - 2.652 (2.799)
+     - 2.234 (2.355)
+     - 2.234 (2.355)
+   * - trip0, trip16, trip31 (mV)
+     - 12, 0, -10
+     - 12, 0, -10
+     - 14, 0, -14
+     - 14, 0, -14
+   * - vtr_settle_ns, nbias_settle_ns
+     - 25, 15
+     - 25, 15
+     - 25, 15
+     - 25, 15
+   * - vtr_park_step_mv
+     - 1.153
+     - 1.150
+     - 0.720
+     - 0.713
+   * - decp_hold_ps
+     - 2346.5
+     - 2346.6
+     - 3200.9
+     - 3200.9
+   * - CPU (s)
+     - 291
+     - 208
+     - 270
+     - 194
+
+We hold the figures to their values before within 1 ps, 0.1% and 0.01 mV, and the trip points,
+settling times and decisions exactly. The slow figures before come from the same deck run in
+ngspice directly.
