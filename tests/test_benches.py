@@ -293,6 +293,15 @@ def test_session_reads_one_conversion_a_trial_after_the_first(converter_session)
     assert 'vinp_source vinp_source 0 dc 1.249800' in sessions[0].deck
 
 
+def test_session_at_the_default_start_reltol_sets_none(monkeypatch):
+    sessions = []
+    monkeypatch.setattr(spicerun, 'Session', lambda *args: sessions.append(FakeSession(*args)) or sessions[-1])
+    converter = converterbench.ConverterSession('/tmp', 'inputs0', '* header', '* cells', 1.2, 0.35,
+                                                converterbench.RELTOL)
+    assert converter.convert(16, 0.0) == 1
+    assert sessions[0].log == [('run', 62.0), ('resume', 112.0)]
+
+
 def test_session_same_setting_alters_nothing(converter_session):
     converter, sessions = converter_session
     converter.convert(16, 0.0)
