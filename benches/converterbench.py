@@ -10,8 +10,9 @@ FIRST_VALID_NS = 60.0
 # 0.25 LSB in 9 ns, and a trial moves the input by a few mV at most.
 READ_AFTER_VALID_NS = 2.0
 # The start-up runs at a tighter reltol, as in the sine deck: at the default, codes taken while the
-# bias and V_tr settle moved by one LSB.
+# bias and V_tr settle moved by one LSB. A switch back at 30 ns kept them.
 START_RELTOL = 1e-4
+START_TIGHT_NS = 30.0
 RELTOL = 1e-3
 VREFP = 0.59
 COMMON_MODE = 1.25
@@ -113,12 +114,13 @@ class ConverterSession:
         self.code = None
 
     def _read(self):
-        tight = self.conversion == 0 and self.start_reltol != RELTOL
-        if tight:
+        first = self.conversion == 0
+        if first and self.start_reltol != RELTOL:
             self.session.ask(['option reltol=%g' % self.start_reltol])
-        self.session.run_to(read_ns(self.conversion), first=self.conversion == 0)
-        if tight:
+            self.session.run_to(START_TIGHT_NS, first=True)
             self.session.ask(['option reltol=%g' % RELTOL])
+            first = False
+        self.session.run_to(read_ns(self.conversion), first=first)
         code = word(self.session.last_values(DATA), self.vddd)
         self.conversion += 1
         return code

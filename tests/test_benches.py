@@ -282,8 +282,9 @@ def test_session_reads_one_conversion_a_trial_after_the_first(converter_session)
     assert converter.convert(16, -0.4e-3) == 1
     assert converter.convert(24, -0.4e-3) == 2
     log = sessions[0].log
-    assert log[:3] == [('ask', ('option reltol=0.0001',), 0.0), ('run', 62.0), ('ask', ('option reltol=0.001',), 62.0)]
-    assert log[3] == ('resume', 112.0)
+    assert log[:4] == [('ask', ('option reltol=0.0001',), 0.0), ('run', 30.0), ('ask', ('option reltol=0.001',), 30.0),
+                       ('resume', 62.0)]
+    assert log[4] == ('resume', 112.0)
     # the new trim code is set right after the previous code is read, while the switches track
     trims = [entry for entry in log if entry[0].startswith('vtrim')]
     assert trims == [('vtrim4', 1.2, 112.0), ('vtrim3', 1.2, 112.0), ('vtrim2', 0.0, 112.0),
@@ -348,7 +349,7 @@ def test_production_search_on_the_session(converter_session):
     result = trim.search(converterbench.trim_measure(converter))
     assert result.code in (13, 14)
     assert abs(offset_mv + (result.code - 16) * 0.8) <= 0.4 + 1e-9
-    reads = [entry for entry in sessions[0].log if entry[0] == 'resume']
+    reads = [entry for entry in sessions[0].log if entry[0] == 'resume' and entry[1] > 62.0]
     assert len(reads) == len(result.trials) + 1
 
 
