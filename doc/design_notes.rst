@@ -444,14 +444,14 @@ Linearity
   inputs and the search session the last three after its search. At slow and fast two input
   sessions take six each.
 - The input sessions start at the default reltol, since their first conversion is not read. The
-  search session keeps its start-up at 1e-4, because its first trial decides the trim code's MSB
-  0.4 mV from the trip point.
-- The search found code 16 at every corner, and the twelve codes at tt are the same as before.
-  Seventeen conversions (five trials and twelve inputs) now set the floor at about 17 CPU minutes
-  under this load, so 15 minutes holds only on an idle machine.
+  search session runs its first 30 ns at 1e-4, where it ran 62 ns before; its first trial decides
+  the trim code's MSB 0.4 mV from the trip point, and every trial read the same code as before at
+  tt and slow.
+- The search found code 16 at every corner, and the twelve codes did not move. The seventeen
+  conversions (five trials and twelve inputs) now take most of the time, so a further cut needs
+  fewer Newton iterations a conversion.
 - One input session at slow and fast costs one start-up less, but at fast it took 15.1 minutes of
-  wall time against 9.3 for two. The fast runs differ by more than a start-up in CPU time, because
-  three sessions at once met more contention on the shared machine.
+  wall time against 9.3 for two.
 
 .. list-table:: Linearity
    :header-rows: 1
@@ -469,23 +469,18 @@ Linearity
    * - tt
      - 13 63 66 96 126 127 128 129 160 189 192 242
      - 0.719
-     - 22.2
-     - 11.7
-   * - slow, one input session
+     - 18.1
+     - 9.4
+   * - slow
      - 15 63 67 96 126 127 128 129 159 188 191 240
      - 0.701
-     - 19.8
-     - 12.8
-   * - fast, one input session
-     - 10 61 64 95 126 127 128 129 160 191 194 245
-     - 0.563
-     - 23.0
-     - 15.1
+     - 17.5
+     - 6.1
    * - fast
      - 10 61 64 95 126 127 128 129 160 191 194 245
      - 0.563
-     - 27.0
-     - 9.3
+     - 24.4
+     - 8.4
 
 Recovery
 ~~~~~~~~
@@ -503,6 +498,8 @@ Recovery
   time step near the edges, so the deck keeps reltol 1e-4 and 20 ps throughout.
 - Switching reltol to 1e-4 only across each park window moved vtr_park_step to 0.37 mV and
   vtr_settle_ns from 25 to 30 ns, because each switch disturbs V_tr.
+- On the extracted core (``hipsar_core.toml``) at tt the nine conversions found no trip point
+  either (12 errors, trips_found 0), and the seven gave the same figures in 178 s against 242 s.
 
 .. list-table:: Recovery, nine conversions against seven
    :header-rows: 1
@@ -554,10 +551,11 @@ Recovery
      - 3200.9
    * - CPU (s)
      - 291
-     - 208
+     - 188 to 208
      - 270
-     - 194
+     - 162 to 194
 
-We hold the figures to their values before within 1 ps, 0.1% and 0.01 mV, and the trip points,
-settling times and decisions exactly. The slow figures before come from the same deck run in
-ngspice directly.
+The figures stay within 1 ps, 0.1% and 0.01 mV of their values before, and the trip points,
+settling times and every decision of the seven conversions are the same. The slow figures before
+come from the same deck run in ngspice directly. Repeated runs took 10 to 20% less CPU time as the
+machine's load fell.
