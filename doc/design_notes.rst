@@ -428,7 +428,7 @@ Converter bench time
 --------------------
 
 We timed the linearity and recovery benches with ``/usr/bin/time`` around ``signoff sim
-signoff/hipsar.toml BENCH --corner X``. Other jobs kept the machine at a load of 4 to 7 on 8 cores,
+signoff/hipsar.toml BENCH --corner X``. Other jobs kept the machine at a load of 1 to 7 on 8 cores,
 so the CPU minutes below run high against an idle machine.
 
 Linearity
@@ -446,7 +446,7 @@ Linearity
 - The input sessions start at the default reltol, since their first conversion is not read. The
   search session runs its first 30 ns at 1e-4, where it ran 62 ns before; its first trial decides
   the trim code's MSB 0.4 mV from the trip point, and every trial read the same code as before at
-  tt and slow.
+  every corner.
 - The search found code 16 at every corner, and the twelve codes did not move. The seventeen
   conversions (five trials and twelve inputs) now take most of the time, so a further cut needs
   fewer Newton iterations a conversion.
@@ -492,14 +492,14 @@ Recovery
 - Park still ends 0.3 ns after the edge in two of the alternating conversions and 0.6 ns in the
   third, the clock still stops high and then low, and every conversion still samples its first
   level onto a floating top plate.
-- The default reltol, throughout or after the two settling conversions, took 131 s at slow, and a
-  50 ps TMAX 133 s at tt. Both moved vtr_park_step, by 0.03 and 0.08 mV at tt and slow and by
+- The default reltol, throughout or after the two settling conversions, took 131 s at slow, and
+  with a 50 ps TMAX as well 133 s at tt. Both moved vtr_park_step, by 0.03 and 0.08 mV at tt and slow and by
   0.12 mV with the 50 ps TMAX; trtol 20 at reltol 1e-4 moved it as much. The step follows the
   time step near the edges, so the deck keeps reltol 1e-4 and 20 ps throughout.
 - Switching reltol to 1e-4 only across each park window moved vtr_park_step to 0.37 mV and
   vtr_settle_ns from 25 to 30 ns, because each switch disturbs V_tr.
 - On the extracted core (``hipsar_core.toml``) at tt the nine conversions found no trip point
-  either (12 errors, trips_found 0), and the seven gave the same figures in 178 s against 242 s.
+  either (12 errors, trips_found 0), and the seven gave the same figures to 0.1% in 178 s against 242 s.
 
 .. list-table:: Recovery, nine conversions against seven
    :header-rows: 1
