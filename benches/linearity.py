@@ -21,7 +21,9 @@ INPUTS = [k * LSB for k in (-115.5, -65.5, -62.5, -32.5, -1.5, -0.5, 0.5, 1.5, 3
 # makes them convert their inputs again.
 GUESSED_CODE = trim.MID_CODE
 SEARCH_SHARE = 3  # last inputs, converted by the search session where the corner is at its conditions
-SESSIONS_AWAY = 2  # input sessions where the corner's conditions are not the search's
+# One input session where the corner's conditions are not the search's. A second one cut the wall
+# time at fast from 12.3 to 8.4 minutes, but three sessions at once took 6 CPU minutes more.
+SESSIONS_AWAY = 1
 
 # Input sessions start at the default reltol. Their first conversion, taken while the bias and
 # V_tr settle, is not read, and the search session keeps the tight start-up for its decisions.
@@ -81,7 +83,7 @@ def convert_ahead(session, inputs, guess, search_end):
 
 def run(corner, delay_ns, report=print):
     """Trim code and the codes of every input, the search and the input sessions running side by side."""
-    groups, search_inputs = split_inputs(INPUTS, corner.at_search_conditions())
+    groups, search_inputs = split_inputs(INPUTS, corner.at_search_conditions(), SEARCH_SHARE, SESSIONS_AWAY)
     search_end = SearchEnd()
     sessions = [converterbench.ConverterSession(corner.directory, 'inputs%d' % index, corner.header, corner.netlist,
                                                 corner.vddd, delay_ns, INPUTS_START_RELTOL)

@@ -117,7 +117,8 @@ def test_word_without_valid_or_with_a_bad_level_fails(levels):
 def test_inputs_split_between_the_sessions():
     inputs = list(range(12))
     assert linearity.split_inputs(inputs, shared=True) == ([list(range(9))], [9, 10, 11])
-    assert linearity.split_inputs(inputs, shared=False) == ([list(range(6)), list(range(6, 12))], [])
+    assert linearity.split_inputs(inputs, shared=False, sessions_away=1) == ([inputs], [])
+    assert linearity.split_inputs(inputs, shared=False, sessions_away=2) == ([list(range(6)), list(range(6, 12))], [])
     assert linearity.split_inputs(inputs, shared=False, sessions_away=5) == (
         [[0, 1, 2], [3, 4, 5], [6, 7, 8], [9, 10, 11]], [])
     assert linearity.split_inputs(inputs, shared=True, search_share=0) == ([inputs], [])
@@ -168,6 +169,7 @@ class LinearityCorner:
 
 
 def run_linearity(monkeypatch, shared, offset_mv=0.0, fail=None):
+    monkeypatch.setattr(linearity, 'SESSIONS_AWAY', 2)
     log = []
     sessions = {}
 
@@ -204,6 +206,17 @@ def test_input_sessions_alone_away_from_search_conditions(monkeypatch):
     assert [entry[2] for entry in log if entry[0] == 'inputs0'] == inputs[:6]
     assert [entry[2] for entry in log if entry[0] == 'inputs1'] == inputs[6:]
     assert sessions['inputs1'].header == '* slow' and sessions['inputs1'].closed
+
+
+def test_one_input_session_takes_every_input(monkeypatch):
+    log = []
+    monkeypatch.setattr(converterbench, 'ConverterSession', lambda directory, name, *rest: Quantizer(name, 0.0, log))
+    monkeypatch.setattr(linearity, 'SESSIONS_AWAY', 1)
+    _, codes = linearity.run(LinearityCorner('fast', False), 0.15, lambda line: None)
+    assert codes == IDEAL_CODES
+    assert sorted(set(entry[0] for entry in log)) == ['inputs0', 'search']
+    assert [entry[2] for entry in log if entry[0] == 'inputs0'] == [round(value / linearity.LSB, 1)
+                                                                    for value in linearity.INPUTS]
 
 
 def test_other_trim_code_converts_the_inputs_again(monkeypatch):
