@@ -441,8 +441,8 @@ Linearity
 - The input sessions now run beside the search from the start and convert at the mid code. The
   nominal die trims to the mid code, so their codes stand; any other code makes them convert
   their inputs again. At tt, whose conditions are the search's, one input session takes nine
-  inputs and the search session the last three after its search. At slow and fast two input
-  sessions take six each.
+  inputs and the search session the last three after its search. At slow and fast one input
+  session takes all twelve.
 - The input sessions start at the default reltol, since their first conversion is not read. The
   search session runs its first 30 ns at 1e-4, where it ran 62 ns before; its first trial decides
   the trim code's MSB 0.4 mV from the trip point, and every trial read the same code as before at
@@ -450,8 +450,9 @@ Linearity
 - The search found code 16 at every corner, and the twelve codes did not move. The seventeen
   conversions (five trials and twelve inputs) now take most of the time, so a further cut needs
   fewer Newton iterations a conversion.
-- One input session at slow and fast costs one start-up less, but at fast it took 15.1 minutes of
-  wall time against 9.3 for two.
+- Two input sessions of six at fast took 8.4 minutes of wall time against 12.3 for one, but 24.4
+  CPU minutes against 18.5. That is more than their second start-up, so three sessions at once
+  meet more contention on a shared machine. We keep one.
 
 .. list-table:: Linearity
    :header-rows: 1
@@ -474,13 +475,13 @@ Linearity
    * - slow
      - 15 63 67 96 126 127 128 129 159 188 191 240
      - 0.701
-     - 17.5
-     - 6.1
+     - 15.5
+     - 10.1
    * - fast
      - 10 61 64 95 126 127 128 129 160 191 194 245
      - 0.563
-     - 24.4
-     - 8.4
+     - 18.5
+     - 12.3
 
 Recovery
 ~~~~~~~~
