@@ -10,8 +10,9 @@ FIRST_VALID_NS = 60.0
 # 0.25 LSB in 9 ns, and a trial moves the input by a few mV at most.
 READ_AFTER_VALID_NS = 2.0
 # The start-up runs at a tighter reltol, as in the sine deck: at the default, codes taken while the
-# bias and V_tr settle moved by one LSB.
+# bias and V_tr settle moved by one LSB. A switch back at 30 ns kept them.
 START_RELTOL = 1e-4
+START_TIGHT_NS = 30.0
 RELTOL = 1e-3
 VREFP = 0.59
 COMMON_MODE = 1.25
@@ -99,13 +100,14 @@ class ConverterSession:
     next trial are set right then, while the comparator is parked and the switches track.
     """
 
-    def __init__(self, directory, name, header, netlist, vddd, delay_ns):
+    def __init__(self, directory, name, header, netlist, vddd, delay_ns, start_reltol=START_RELTOL):
         self.directory = os.path.join(directory, name)
         self.name = name
         self.header = header
         self.netlist = netlist
         self.vddd = vddd
         self.delay_ns = delay_ns
+        self.start_reltol = start_reltol
         self.session = None
         self.conversion = 0  # next conversion to be read
         self.input_v = None
@@ -113,11 +115,12 @@ class ConverterSession:
 
     def _read(self):
         first = self.conversion == 0
-        if first:
-            self.session.ask(['option reltol=%g' % START_RELTOL])
-        self.session.run_to(read_ns(self.conversion), first=first)
-        if first:
+        if first and self.start_reltol != RELTOL:
+            self.session.ask(['option reltol=%g' % self.start_reltol])
+            self.session.run_to(START_TIGHT_NS, first=True)
             self.session.ask(['option reltol=%g' % RELTOL])
+            first = False
+        self.session.run_to(read_ns(self.conversion), first=first)
         code = word(self.session.last_values(DATA), self.vddd)
         self.conversion += 1
         return code
