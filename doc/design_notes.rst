@@ -645,6 +645,13 @@ from the recovery bench with only the comparator extracted, the rest schematic, 
   ngspice stopped at 465 ns, with the clock stopped, on the npn13G2 time-step failure already seen
   on the ripple and offset benches, and the run was void. The risers are 2.4 um apart now, where
   the same run completes.
+- Merged with the keep-alive switch (Offset and trim), which stops the latch conducting while
+  parked, the extracted comparator keeps recovery at every corner: 0 errors and 904, 535 and
+  970 ps at tt, slow and fast (the recovery deck with only the comparator extracted), and 0 errors
+  and 904 ps at tt in the converter's configuration. The first decision after park was the one
+  that missed, and its start no longer depends on how long the core was parked. The comparator
+  now runs extracted in the converter's configuration. The flip-flops, the waveform generator
+  and the trim DAC still miss recovery when extracted and stay schematic there.
 
 Converter bench time
 --------------------
