@@ -31,8 +31,10 @@ run). Resistors, capacitors and the npn13G2 sit at the opposite extreme to the t
 Results
 -------
 
-Each block's shortest bench, from ``make crossings``. The trim-step and recovery benches ran on
-the core with the dump switch.
+Each block's shortest bench, from ``make crossings``. The trim-step bench ran on the core with the
+dump switch. The recovery bench was run again alone (``signoff sim benches/sweeps.toml recovery
+--corner NAME``) on the core with the keep-alive switch, 6 um loads, a 48 uA tail and the drawn
+wire loads on the comparator's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -59,15 +61,16 @@ the core with the dump switch.
      - pass (0.5 to 0.9 mV)
    * - recovery
      - errors, setup_margin_ps
-     - 1 error, 958 ps
-     - 4 errors, 0 ps
+     - 1 error, 1111 ps (958 ps before)
+     - 2 errors, 0 ps (4 errors before)
      - fail
 
 Recovery fails at both crossings, so the core is not yet robust over the whole range that the
 specification allows. Both crossings pair the clock path's vddd with the opposite speed of the hv
 devices in the core: at fast_hot_low a 1.08 V vddd drives the clock shifters, and decp is not
 valid at the edge; at slow_cold_high one half-LSB decision after an overdrive comes out wrong with
-958 ps of margin. The causes have not been analysed further. Neither case has been mended yet,
-and both stand in ``signoff/pending`` (crossing-recovery). The other figures of the recovery
-bench at the crossings were: VCE at most 0.91 V, V_tr settled in 20 and 50 ns, and the V_tr step
-across park 1.38 and 0.87 mV.
+1111 ps of margin. The keep-alive switch and the larger loads and tail halved the misses at
+fast_hot_low and left slow_cold_high as it was. The causes have not been analysed further.
+Neither case has been mended yet, and both stand in ``signoff/pending`` (crossing-recovery). The
+other figures of the recovery bench at the crossings were: VCE at most 0.93 V, V_tr settled in 35
+and 50 ns, and the V_tr step across park 1.24 and 1.53 mV (slow_cold_high and fast_hot_low).
