@@ -18,6 +18,7 @@ STEP_NS = LOGIC_DELAY_NS - 0.025  # park switches this long after an edge, as th
 CHANGE_NS = 1.0  # the first decision's input and the trim change this long after the edge that starts a frame
 READ_NS = 0.1  # decp is read this long before the edge that ends its period
 RESOLUTION_MV = 0.1  # bisection resolution of the offset readings
+LEAN_V = 0.2e-3  # a decision leans up to about 0.15 mV towards the decisions before it
 TRAN = '.tran 10p 1m 0 100p'
 RETRY_TRAN = '.tran 10p 1m 0 90p'  # a second trajectory for a session stopped by a time step
 RIPPLE_HZ = 37e6
@@ -352,8 +353,8 @@ class CoreSession:
         ones = [value for value, first in known.items() if first == 1]
         if zeros and ones and max(zeros) >= min(ones):
             # A decision leans towards the ones before it, so first decisions taken after frames of
-            # other inputs may cross by that lean; within the resolution the trip is their middle.
-            if max(zeros) - min(ones) > resolution_v:
+            # other inputs may cross by twice that lean; the trip is then their middle.
+            if max(zeros) - min(ones) > max(resolution_v, 2 * LEAN_V):
                 raise measure.MeasureError('first decisions after park are not monotonic: 0 at %.3f mV, 1 at %.3f mV'
                                            % (max(zeros) * 1e3, min(ones) * 1e3))
             return settled, 0.5 * (max(zeros) + min(ones))

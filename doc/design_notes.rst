@@ -208,7 +208,9 @@ Offset and trim
   0.24 mV of the settled ones.
 - With the two trip points that close, the first decisions of neighbouring frames were no longer
   monotonic within 0.06 mV, since a decision leans towards the ones before it (see Core bench
-  time). The core sessions now take such a crossing narrower than their resolution as the trip.
+  time). The core sessions now take the middle of such a crossing as the trip. At slow, with the
+  48 uA tail, four of 20 samples crossed by 0.3 mV, so a crossing of up to twice the 0.2 mV lean
+  is taken, and a wider one fails the sample.
 - The "timestep too small" failures in the latch's npn13G2 are numerical accidents of one
   trajectory. The failing frame of slow sample 3 failed again when replayed alone, at the same
   time point and with itl4=100, but passed with TMAX 90 or 50 ps, reltol 3e-4, abstol 1e-14, or

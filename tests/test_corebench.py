@@ -505,7 +505,7 @@ def test_other_run_errors_are_not_replayed(fake, monkeypatch):
     assert len(made) == 1
 
 
-@pytest.mark.parametrize('lean_v, fails', [(0.1e-3, False), (0.3e-3, True)])
+@pytest.mark.parametrize('lean_v, fails', [(0.1e-3, False), (0.4e-3, False), (0.45e-3, True)])
 def test_first_decisions_crossing_within_the_resolution(fake, monkeypatch, lean_v, fails):
     fake(offset_v=0.0)
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
