@@ -19,8 +19,9 @@ CHANGE_NS = 1.0  # the first decision's input and the trim change this long afte
 READ_NS = 0.1  # decp is read this long before the edge that ends its period
 RESOLUTION_MV = 0.1  # bisection resolution of the offset readings
 LEAN_V = 0.2e-3  # a decision leans up to about 0.15 mV towards the decisions before it
-TRAN = '.tran 10p 1m 0 100p'
-RETRY_TRAN = '.tran 10p 1m 0 90p'  # a second trajectory for a session stopped by a time step
+TRAN = '.tran 10p 1m 0 50p'
+# other trajectories, in turn, for a session stopped by a time step too small
+RETRY_TRANS = ('.tran 10p 1m 0 90p', '.tran 10p 1m 0 50p\n.options reltol=3e-4')
 RIPPLE_HZ = 37e6
 RIPPLE_VPP = 0.05
 RIPPLE_EDGE_NS = 1.0
@@ -193,7 +194,7 @@ class CoreSession:
         self.directory = directory
         self.name = name
         self.history = []  # commands of every period run so far
-        self.retried = False
+        self.retries = 0
         self.text = deck(conditions, common_mode, code)
         try:
             self.session = self._start(directory, name, self.text)
@@ -265,27 +266,38 @@ class CoreSession:
         return figures['decision']
 
     def _ask(self, commands):
-        try:
-            figures = self.session.figures(commands)
-        except spicerun.RunError as problem:
-            if self.retried or 'timestep too small' not in str(problem).lower():
-                raise
-            self._replay()
-            figures = self.session.figures(commands)
+        while True:
+            try:
+                figures = self.session.figures(commands)
+                break
+            except spicerun.RunError as problem:
+                if 'timestep too small' not in str(problem).lower():
+                    raise
+                self._replay(problem)
         self.history.append(commands)
         return figures
 
-    def _replay(self):
-        """Starts again with another TMAX and runs the periods so far once more.
+    def _replay(self, problem):
+        """Starts again on the next trajectory and runs the periods so far once more.
 
         The latch's npn13G2 now and then stops a transient with a time step too small at one point
-        of one trajectory; the same periods pass on another. A second stop fails the session.
+        of one trajectory; the same periods pass on another. A stop on the last one fails the session.
         """
-        self.retried = True
-        self.session.close()
-        self.session = self._start(self.directory, self.name + '_retry', self.text.replace(TRAN, RETRY_TRAN))
-        for commands in self.history:
-            self.session.figures(commands)
+        while self.retries < len(RETRY_TRANS):
+            tran = RETRY_TRANS[self.retries]
+            self.retries += 1
+            self.session.close()
+            try:
+                self.session = self._start(self.directory, '%s_retry%d' % (self.name, self.retries),
+                                           self.text.replace(TRAN, tran))
+                for commands in self.history:
+                    self.session.figures(commands)
+                return
+            except spicerun.RunError as again:
+                if 'timestep too small' not in str(again).lower():
+                    raise
+                problem = again
+        raise problem
 
     def frame(self, input_v, code=None, common_mode=None, ripple=None, periods=None, record=True):
         """Parks the core and runs one frame at this input: the first decision, then the session's

@@ -214,8 +214,14 @@ Offset and trim
 - The "timestep too small" failures in the latch's npn13G2 are numerical accidents of one
   trajectory. The failing frame of slow sample 3 failed again when replayed alone, at the same
   time point and with itl4=100, but passed with TMAX 90 or 50 ps, reltol 3e-4, abstol 1e-14, or
-  self-heating off. A core session that meets one now starts again with a 90 ps TMAX, replays its
-  frames and goes on; a second failure fails the sample.
+  self-heating off. A core session that meets one now starts again on another trajectory, replays
+  its frames and goes on.
+- With the comparator extracted, every ripple sample at tt met such a stop, always about 3.24 ns
+  after an edge, where rgn hands the tail to the latch, and two of five stopped again on the 90 ps
+  retry. A replayed tt session stopped with a 100 ps TMAX and with trap, and passed with 90 ps,
+  50 ps and reltol 3e-4; 50 ps cost the same CPU time as 100 ps (137 and 131 s). The core sessions
+  now run at a 50 ps TMAX, and retry at 90 ps and then at 50 ps with reltol 3e-4 before a sample
+  fails.
 
 Fourth waveform generator
 -------------------------

@@ -477,13 +477,13 @@ def test_time_step_stop_replays_on_another_trajectory(fake, monkeypatch):
         monkeypatch.setattr(first, 'figures', stopped)
         frame = session.frame(-1e-3)
     assert len(made) == 2
-    assert corebench.RETRY_TRAN in made[1].deck and corebench.TRAN not in made[1].deck
+    assert corebench.RETRY_TRANS[0] in made[1].deck and corebench.TRAN not in made[1].deck
     assert frame.decisions == [0, 0, 0]
     replayed = [command for command in made[1].commands if command.startswith('alter vinp')]
     assert replayed == ['alter vinp dc = %.7f' % (1.25 + 0.5e-3), 'alter vinp dc = %.7f' % (1.25 - 0.5e-3)]
 
 
-def test_second_time_step_stop_fails(fake, monkeypatch):
+def test_time_step_stop_on_every_trajectory_fails(fake, monkeypatch):
     made = fake()
 
     def stopped(commands):
@@ -493,7 +493,8 @@ def test_second_time_step_stop_fails(fake, monkeypatch):
         monkeypatch.setattr(FakeSession, 'figures', lambda self, commands: stopped(commands))
         with pytest.raises(spicerun.RunError, match='Timestep too small'):
             session.frame(0.0)
-    assert len(made) == 2
+    assert len(made) == 1 + len(corebench.RETRY_TRANS)
+    assert [corebench.RETRY_TRANS[index] in fake.deck for index, fake in enumerate(made[1:])] == [True, True]
 
 
 def test_other_run_errors_are_not_replayed(fake, monkeypatch):
