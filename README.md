@@ -21,49 +21,51 @@ d_cosim with Verilator.
 
 ## Results
 
-The figures below come from the last whole `.ci/run` on a clean clone with an empty HOME,
-which ran `signoff run` on `signoff/hipsar.toml` and
-`signoff/hipsar_core.toml`. In `hipsar.toml` every cell is simulated from its schematic (xschem
-netlists with the kit's pre-layout junction estimates and estimated wire loads) except the bias,
-which is extracted from its layout. `hipsar_core.toml` runs the recovery bench on the whole
-extracted core. Offset rows are the worst of 20 mismatch samples a corner, ripple rows the worst
-of 5.
+The figures below come from the last whole `.ci/run` on a clean clone with an empty HOME (commit
+103a6bb), which ran `signoff run` on `signoff/hipsar.toml` and `signoff/hipsar_core.toml`. In
+`hipsar.toml` the comparator and the bias are extracted from their layouts (Magic, capacitance
+only) and every other cell is simulated from its schematic (xschem netlists with the kit's
+pre-layout junction estimates and estimated wire loads). `hipsar_core.toml` runs the recovery
+bench on the whole extracted core. Offset rows are the worst of 20 mismatch samples a corner,
+ripple rows the worst of 5.
 
 | row | limit | netlist | tt | slow | fast | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| recovery.errors | 0 | schematic, bias extracted | 0 | 0 | 0 | met |
-| recovery.setup_margin_ps | >= 400 | schematic, bias extracted | 767 | 456 | 1052 | met |
-| recovery.vce_max_v | <= 1.5 | schematic, bias extracted | 0.85 | 0.91 | 0.80 | met |
-| recovery.energy_pj (stretch; whole core beside) | <= 0.6 | schematic, bias extracted | 2.65 (2.80) | 2.23 (2.35) | 3.18 (3.37) | unmet, stretch |
-| recovery.trips_found (own row) | >= 3 | schematic, bias extracted | 3 | 3 | 3 | met |
-| recovery.errors, hipsar_core.toml | 0 | extracted core | 12 | 12 | 12 | open |
-| offset.after_trim_mv | <= 1.95 | schematic, bias extracted | 2.10 | 3.28 (11 of 20 ran) | 2.13 (19 of 20 ran) | open |
-| offset, settled decisions only (reported) | | schematic, bias extracted | 1.57 | 1.89 | 1.49 | |
-| offset.before_trim_mv (reported) | | schematic, bias extracted | 7.1 | 7.1 | 6.4 | |
-| ripple.shift_mv | <= 1.0 | schematic, bias extracted | 0.15 | 0.05 (1 of 5 ran) | 0.05 | open at slow |
-| converter_sine.max_error_lsb | <= 1.0 | schematic, bias extracted | 0.34 | | | met |
-| linearity.max_error_lsb | <= 1.0 | schematic, bias extracted | 0.72 | 0.70 | 0.56 | met |
-| power.total_mw | <= 0.8 | schematic, bias extracted | 0.796 | | | met |
+| recovery.errors | 0 | comparator and bias extracted | 0 | 0 | 0 | met |
+| recovery.setup_margin_ps | >= 400 | comparator and bias extracted | 904 | 535 | 968 | met |
+| recovery.vce_max_v | <= 1.5 | comparator and bias extracted | 0.87 | 0.92 | 0.81 | met |
+| recovery.energy_pj (stretch; whole core beside) | <= 0.6 | comparator and bias extracted | 2.94 (3.08) | 2.46 (2.58) | 3.51 (3.69) | unmet, stretch |
+| recovery.trips_found (own row) | >= 3 | comparator and bias extracted | 3 | 3 | 3 | met |
+| recovery.errors, hipsar_core.toml | 0 | whole core extracted | 12 | 12 | 12 | open |
+| offset.after_trim_mv | <= 1.95 | comparator and bias extracted | 1.35 | 2.84 (19 of 20 ran) | 3.37 | open |
+| offset.before_trim_mv (reported) | | comparator and bias extracted | 5.6 | 7.1 | 5.6 | |
+| ripple.shift_mv | <= 1.0 | comparator and bias extracted | 0.05 | 0.10 | 0.05 | met |
+| converter_sine.max_error_lsb | <= 1.0 | comparator and bias extracted | 0.47 | | | met |
+| linearity.max_error_lsb | <= 1.0 | comparator and bias extracted | 0.84 | 0.57 | 0.69 | met |
+| power.total_mw | <= 0.8 | comparator and bias extracted | 0.849 | | | open |
 | model, logic bench and flow rows | | | | | | not built |
 
-The trimmed offset misses on the first decision after park: the settled decisions, which the
-search trims, stay inside the limit, but V_tr still steps by 0.7 to 1.4 mV across park. Ten offset
-samples and four ripple samples at slow stopped on an ngspice time-step failure in the latch's
-npn13G2. The drawn core passes DRC and LVS on all six leaf cells, but its extraction misses
-recovery, so only the bias is extracted in `hipsar.toml` (see `doc/layout.rst`). Power splits
-into 590 uW from vdda, 203 uW from vddd and 4 uW from the references. The trim steps over 20
-samples (0.555 to 1.04 mV on the schematic, `make trim-steps`) and the crossings (schematic, `doc/crossings.rst`) are
-recorded outside CI. Every open item stands in `signoff/pending` with its reason.
+The comparator's latch keep-alive now stops while the core is parked, so the first decision after
+park starts like every other one, and with it the drawn comparator keeps recovery at every corner
+and runs extracted in `hipsar.toml`. Its tail is 48 uA and its loads 6 um, so that it resets and
+tracks with the 26 fF that its drawn outputs carry, and the converter's power rose from 0.796 to
+0.849 mW, over the limit. The trimmed offset is met at tt; at fast four samples miss on the first
+decision after park, which moves away from the settled ones again at 85 C, and at slow four miss
+because the settled offset moves by up to 2.9 mV between the trim conditions (27 C, 1.8 V) and the
+corner. One slow sample stopped on first decisions that crossed by 0.55 mV. The flip-flops, the
+waveform generator and the trim DAC are drawn and pass DRC and LVS, but miss recovery when
+extracted (see `doc/layout.rst`). The trim steps over 20 samples (0.555 to 1.04 mV on the
+schematic before the comparator was resized, `make trim-steps`) and the crossings (schematic,
+`doc/crossings.rst`) are recorded outside CI. Every open item stands in `signoff/pending` with its
+reason.
 
-The whole `.ci/run` took 53 minutes (3177 s) on 8 cores and 341 CPU minutes (user plus sys),
-against 78 and 388 before the converter speed-up and the sessions, so it misses both the
-30-minute aim and the 200 CPU-minute ceiling. The largest items were the 60 offset runs (about
-90 s each), the three linearity runs (about 25 CPU minutes each) and the sine bench (17). That run
-ended with `signoff/hipsar.toml` OPEN and `signoff/hipsar_core.toml` FAIL, because the drawn
-core's recovery row is judged twice (once as `overdrive_recovery/schematic`, with the undrawn
-sampling switch from its schematic) and only one of the two stood in `signoff/pending`. The
-second row was added after the run, and a rerun of that configuration's lock, DRC, LVS, pex,
-spec and fault checks then left spec open, with both items pending; the whole CI was not rerun. The 238 unit tests and the own layout rules passed.
+The whole `.ci/run` took 49 minutes (2925 s) on 8 cores and 312 CPU minutes (user 18632 s plus
+sys 75 s), against 53 and 341 in the run before, so it still misses both the 30-minute aim and the
+200 CPU-minute ceiling. The 60 offset runs took about 2 CPU minutes each under the run's load
+(1 to 1.6 alone: this machine spends up to twice the CPU time on one ngspice run when eight run at
+once); the linearity runs, the 15 ripple runs, the sine bench (16 conversions) and the power deck
+follow. Both configurations ended SIGNOFF OPEN, with the planted trim-bus fault and the planted
+layout fault caught, and the 272 unit tests and the own layout rules passed.
 
 ## Blocks
 
