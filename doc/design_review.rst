@@ -163,7 +163,7 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - Cascoded clock shifters, strobe from rgn, cl pulled down by the set pulse, a dump switch that
        keeps the tail current flowing while parked.
      - recovery at every corner
-     - met in the CI run, schematic with the bias extracted (0 errors; 767, 456 and 1052 ps at
+     - met in the CI run with the comparator and bias extracted (0 errors; 904, 535 and 968 ps at
        tt, slow and fast); fails at both crossings (doc/crossings.rst); the 550 ps
        design margin at slow is not reached, and track starts about 1.7 ns after clk there
    * - RV2
@@ -172,15 +172,15 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - The edge that ends park gives a set pulse, and the strobe is held low while parked.
      - recovery, with park released 0.3 and 0.6 ns after an edge and a first decision of the other
        sign; converter_sine
-     - met on the schematic; converter_sine 0.939 LSB at tt (limit 1 LSB)
+     - met in the CI run (recovery at every corner); converter_sine 0.47 LSB at tt
    * - RV3
      - V_tr settled with a 35 ns time constant and nbias moved by 9 mV.
      - serious
      - Free-running cl phases through park, a dump switch for the tail, a 5 kOhm bias filter.
      - recovery.vtr_settle_ns, nbias_settle_ns, vtr_park_step_mv; offset
-     - settling within 10 periods at every corner (20 to 30 ns); the V_tr step across park is
-       still 0.7 to 1.4 mV, above the 0.1 mV asked, so the trip point at code 0 moves by 0.1 to
-       0.2 mV over the first settled periods
+     - settling within 10 periods at every corner (20 to 50 ns, CI run); the V_tr step across
+       park is 0.34 to 0.79 mV, above the 0.1 mV asked. It was not what moved the first decision
+       after park: the latch's keep-alive was, and it now stops while parked (design notes)
    * - RV4
      - The trim DAC stepped 1.5 mV at the mid-code carry and 0.5 mV after it.
      - serious
@@ -194,8 +194,10 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - serious
      - The offset bench reads the trimmed offset at both common modes and reports the larger.
      - offset
-     - 0.15 mV between the two on the nominal die at tt and slow (schematic); in the CI run the
-       trimmed offset misses (2.10 to 3.28 mV) on the first decision after park, see offset
+     - open: in the CI run the trimmed offset is met at tt (1.35 mV) and misses at slow and fast
+       (2.84 and 3.37 mV), on the temperature drift from the trim conditions and the first
+       decision after park at 85 C; the common-mode line of 0.25 mV is not met on every sample
+       (up to 1.7 mV between 1.25 and 1.5 V at fast)
    * - RV6
      - The recovery bench drove the core from 100 Ohm with no capacitance.
      - serious
@@ -235,20 +237,20 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - minor
      - Park takes the tail off the input pair and the latch (dump switch), cl keeps switching.
      - linearity at +-0.5 LSB about mid-scale; recovery after park
-     - met: recovery, and linearity 0.72, 0.70 and 0.56 LSB at tt, slow and fast (CI run)
+     - met: recovery, and linearity 0.84, 0.57 and 0.69 LSB at tt, slow and fast (CI run)
    * - RV12
      - Bias drawn from ground, and contending shifters took 0.62 pJ.
      - minor
      - Bias from vdda, and the comparator, waveform generator and trim DAC on their own supply pins.
      - recovery.energy_pj (row scope) beside energy_core_pj
-     - bias and scope fixed; 2.2 to 3.2 pJ on the schematic (stretch row, 0.6 pJ), the shifters are
-       still cross-coupled
+     - bias and scope fixed; 2.5 to 3.5 pJ in the CI run (stretch row, 0.6 pJ), the shifters are
+       still cross-coupled and the comparator's tail is now 48 uA
    * - RV13
      - The whole CI took 72 minutes on 8 cores.
      - serious
      - Icarus logic checks, one ngspice session a search, shorter decks.
      - CI wall and CPU minutes in the README
-     - open: 53 minutes and 341 CPU minutes in the last whole CI run (was 72 and 388)
+     - open: 49 minutes and 312 CPU minutes in the last whole CI run (was 53 and 341)
    * - PR1
      - The converter benches alone cost about 195 CPU minutes.
      - serious
@@ -268,8 +270,7 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - serious
      - Track gain 1.6 to 1.8, a 0.7 mV step within 0.5 to 0.9 mV, a 0.25 mV common-mode line.
      - offset over 20 samples at every corner; trim step sweep
-     - open: offset 2.10 to 3.28 mV on the first decision after park (settled within 1.89 mV);
-       steps open (RV4)
+     - open: offset 1.35, 2.84 and 3.37 mV at tt, slow and fast (CI run); steps open (RV4)
    * - PR4
      - The wavegen line contradicted the energy split, and the figure counted the flip-flops.
      - minor
