@@ -222,6 +222,18 @@ Offset and trim
   50 ps and reltol 3e-4; 50 ps cost the same CPU time as 100 ps (137 and 131 s). The core sessions
   now run at a 50 ps TMAX, and retry at 90 ps and then at 50 ps with reltol 3e-4 before a sample
   fails.
+- In the whole CI run with the comparator extracted (48 uA tail, 6 um loads, keep-alive switch),
+  no core session met a time-step stop, and the ripple row was met at every corner (at most 0.1
+  mV). The trimmed offset was met at tt (1.35 mV over 20 samples) but not at slow (2.84 mV) or
+  fast (3.37 mV). At fast, four samples missed on the first decision after park, which tripped up
+  to 2.2 mV from the settled ones again: at 85 C the latch conducts at the first track once more,
+  likely because emit sinks further while the keep-alive is off. At slow, four samples missed on
+  the settled decisions, which moved by up to 2.9 mV between the trim conditions (27 C, 1.8 V)
+  and -40 C, 1.7 V; slow sample 10 trimmed to -0.03 mV read 2.84 mV at the corner. One slow sample
+  stopped on first decisions that crossed by 0.55 mV. Not mended yet: emit needs a defined level
+  while parked, and the drift of the resized comparator needs its cause found.
+- The same run read the converter's power at 0.849 mW (limit 0.8 mW): the comparator's 48 uA tail
+  and 6 um loads added 56 uW to vdda. The row stands in signoff/pending.
 
 Fourth waveform generator
 -------------------------
