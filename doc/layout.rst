@@ -282,11 +282,13 @@ comparator's schematic with its wire estimates in the converter's configuration
      - 0
      - 1054
 
-All three trip points are found at every corner. The extracted comparator keeps recovery at tt
-only, so the converter's configuration still extracts the bias alone, and the comparator runs
-there from its schematic, which now carries the drawn wire loads. The misses at slow and fast
-are each the first decision after park, at trim code 31 at slow and code 0 at fast; see the
-design notes, Core layout, third round.
+All three trip points are found at every corner. The misses at slow and fast were each the
+first decision after park, at trim code 31 at slow and code 0 at fast. With the latch's
+keep-alive switched off while parked (M10, a 1 um pMOS in the loads' well), the same runs give 0
+errors and 904, 535 and 970 ps at tt, slow and fast, so the converter's configuration now
+extracts the comparator as well as the bias. In the whole CI run the converter's recovery rows
+were met there at every corner (0 errors; 904, 535 and 968 ps). See the design notes, Core
+layout, third round.
 
 With all six cells extracted (``signoff sim signoff/hipsar_core.toml recovery --corner tt``)
 decp still never rises: 12 errors, no setup margin and no trip point. The flip-flops, the
