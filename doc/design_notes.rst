@@ -234,6 +234,10 @@ Offset and trim
   while parked, and the drift of the resized comparator needs its cause found.
 - The same run read the converter's power at 0.849 mW (limit 0.8 mW): the comparator's 48 uA tail
   and 6 um loads added 56 uW to vdda. The row stands in signoff/pending.
+- In that run the linearity runs, listed after offset, ripple and the sine bench, started 25
+  minutes into the spec check and took 13 to 16 minutes at the run's load, so they set its end.
+  Listing the longest single runs (linearity, sine, power) first would shorten the wall time; it
+  has not been tried.
 
 Fourth waveform generator
 -------------------------
