@@ -226,12 +226,14 @@ Offset and trim
   no core session met a time-step stop, and the ripple row was met at every corner (at most 0.1
   mV). The trimmed offset was met at tt (1.35 mV over 20 samples) but not at slow (2.84 mV) or
   fast (3.37 mV). At fast, four samples missed on the first decision after park, which tripped up
-  to 2.2 mV from the settled ones again: at 85 C the latch conducts at the first track once more,
-  likely because emit sinks further while the keep-alive is off. At slow, four samples missed on
+  to 2.2 mV from the settled ones again. On fast sample 9 (85 C), emit rises to 1.46 V while
+  parked, against 1.40 V 1 ns into a settled period, and src to 0.72 V against 0.59 V, since the
+  pair's subthreshold current lifts it further when hot; the earlier holds of emit and src with
+  ideal switches point to src as the next level to define while parked. At slow, four samples missed on
   the settled decisions, which moved by up to 2.9 mV between the trim conditions (27 C, 1.8 V)
   and -40 C, 1.7 V; slow sample 10 trimmed to -0.03 mV read 2.84 mV at the corner. One slow sample
-  stopped on first decisions that crossed by 0.55 mV. Not mended yet: emit needs a defined level
-  while parked, and the drift of the resized comparator needs its cause found.
+  stopped on first decisions that crossed by 0.55 mV. Not mended yet: src and emit need defined
+  levels while parked, and the drift of the resized comparator needs its cause found.
 - The same run read the converter's power at 0.849 mW (limit 0.8 mW): the comparator's 48 uA tail
   and 6 um loads added 56 uW to vdda. The row stands in signoff/pending.
 - In that run the linearity runs, listed after offset, ripple and the sine bench, started 25
