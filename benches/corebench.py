@@ -270,9 +270,7 @@ class CoreSession:
             try:
                 figures = self.session.figures(commands)
                 break
-            except spicerun.RunError as problem:
-                if 'timestep too small' not in str(problem).lower():
-                    raise
+            except spicerun.TimeStepError as problem:
                 self._replay(problem)
         self.history.append(commands)
         return figures
@@ -293,9 +291,7 @@ class CoreSession:
                 for commands in self.history:
                     self.session.figures(commands)
                 return
-            except spicerun.RunError as again:
-                if 'timestep too small' not in str(again).lower():
-                    raise
+            except spicerun.TimeStepError as again:
                 problem = again
         raise problem
 

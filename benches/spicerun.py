@@ -90,6 +90,19 @@ class OperatingPointError(RunError):
     pass
 
 
+class TimeStepError(RunError):
+    """A transient that stopped with a time step too small."""
+
+
+def _problem(errors):
+    """The error class for these ngspice problem lines, judged on the ones a message quotes."""
+    if any('operating point could not be simulated' in line for line in errors):
+        return OperatingPointError
+    if any('timestep too small' in line.lower() for line in errors[:3]):
+        return TimeStepError
+    return RunError
+
+
 def _run(directory, name, deck, timeout):
     os.makedirs(directory, exist_ok=True)
     spiceinit(directory)
@@ -109,10 +122,7 @@ def _run(directory, name, deck, timeout):
         handle.write(log)
     errors = [line for line in log.splitlines() if PROBLEM.search(line)]
     if result.returncode != 0 or errors:
-        problem = RunError
-        if any('operating point could not be simulated' in line for line in errors):
-            problem = OperatingPointError
-        raise problem('%s failed: %s' % (name, '; '.join(errors[:3]) or 'exit %d' % result.returncode))
+        raise _problem(errors)('%s failed: %s' % (name, '; '.join(errors[:3]) or 'exit %d' % result.returncode))
 
     figures = {}
     for line in log.splitlines():
@@ -188,10 +198,7 @@ class Session:
 
         errors = [line.strip() for line in lines if PROBLEM.search(line)]
         if errors:
-            problem = RunError
-            if any('operating point could not be simulated' in line for line in errors):
-                problem = OperatingPointError
-            raise problem('%s failed: %s' % (self.name, '; '.join(errors[:3])))
+            raise _problem(errors)('%s failed: %s' % (self.name, '; '.join(errors[:3])))
         return lines
 
     def figures(self, commands):

@@ -469,3 +469,14 @@ def test_other_failures_are_not_retried(tmp_path, monkeypatch):
 def test_search_header_is_nominal(tmp_path):
     corner = spicerun.Corner(environment(tmp_path))
     assert corner.search_header() == corner.header_at(27, 1.8, 1.2)
+
+
+@pytest.mark.parametrize('lines, kind', [
+    (['doAnalyses: TRAN:  Timestep too small; time = 2.98765e-07'], spicerun.TimeStepError),
+    (['Error: the operating point could not be simulated', 'Transient op failed, timestep too small'],
+     spicerun.OperatingPointError),
+    (['Error: measure  decision  find(AT) : out of interval'], spicerun.RunError),
+    (['Error: a', 'Error: b', 'Error: c', 'doAnalyses: TRAN:  Timestep too small'], spicerun.RunError),
+])
+def test_problem_lines_give_their_error_class(lines, kind):
+    assert spicerun._problem(lines) is kind

@@ -472,7 +472,7 @@ def test_time_step_stop_replays_on_another_trajectory(fake, monkeypatch):
 
         def stopped(commands):
             if any(command.startswith('meas') for command in commands):
-                raise spicerun.RunError('core failed: doAnalyses: TRAN:  Timestep too small; time = 1e-07')
+                raise spicerun.TimeStepError('core failed: doAnalyses: TRAN:  Timestep too small; time = 1e-07')
             return answer(commands)
         monkeypatch.setattr(first, 'figures', stopped)
         frame = session.frame(-1e-3)
@@ -487,7 +487,7 @@ def test_time_step_stop_on_every_trajectory_fails(fake, monkeypatch):
     made = fake()
 
     def stopped(commands):
-        raise spicerun.RunError('core failed: doAnalyses: TRAN:  Timestep too small; time = 1e-07')
+        raise spicerun.TimeStepError('core failed: doAnalyses: TRAN:  Timestep too small; time = 1e-07')
     with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
         monkeypatch.setattr(made[0], 'figures', stopped)
         monkeypatch.setattr(FakeSession, 'figures', lambda self, commands: stopped(commands))
