@@ -19,9 +19,11 @@ CHANGE_NS = 1.0  # the first decision's input and the trim change this long afte
 READ_NS = 0.1  # decp is read this long before the edge that ends its period
 RESOLUTION_MV = 0.1  # bisection resolution of the offset readings
 LEAN_V = 0.2e-3  # a decision leans up to about 0.15 mV towards the decisions before it
-TRAN = '.tran 10p 1m 0 50p'
+# A looser reltol cut a sample's CPU time by 10 to 24% with the same readings at tt and fast and
+# within a resolution step at slow.
+TRAN = '.tran 10p 1m 0 50p\n.options reltol=2e-3'
 # other trajectories, in turn, for a session stopped by a time step too small
-RETRY_TRANS = ('.tran 10p 1m 0 90p', '.tran 10p 1m 0 50p\n.options reltol=3e-4')
+RETRY_TRANS = ('.tran 10p 1m 0 50p', '.tran 10p 1m 0 90p', '.tran 10p 1m 0 50p\n.options reltol=3e-4')
 RIPPLE_HZ = 37e6
 RIPPLE_VPP = 0.05
 RIPPLE_EDGE_NS = 1.0
@@ -68,9 +70,11 @@ def majority(values):
 class Frame:
     """Decisions of one frame at one input: the first after park, then the settled ones."""
 
-    def __init__(self, start_ns, input_v, levels, vddd):
+    def __init__(self, start_ns, input_v, levels, vddd, code=None, common_mode=None):
         self.start_ns = start_ns
         self.input_v = input_v
+        self.code = code
+        self.common_mode = common_mode
         self.levels = levels
         self.decisions = [classify(level, vddd) for level in levels]
 
@@ -187,6 +191,7 @@ class CoreSession:
         self.code = code
         self.settled_periods = periods - PARK_PERIODS - 1
         self.frames = []
+        self.decided = {}  # settled decisions by trim code, common mode and input
         self.pending = []
         self.unresolved = 0
         self.applied = (0.0, common_mode)  # differential input and common mode at the pins
@@ -312,15 +317,22 @@ class CoreSession:
         for _ in range(self.settled_periods if periods is None else periods):
             levels.append(self._period([], read=True))
 
-        frame = Frame(start, input_v, levels, self.conditions.vddd)
+        frame = Frame(start, input_v, levels, self.conditions.vddd, self.code, self.common_mode)
         if record:
             self.unresolved += frame.decisions.count(None)
             self.frames.append(frame)
         return frame
 
     def settled(self, input_v, code=None, common_mode=None):
-        """Majority of the settled decisions of a frame at this input; one more frame where there is none."""
+        """Majority of the settled decisions of a frame at this input; one more frame where there is none.
+        A decision already taken at this code, common mode and input is not taken again."""
         self.set(code, common_mode)
+        key = (self.code, round(self.common_mode, 6), round(input_v, 9))
+        if key not in self.decided:
+            self.decided[key] = self._settled(input_v)
+        return self.decided[key]
+
+    def _settled(self, input_v):
         resolved = []
         for _ in range(2):
             frame = self.frame(input_v)
@@ -343,20 +355,27 @@ class CoreSession:
             return [128 if self.settled(input_mv * 1e-3, code) else 127]
         return measure_codes
 
+    def settled_trip(self, low_v, high_v, resolution_v=RESOLUTION_MV * 1e-3, code=None, common_mode=None):
+        """Trip point of the settled decisions alone, by bisection, with no frame for the first decision."""
+        self.set(code, common_mode)
+        return trim.bisect(self.settled, low_v, high_v, resolution_v, 'trim code %d' % self.code)
+
     def trip(self, low_v, high_v, resolution_v=RESOLUTION_MV * 1e-3, code=None, common_mode=None,
              first_shift_v=0.0, first_span_v=None):
         """Trip points of the settled decisions by bisection, and of the first decision after park.
 
-        The first decision's bracket comes from the bisection's frames where their first decisions
-        change sign, else it lies first_span_v (half the settled bracket) either side of the settled
-        trip moved by first_shift_v, and widens as the settled one does. Frames that read the first
-        decision alone end with it, and first decisions already read are not read again.
+        The first decision's bracket comes from the frames at this code and common mode where their
+        first decisions change sign, else it lies first_span_v (half the settled bracket) either side
+        of the settled trip moved by first_shift_v, and widens as the settled one does. Frames that
+        read the first decision alone end with it, and decisions already read are not read again.
         """
         self.set(code, common_mode)
         start = len(self.frames)
         settled = trim.bisect(self.settled, low_v, high_v, resolution_v, 'trim code %d' % self.code)
 
-        known = {frame.input_v: frame.first for frame in self.frames[start:] if frame.first is not None}
+        earlier = [frame for frame in self.frames[:start]
+                   if frame.code == self.code and frame.common_mode == self.common_mode]
+        known = {frame.input_v: frame.first for frame in earlier + self.frames[start:] if frame.first is not None}
         zeros = [value for value, first in known.items() if first == 0]
         ones = [value for value, first in known.items() if first == 1]
         if zeros and ones and max(zeros) >= min(ones):

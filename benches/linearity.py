@@ -16,10 +16,10 @@ LSB = measure.LSB_V
 # 1.5 LSB either side of the 63/64 and 191/192 transitions, which follow the largest DAC step.
 INPUTS = [k * LSB for k in (-115.5, -65.5, -62.5, -32.5, -1.5, -0.5, 0.5, 1.5, 32.5, 62.5, 65.5, 115.5)]
 
-# Input sessions convert at the mid code while the search runs, so that their start-up and most
-# of their conversions overlap the search. The nominal die trims to the mid code; any other code
-# makes them convert their inputs again.
-GUESSED_CODE = trim.MID_CODE
+# Input sessions convert at a guessed code while the search runs, so that their start-up and most
+# of their conversions overlap the search. The nominal die trims to code 18 at tt, slow and fast
+# (whole CI run with the comparator extracted); any other code makes them convert their inputs again.
+GUESSED_CODE = 18
 SEARCH_SHARE = 3  # last inputs, converted by the search session where the corner is at its conditions
 # One input session where the corner's conditions are not the search's. A second one cut the wall
 # time at fast from 12.3 to 8.4 minutes, but three sessions at once took 6 CPU minutes more.

@@ -81,7 +81,7 @@ def main():
 
         with corebench.CoreSession(corner.directory, 'corner', corebench.at_corner(corner), COMMON_MODE, code,
                                    periods=PERIODS) as session:
-            clean, clean_first = session.trip(-REACH_V, REACH_V)
+            clean = session.settled_trip(-REACH_V, REACH_V)
             trips, bins = ripple_trips(session, clean)
             unresolved = session.unresolved
     except (spicerun.RunError, measure.MeasureError, trim.TrimError) as problem:
@@ -90,7 +90,7 @@ def main():
 
     for level, name in ((-1, 'low'), (1, 'high')):
         print('# ripple %s: %d decisions, offset %.3f mV' % (name, len(bins[level][1]), -trips[level] * 1e3))
-    print('# clean offset %.3f mV settled, %.3f mV first after park' % (-clean * 1e3, -clean_first * 1e3))
+    print('# clean offset %.3f mV settled' % (-clean * 1e3))
     print('unresolved_decisions = %d' % unresolved)
     print('clean_offset_mv = %.3f' % (-clean * 1e3))
     print('shift_mv = %.3f' % (measure.largest_shift(clean, trips.values()) * 1e3))

@@ -146,8 +146,9 @@ def search(measure, step_mv=STEP_MV, polarity=POLARITY, neighbour=True, resoluti
     measure(code, input_mv) returns the converter's output codes with that trim code set and that
     differential input applied.  Half a step of input against the code's direction leaves the
     found code with a residual below half a step and its upper neighbour at or above it.  Where
-    the steps are uneven the neighbour can be nearer zero, so both residuals are measured and the
-    smaller kept; the residual is then at most half the largest step.
+    the steps are uneven the neighbour can be nearer zero, so the found code's residual is measured,
+    and where it exceeds half a step the neighbour is tried at the opposite input; the residual is
+    then at most half the largest step.
     """
     if not step_mv > 0:
         raise TrimError('trim step must be positive')
@@ -172,18 +173,21 @@ def search(measure, step_mv=STEP_MV, polarity=POLARITY, neighbour=True, resoluti
     if not neighbour or at_end:
         return TrimResult(code, None, step_mv, procedure.trials, at_end)
 
-    # The found code's trip lies above -half_mv, its neighbour's at or below it (polarity +1).
-    # Three steps either side hold a carry of up to twice the nominal step.
-    reach_mv = 3 * step_mv
+    # Written for polarity +1, mirrored below: the found code trips above -half_mv, its neighbour
+    # at or below it, so the neighbour's residual is at least half a step. Only a found code that
+    # trips above +half_mv can lose, and it does where the neighbour still decides 0 at the
+    # opposite of that trip. A step and a half holds the largest step measured over the samples
+    # (1.5 nominal steps); a larger carry widens the bracket.
+    reach_mv = 1.5 * step_mv
     other = code + 1
     if polarity > 0:
         trip_code = procedure.trip(code, -half_mv, reach_mv, resolution_mv)
-        trip_other = procedure.trip(other, -reach_mv, -half_mv, resolution_mv)
+        if trip_code > half_mv and procedure.decide(other, -trip_code) == 0:
+            code, trip_code = other, procedure.trip(other, -trip_code, -half_mv, resolution_mv)
     else:
         trip_code = procedure.trip(code, -reach_mv, half_mv, resolution_mv)
-        trip_other = procedure.trip(other, half_mv, reach_mv, resolution_mv)
-    if abs(trip_other) < abs(trip_code):
-        code, trip_code = other, trip_other
+        if trip_code < -half_mv and procedure.decide(other, -trip_code) == 1:
+            code, trip_code = other, procedure.trip(other, half_mv, -trip_code, resolution_mv)
     return TrimResult(code, -trip_code, step_mv, procedure.trials, False)
 
 

@@ -170,6 +170,7 @@ class LinearityCorner:
 
 def run_linearity(monkeypatch, shared, offset_mv=0.0, fail=None):
     monkeypatch.setattr(linearity, 'SESSIONS_AWAY', 2)
+    monkeypatch.setattr(linearity, 'GUESSED_CODE', 16)  # the stand-in's nominal die trims to the mid code
     log = []
     sessions = {}
 
@@ -212,6 +213,7 @@ def test_one_input_session_takes_every_input(monkeypatch):
     log = []
     monkeypatch.setattr(converterbench, 'ConverterSession', lambda directory, name, *rest: Quantizer(name, 0.0, log))
     monkeypatch.setattr(linearity, 'SESSIONS_AWAY', 1)
+    monkeypatch.setattr(linearity, 'GUESSED_CODE', 16)
     _, codes = linearity.run(LinearityCorner('fast', False), 0.15, lambda line: None)
     assert codes == IDEAL_CODES
     assert sorted(set(entry[0] for entry in log)) == ['inputs0', 'search']

@@ -494,7 +494,8 @@ def test_time_step_stop_on_every_trajectory_fails(fake, monkeypatch):
         with pytest.raises(spicerun.RunError, match='Timestep too small'):
             session.frame(0.0)
     assert len(made) == 1 + len(corebench.RETRY_TRANS)
-    assert [corebench.RETRY_TRANS[index] in fake.deck for index, fake in enumerate(made[1:])] == [True, True]
+    assert all(corebench.RETRY_TRANS[index] in fake.deck for index, fake in enumerate(made[1:]))
+    assert all(corebench.TRAN not in fake.deck for fake in made[1:])
 
 
 def test_other_run_errors_are_not_replayed(fake, monkeypatch):
@@ -521,3 +522,54 @@ def test_first_decisions_crossing_within_the_resolution(fake, monkeypatch, lean_
                 session.trip(-1e-3, 1e-3, 0.15e-3)
         else:
             assert session.trip(-1e-3, 1e-3, 0.15e-3) == (0.0, pytest.approx(0.0, abs=1e-12))
+
+
+# OFFSET BENCH READINGS
+import offset  # noqa: E402
+
+
+def test_settled_decisions_are_not_taken_twice(fake):
+    fake(offset_v=0.0)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        assert session.settled(0.3e-3) == 1
+        frames = len(session.frames)
+        assert session.settled(0.3e-3) == 1
+        assert len(session.frames) == frames
+        session.set(code=17)
+        session.settled(0.3e-3)
+        assert len(session.frames) == frames + 1
+
+
+def test_searched_bracket_from_the_found_code():
+    result = corebench.trim.TrimResult(18, 0.1, 0.7, [(16, -0.35, 1), (18, -0.35, 0), (18, 0.875, 1),
+                                                      (18, 0.26, 1), (18, -0.04, 0), (19, -0.35, 1)], False)
+    assert offset.searched_bracket(result) == (pytest.approx(-0.04e-3), pytest.approx(0.26e-3))
+    result.trials = [(18, -0.35, 0), (19, -0.35, 1)]
+    assert offset.searched_bracket(result) is None
+    result.trials = [(18, 0.3, 0), (18, 0.1, 1)]
+    assert offset.searched_bracket(result) is None
+
+
+@pytest.mark.parametrize('offset_v', [3.1e-3, -5.3e-3, 0.2e-3])
+def test_readings_after_the_search(fake, offset_v):
+    # A 0.8 mV step against the 0.7 mV that the bench assumes: the before bracket still holds it.
+    fake(offset_v=offset_v, first_extra_v=0.3e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        result = corebench.trim.search(session.trim_measure(), resolution_mv=offset.SEARCH_RESOLUTION_MV)
+        searched = len(session.frames)
+        before, after = offset.readings(session, result, offset.searched_bracket(result))
+    residual_v = offset_v + (result.code - 16) * 0.8e-3
+    assert before[0] == pytest.approx(-offset_v, abs=offset.BEFORE_RESOLUTION_V)
+    assert before[1] == pytest.approx(-offset_v - 0.3e-3, abs=offset.BEFORE_RESOLUTION_V)
+    (settled, first), (last,) = after
+    assert settled == pytest.approx(-residual_v, abs=offset.AFTER_RESOLUTION_V)
+    assert first == pytest.approx(-residual_v - 0.3e-3, abs=offset.AFTER_RESOLUTION_V)
+    assert last == pytest.approx(-residual_v, abs=offset.AFTER_RESOLUTION_V)
+    assert len(session.frames) - searched <= 20
+
+
+def test_settled_trip_reads_no_first_decision_alone(fake):
+    fake(offset_v=0.4e-3, first_extra_v=-1.0e-3)
+    with corebench.CoreSession('.', 'core', conditions(), 1.25, 16) as session:
+        assert session.settled_trip(-1.2e-3, 1.2e-3) == pytest.approx(-0.4e-3, abs=0.1e-3)
+        assert {len(frame.decisions) for frame in session.frames} == {3}

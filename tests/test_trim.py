@@ -110,6 +110,25 @@ def test_neighbour_check_moves_the_code():
     assert checked.code == 16
 
 
+def test_neighbour_check_moves_the_code_at_negative_polarity():
+    # The mirror image: residuals +1.0 mV at code 15 and -0.5 mV at code 16.
+    def measure(code, input_mv):
+        return [output_code(input_mv + offset_mv - correction_uneven(code))] * 3
+    offset_mv = -(1.0 - correction_uneven(15) - 1.0 - 1.0)
+    plain = trim.search(measure, step_mv=0.7, polarity=-1, neighbour=False)
+    checked = trim.search(measure, step_mv=0.7, polarity=-1)
+    assert plain.code == 15
+    assert checked.code == 16
+    assert abs(checked.residual_mv - (offset_mv - correction_uneven(16))) <= trim.RESOLUTION_MV
+
+
+def test_neighbour_left_alone_on_even_steps():
+    # A found code within half a step of zero is the better one, so its neighbour is not converted.
+    for offset_mv in (3.1, -3.1, 0.35):
+        result = trim.search(converter_stub(offset_mv, step_mv=0.8), step_mv=0.8)
+        assert {code for code, _, _ in result.trials[5:]} == {result.code}
+
+
 def test_decisions_with_memory():
     for offset_mv in (2.3, -2.3, 0.25):
         result = trim.search(memory_stub(offset_mv, 0.3, conversions=5))

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / 'benches'))
 import corebench  # noqa: E402
 import measure  # noqa: E402
+import trim_dac  # noqa: E402
 import trim_steps  # noqa: E402
 
 GENERATOR = ROOT / 'cells' / 'gen_trim_dac.py'
@@ -142,3 +143,29 @@ def test_binary_groups_of_equal_units():
     for bit in range(5):
         assert len([name for name in found if name.startswith('MU%d_' % bit)]) == 1 << bit
     assert 'MUH' in found
+
+
+# STEP RATIOS OF THE DAC BENCH
+def test_even_charges_give_unit_ratios():
+    assert trim_dac.step_ratios([3.0 * code for code in range(CODES)]) == pytest.approx([1.0] * (CODES - 1))
+
+
+def test_carry_ratio_and_both_directions():
+    charge = [float(code) + (0.5 if code >= 16 else 0.0) for code in range(CODES)]
+    ratios = trim_dac.step_ratios(charge)
+    assert ratios[15] == pytest.approx(1.5 / (31.5 / 31))
+    assert min(ratios) == pytest.approx(1.0 / (31.5 / 31))
+    assert trim_dac.step_ratios([-value for value in charge]) == pytest.approx(ratios)
+
+
+def test_swapped_unit_groups_give_a_negative_ratio():
+    # bits 3 and 4 steer each other's 8 and 16 units
+    units = [(code & 7) + (16 if code & 8 else 0) + (8 if code & 16 else 0) for code in range(CODES)]
+    ratios = trim_dac.step_ratios([float(value) for value in units])
+    assert ratios[7] > 1.5 and ratios[15] < 0
+
+
+@pytest.mark.parametrize('charge', [[1.0] * CODES, [float(code) for code in range(CODES - 1)]])
+def test_flat_or_short_charges_fail(charge):
+    with pytest.raises(measure.MeasureError):
+        trim_dac.step_ratios(charge)
