@@ -815,3 +815,64 @@ The figures stay within 1 ps, 0.1% and 0.01 mV of their values before, and the t
 settling times and every decision of the seven conversions are the same. The slow figures before
 come from the same deck run in ngspice directly. Repeated runs took 10 to 20% less CPU time as the
 machine's load fell.
+
+Bench time, third round
+-----------------------
+
+The whole CI run of the drawn comparator took 312 CPU minutes, 156 of them in the 60 offset runs,
+46 in the 15 ripple runs and 64 in linearity. Figures here are from ``signoff sim`` on samples 1 and
+2 (comparator and bias extracted, the rest schematic), with ``/usr/bin/time`` around it; other
+jobs kept 3 to 7 of the 8 cores busy.
+
+- A core deck costs 0.14 to 0.16 s of CPU a simulated ns alone. Eight copies at once took 1.2 to
+  1.4 times as long each (60 ns: 12.7 s alone, 15.5 to 17.3 s among eight), so a run at eight jobs
+  pays that on every bench. Device evaluation is 65% of the time (PSP103 and its pow and log
+  calls), and merging the trim DAC's 44 unit devices into multiplied ones saved 3%.
+- 53% of the time points lie at the 50 ps TMAX. With reltol 2e-3 a TMAX of 200 or 400 ps looked
+  twice as fast, but the transient had stopped on a time step too small at 53 and 118 ns.
+- ``reltol=2e-3`` (the default is 1e-3) gave the same trim codes and readings at tt and fast and
+  readings within one 0.15 mV step at slow, for 24% less CPU at tt. It stopped no session in six
+  samples, where an older core had met time-step stops with it; a stop now replays the session at
+  the default reltol, then at 90 ps and then at reltol 3e-4. ``reltol=3e-3`` and trap moved the
+  first decision after trim by 0.15 mV and saved no more.
+- The tester's neighbour check bisects only the found code's trip, over a step and a half, and
+  converts the neighbour once, at the opposite of that trip, where the trip lies beyond half a
+  step. The search took 9 trials instead of 13, and 8 with the shorter reach.
+- At tt the search runs at the corner's conditions, so its trials at the found code give the
+  settled bracket after trim. Before trim, the bracket lies 1.6 mV either side of where the found
+  code's trip and the step put the mid code's trip, and widens if it must. The MSB is decided on
+  the held input, so the first decision after park is read at 1.25 V only, and 1.5 V on settled
+  decisions, 1.2 mV either side of the 1.25 V trip.
+- A sample took 480 ns of simulation at tt instead of 730, and 625 instead of 865 at slow; the
+  readings moved by at most one resolution step (the 1.5 V settled trip by 0.05 mV, before trim by
+  one 0.8 mV step where its bracket moved).
+- The settled bisection inside a frame was tried again, on the production search's neighbour
+  trips, the 1.5 V reading and the ripple levels: the 1.5 V trip moved from 0.713 to 0.460 mV and
+  the ripple bench's clean trip by 0.15 mV, so its shift read 0.2 mV against 0.05 mV. It went back,
+  as in the second round.
+- In a session, a ``stop when`` issued right after the transient stopped at another one, with no
+  command between them, was passed over at tt, and the transient ran on to 750 ns. In the benches
+  only a frame's first period changes sources within the period, and it opens with the park
+  command, so the pattern does not occur.
+- The nominal die trims to code 18 at every corner, so linearity's input sessions convert at 18
+  from the start instead of the mid code, which they converted before and then again at 18.
+- The planted trim-bus fault cost three recovery runs (8 CPU minutes). A short bench now runs the
+  trim DAC alone at each corner (19 s for three) and judges every step against the mean step, and
+  its fault swaps the unit groups of bits 3 and 4, a slip in the schematic. The trim bus's order
+  into the core stays guarded by the recovery bench's mid-code trip (row trim_mid_code).
+- The converter benches come first in ``signoff/hipsar.toml``, so that their long single runs
+  end with the many short core runs.
+
+Extracted waveform generator
+----------------------------
+
+With all six drawn cells extracted (``signoff/hipsar_core.toml``), recovery reads 12 errors at
+every corner because decp and decn never rise. Replaying the tt run with the generator's nets saved
+shows why: clk and park reach the generator, but cl, rgn and strobe never move, and trk rises once
+and stays high. The delay chain's taps (dl1 to dl6) carry 57 to 63 fF each in the extracted
+netlist, and the shifters' nodes (prise, pfall, setb, resb, trwb, parkv, nparkv) 55 to 124 fF,
+where the starved 0.3 um inverters were sized for a few fF of local wiring. Their delays grow
+about tenfold, the chain no longer completes within a period, and 12 fF from clk to dl1 lifts dl1
+to 1.45 V, above vddd. The drawing routes every net of the cell on long spines; the chain and the
+shifters need local wiring, or taps sized for the wire they drive, before the generator can run
+extracted. Until then it stays schematic in ``signoff/hipsar.toml``.
