@@ -35,13 +35,16 @@ include layout/layout.mk
 
 # CHECKS
 # The unit tests run beside the sign-off, because the gate-level logic tests take minutes.
+# Eight ngspice runs at once took 1.2 to 1.4 times the CPU time of one alone, so the sign-off
+# runs at most six benches at once.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 test: all layout
 	@mkdir -p build
 	@python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
 	cat signoff/pending; \
 	status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory check-layout || status=1; \
 	wait $$tests || status=1; \

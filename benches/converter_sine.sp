@@ -27,6 +27,8 @@ xlogic clk rst_n decp decn sample up_p[6] up_p[5] up_p[4] up_p[3] up_p[2] up_p[1
 .save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 .tran 20p 822n
 .control
+* The logic's d_cosim instance makes ngspice cut trtol to 1; 7 gave the same 16 codes in 20% less time.
+set xtrtol=7
 * The start-up runs at reltol 1e-4, because at the default the first two codes, taken while the
 * bias and V_tr settle, read one LSB lower. The rest runs at the default, twice as fast.
 option reltol=1e-4

@@ -17,6 +17,9 @@ RELTOL = 1e-3
 VREFP = 0.59
 COMMON_MODE = 1.25
 OPTIONS = '.options method=gear rshunt=1e10'
+# The logic's d_cosim instance makes ngspice cut trtol to 1; 7 gave the sine deck's 16 codes in 20%
+# less time.
+XTRTOL = 7
 SESSION_TRAN = '.tran 20p 5u'
 SESSION_TIMEOUT = 1800
 INCLUDES = ['spice/hipsar_cdac.spice', 'spice/hipsar_core.spice', 'spice/hipsar.spice',
@@ -115,6 +118,8 @@ class ConverterSession:
 
     def _read(self):
         first = self.conversion == 0
+        if first:
+            self.session.ask(['set xtrtol=%d' % XTRTOL])
         if first and self.start_reltol != RELTOL:
             self.session.ask(['option reltol=%g' % self.start_reltol])
             self.session.run_to(START_TIGHT_NS, first=True)

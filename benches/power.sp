@@ -25,6 +25,8 @@ xlogic clk rst_n decp decn sample up_p[6] up_p[5] up_p[4] up_p[3] up_p[2] up_p[1
 .save i(vdda) i(vddd) i(vrefp_source) i(vrefn_source) v(vdda) v(vddd) v(vrefp_source) v(vrefn_source)
 .tran 20p 215n
 .control
+* as in the sine deck: trtol 7, not the 1 that d_cosim sets
+set xtrtol=7
 run
 meas tran current_vdda avg i(vdda) from=65n to=215n
 meas tran current_vddd avg i(vddd) from=65n to=215n

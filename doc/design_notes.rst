@@ -876,3 +876,15 @@ about tenfold, the chain no longer completes within a period, and 12 fF from clk
 to 1.45 V, above vddd. The drawing routes every net of the cell on long spines; the chain and the
 shifters need local wiring, or taps sized for the wire they drive, before the generator can run
 extracted. Until then it stays schematic in ``signoff/hipsar.toml``.
+
+Converter bench time, second round
+----------------------------------
+
+- The logic's d_cosim instance makes ngspice cut trtol to 1 for every analysis ("Reducing trtol to
+  1 for xspice 'A' devices"), which the deck's ``.options trtol`` does not override; the control
+  variable ``xtrtol`` does. With ``set xtrtol=7`` the sine deck at tt gave the same 16 codes and
+  0.468 LSB in 798 s of CPU against 880 to 986 s, on 21% fewer time points. A 50 or 100 ps step
+  with it cut the CPU to 546 and 458 s but moved one code from 123 to 124 (0.517 LSB), so the
+  converter decks keep their 20 ps step and take ``xtrtol=7``: the sine and power decks and the
+  linearity sessions.
+- ``reltol=2e-3`` after the sine deck's start-up gave the same codes and saved nothing (986 s).

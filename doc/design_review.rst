@@ -209,9 +209,13 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - The setup margin took the first crossing, and the trim-bus fault was caught as an offset.
      - serious
      - Last crossing with the loser below threshold; trip points at codes 0, 31 and 16, the last on
-       a staircase centred on the end codes' mean; the fault is caught by an own row on it.
-     - recovery; row trim_mid_code with the trim_bus_reversed fault
-     - fixed (trips_found 3 without the fault, 2 with it)
+       a staircase centred on the end codes' mean, which finds the mid-code trip only where the
+       trim bus enters the DAC in its own order (own row trim_mid_code). The planted trim fault
+       now swaps two unit groups inside the DAC and is caught by the short trim_dac bench.
+     - recovery (row trim_mid_code); trim_dac (rows trim_step_low and trim_step_high, fault
+       trim_units_swapped)
+     - fixed (trips_found 3; with the bus reversed it read 2 in an earlier run; the swapped units
+       read a step of -15 mean steps)
    * - RV8
      - The offset before trim was read on a staircase ending at 7.5 mV; unresolved levels counted
        as decisions.

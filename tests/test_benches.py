@@ -297,9 +297,9 @@ def test_session_reads_one_conversion_a_trial_after_the_first(converter_session)
     assert converter.convert(16, -0.4e-3) == 1
     assert converter.convert(24, -0.4e-3) == 2
     log = sessions[0].log
-    assert log[:4] == [('ask', ('option reltol=0.0001',), 0.0), ('run', 30.0), ('ask', ('option reltol=0.001',), 30.0),
-                       ('resume', 62.0)]
-    assert log[4] == ('resume', 112.0)
+    assert log[:5] == [('ask', ('set xtrtol=7',), 0.0), ('ask', ('option reltol=0.0001',), 0.0), ('run', 30.0),
+                       ('ask', ('option reltol=0.001',), 30.0), ('resume', 62.0)]
+    assert log[5] == ('resume', 112.0)
     # the new trim code is set right after the previous code is read, while the switches track
     trims = [entry for entry in log if entry[0].startswith('vtrim')]
     assert trims == [('vtrim4', 1.2, 112.0), ('vtrim3', 1.2, 112.0), ('vtrim2', 0.0, 112.0),
@@ -315,7 +315,7 @@ def test_session_at_the_default_start_reltol_sets_none(monkeypatch):
     converter = converterbench.ConverterSession('/tmp', 'inputs0', '* header', '* cells', 1.2, 0.35,
                                                 converterbench.RELTOL)
     assert converter.convert(16, 0.0) == 1
-    assert sessions[0].log == [('run', 62.0), ('resume', 112.0)]
+    assert sessions[0].log == [('ask', ('set xtrtol=7',), 0.0), ('run', 62.0), ('resume', 112.0)]
 
 
 def test_session_same_setting_alters_nothing(converter_session):
