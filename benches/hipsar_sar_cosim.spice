@@ -6,13 +6,14 @@
 * INPUT BUFFERS
 xin_rst_n rst_n_buffered rst_n vddd vss sg13g2_buf_1
 xin_decp decp_buffered decp vddd vss sg13g2_buf_1
+xin_decn decn_buffered decn vddd vss sg13g2_buf_1
 
 * BRIDGES AND LOGIC
 * Each bridge and the logic model carry their delay explicitly, because the
 * XSPICE default of 1 ns would take a fifth of the clock period. The deck sets
 * logic_delay for its corner, so that clk to a buffered output takes the SAR
 * logic timing budget of that corner (tt 0.35 ns, slow 0.6 ns, fast 0.25 ns).
-ainputs [%vd(clk vss) %vd(rst_n_buffered vss) %vd(decp_buffered vss) %vd(decn vss)]
+ainputs [%vd(clk vss) %vd(rst_n_buffered vss) %vd(decp_buffered vss) %vd(decn_buffered vss)]
 + [clk_d rst_n_d decp_d decn_d] hipsar_sar_threshold
 .model hipsar_sar_threshold adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 

@@ -19,7 +19,7 @@ PORTS = (
 # Boundary cells, the same as in benches/hipsar_sar_cosim.spice. The clock pins
 # hang on clk itself, because a root buffer would add 0.16 ns at slow to the
 # clk-to-DAC path.
-INPUT_BUFFERS = {"rst_n": "sg13g2_buf_1", "decp": "sg13g2_buf_1"}
+INPUT_BUFFERS = {"rst_n": "sg13g2_buf_1", "decp": "sg13g2_buf_1", "decn": "sg13g2_buf_1"}
 OUTPUT_DRIVE = "sg13g2_buf_2"
 OUTPUT_PLAIN = "sg13g2_buf_1"
 SUPPLIES = {"VDD": "vddd", "VSS": "vss"}

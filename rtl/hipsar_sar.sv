@@ -3,9 +3,7 @@ module hipsar_sar (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       decp,
-  /* verilator lint_off UNUSEDSIGNAL */
-  input  logic       decn,   // unused, decp carries the decision
-  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic       decn,
   output logic       sample,
   output logic [6:0] up_p,
   output logic [6:0] up_n,
@@ -41,68 +39,83 @@ module hipsar_sar (
   // DAC CONTROLS
   // These registers run on the free clock with an enable, because a clock gate
   // would add its delay to the clk-to-DAC path that the settling budget counts.
+  // A decision reaches each D pin through one kit mux2 alone, whose select is
+  // decoded from the sequencer, and up_p takes decn so that no inverter is added.
   for (genvar i = 0; i < 7; i++) begin : group
     logic select;
     logic raise_p;
     logic raise_n;
+    logic next_p;
+    logic next_n;
 
     assign select = period == 4'(8 - i);
     assign up_p[i] = raise_p;
     assign up_n[i] = raise_n;
 
+    hipsar_sar_decision_mux mux_p (
+      .select   (select),
+      .decision (decn),
+      .held     (raise_p && !last),
+      .next     (next_p)
+    );
+
+    hipsar_sar_decision_mux mux_n (
+      .select   (select),
+      .decision (decp),
+      .held     (raise_n && !last),
+      .next     (next_n)
+    );
+
     always_ff @(posedge clk or negedge rst_n)
       if (!rst_n) begin
         raise_p <= 1'b0;
         raise_n <= 1'b0;
-      end else if (last) begin
-        raise_p <= 1'b0;
-        raise_n <= 1'b0;
-      end else if (select) begin
-        raise_p <= !decp;
-        raise_n <= decp;
+      end else begin
+        raise_p <= next_p;
+        raise_n <= next_n;
       end
   end
 
   // OUTPUT REGISTER
-  // up_n holds b7 to b1 until the clearing edge, which also registers b0. The
-  // gate also opens during reset, so that a reset held from time zero without
-  // an edge still clears the register at the first clock edge.
-  logic output_clk;
+  // up_n holds b7 to b1 until the clearing edge, which also registers b0.
+  logic data_next_lsb;
 
-  hipsar_sar_clock_gate output_gate (
-    .clk       (clk),
-    .enable    (last || !rst_n),
-    .gated_clk (output_clk)
+  hipsar_sar_decision_mux mux_data (
+    .select   (last),
+    .decision (decp),
+    .held     (data[0]),
+    .next     (data_next_lsb)
   );
 
-  always_ff @(posedge output_clk or negedge rst_n)
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       data <= '0;
-    else
-      data <= {up_n, decp};
+    else begin
+      data[0] <= data_next_lsb;
+      if (last)
+        data[7:1] <= up_n;
+    end
 
 endmodule
 
-module hipsar_sar_clock_gate (
-  input  logic clk,
-  input  logic enable,
-  output logic gated_clk
+module hipsar_sar_decision_mux (
+  input  logic select,
+  input  logic decision,
+  input  logic held,
+  output logic next
 );
 
+  // Synthesis would fold the select into the gates around it, which puts more
+  // than one stage between the decision and the register.
 `ifdef SYNTHESIS
-  sg13g2_lgcp_1 cell (
-    .GCLK (gated_clk),
-    .CLK  (clk),
-    .GATE (enable)
+  sg13g2_mux2_1 cell (
+    .X  (next),
+    .A0 (held),
+    .A1 (decision),
+    .S  (select)
   );
 `else
-  logic enable_latched;
-
-  always_latch
-    if (!clk)
-      enable_latched = enable;
-
-  assign gated_clk = clk && enable_latched;
+  assign next = select ? decision : held;
 `endif
 
 endmodule
