@@ -28,13 +28,17 @@ module hipsar_sar (
       period <= period + 4'd1;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      sample <= 1'b1;
-      valid  <= 1'b0;
-    end else begin
-      sample <= last || period == '0;
-      valid  <= last;
-    end
+    if (!rst_n)
+      valid <= 1'b0;
+    else
+      valid <= last;
+
+  hipsar_sar_preset_register sample_register (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .d     (last || period == '0),
+    .q     (sample)
+  );
 
   // DAC CONTROLS
   // These registers run on the free clock with an enable, because a clock gate
@@ -116,6 +120,36 @@ module hipsar_sar_decision_mux (
   );
 `else
   assign next = select ? decision : held;
+`endif
+
+endmodule
+
+module hipsar_sar_preset_register (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic d,
+  output logic q
+);
+
+  // The kit has no flip-flop that resets to 1, and synthesis puts an inverter after a
+  // resetting one, inside the 0.6 ns clk-to-sample budget. The inverted output of
+  // dfrbp serves instead.
+`ifdef SYNTHESIS
+  logic q_unused;
+
+  sg13g2_dfrbp_1 cell (
+    .Q       (q_unused),
+    .Q_N     (q),
+    .CLK     (clk),
+    .D       (!d),
+    .RESET_B (rst_n)
+  );
+`else
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      q <= 1'b1;
+    else
+      q <= d;
 `endif
 
 endmodule
