@@ -876,3 +876,21 @@ about tenfold, the chain no longer completes within a period, and 12 fF from clk
 to 1.45 V, above vddd. The drawing routes every net of the cell on long spines; the chain and the
 shifters need local wiring, or taps sized for the wire they drive, before the generator can run
 extracted. Until then it stays schematic in ``signoff/hipsar.toml``.
+
+SAR logic and its flow
+----------------------
+
+- The first flow run missed setup at slow by 0.144 ns on clk to sample. The sample register
+  resets to 1, which synthesis builds from a resetting flip-flop with an inverter after it
+  (0.07 ns), and the tree of sg13g2_buf_4 took 0.31 ns in two levels. Sample now comes from the
+  inverted output of an sg13g2_dfrbp_1, and the tree uses sg13g2_buf_8 and sg13g2_buf_16
+  (0.23 ns). The worst path is now clk to up_n at slow, 0.58 ns against the 0.6 ns budget.
+- The constraints carry the 5% derates and no clock uncertainty, because the timing table's
+  0.6 ns already counts the whole clock tree at the slow library. The first run also had 50 ps of
+  uncertainty, which the budget does not include.
+- Icarus 13 reports unknown bits with ``$isunknown`` in some concatenations of known signals, so
+  the first logic bench counted every period as a failure and fed the comparator model an unknown
+  decision. The bench tests for unknowns with a reduction xor instead.
+- For one mux2 between a decision and its register, up_p takes decn and up_n takes decp, where
+  both came from decp through an inverter before. Should the core ever leave decp and decn equal
+  at an edge, a group now raises both sides or neither, instead of following decp alone.

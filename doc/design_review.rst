@@ -142,7 +142,7 @@ Review of the first converter and of the revised plan
 -----------------------------------------------------
 
 The first whole converter was simulated block by block at single corners (RV1 to RV13), and the
-revised plan was read against its own budgets (PR1 to PR4). Statuses name the run that gives them.
+revised plan was read against its own budgets (PR1 to PR5). Statuses name the run that gives them.
 "Schematic" figures come from ``signoff sim signoff/hipsar.toml BENCH --corner X --schematic``
 runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
 
@@ -223,16 +223,20 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - Three gates between decp and the D pin, and a 0.3 ns clock-to-output budget that no tree
        could meet.
      - serious
-     - Converter benches use the logic delay of their corner (tt 0.35, slow 0.6, fast 0.25 ns at
-       the pins); the RTL repair and the flow come with the logic's bench.
-     - tests/test_logic.py (cosimulation delay at each corner); linearity at slow
-     - cosimulation delays met (0.35, 0.60, 0.25 ns within 0.03 ns); RTL repair and flow not built
+     - One kit mux2 between decp or decn and each D pin; a 0.6 ns clock-to-output budget with the
+       tree; converter benches use the logic delay of their corner (tt 0.35, slow 0.6, fast
+       0.25 ns at the pins).
+     - flow setup slack (``signoff sim signoff/hipsar.toml flow``); tests/test_logic.py
+       (cosimulation delay at each corner); linearity at slow
+     - met: setup slack 0.017 ns at slow and 0.347 ns at fast; cosimulation delays met; linearity
+       at slow open
    * - RV10
      - A clock-gated data register with 0.03 ns of hold slack and !rst_n in the gate's enable.
      - serious
-     - An enable mux on the free clock.
-     - logic bench, reset test and flow hold slack
-     - not built
+     - An enable mux on the free clock; the bench drives rst_n from unknown to low at time zero.
+     - logic bench and reset test (``signoff sim signoff/hipsar.toml logic``); flow hold slack
+     - met: 0 failed checks and 0 unknown outputs on the RTL and the gate netlist; hold slack
+       0.211 ns at fast
    * - RV11
      - Parked outputs 20 to 50 mV apart when the switches opened.
      - minor
@@ -278,3 +282,10 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - The figure counts the row's scope through separate supply pins.
      - recovery.energy_pj
      - scope fixed; figure unmet (RV12)
+   * - PR5
+     - The stock flow buffers every port: clk to up_p 0.62 to 0.69 ns derated, decp to D 0.71 ns.
+     - serious
+     - Unbuffered ports (DONT_BUFFER_PORTS = 1), with the DAC switch's input as output load and
+       ff_level's output inverter as input driver.
+     - flow setup and hold slack (``signoff sim signoff/hipsar.toml flow``)
+     - met: setup 0.017 ns, hold 0.211 ns, worst of slow and fast; 0 route violations

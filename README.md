@@ -43,7 +43,10 @@ ripple rows the worst of 5.
 | converter_sine.max_error_lsb | <= 1.0 | comparator and bias extracted | 0.47 | | | met |
 | linearity.max_error_lsb | <= 1.0 | comparator and bias extracted | 0.84 | 0.57 | 0.69 | met |
 | power.total_mw | <= 0.8 | comparator and bias extracted | 0.849 | | | open |
-| model, logic bench and flow rows | | | | | | not built |
+| logic.failures, logic.unknown_outputs (once) | 0, 0 | RTL and gate netlist in Icarus | 0, 0 | | | met |
+| flow.route_violations (once) | 0 | OpenROAD flow | 0 | | | met |
+| flow.setup_slack_ns, flow.hold_slack_ns (once) | >= 0 | OpenROAD flow, routed | | 0.017, 0.343 | 0.347, 0.211 | met |
+| model rows | | | | | | not built |
 
 The comparator's latch keep-alive now stops while the core is parked, so the first decision after
 park starts like every other one, and with it the drawn comparator keeps recovery at every corner
