@@ -103,3 +103,18 @@ def test_route_violations(tmp_path):
     assert flow.route_violations(report) == 0
     with pytest.raises(flow.FlowError):
         flow.route_violations(tmp_path / "absent.rpt")
+
+
+def test_flow_fails_without_its_flow(tmp_path):
+    env = dict(os.environ, FLOW_HOME=str(tmp_path))
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "run.py"), "--work", str(tmp_path / "work")],
+                            env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "slack" not in result.stdout
+
+
+def test_flow_fails_on_a_layout_it_did_not_write(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "run.py"), "--work", str(tmp_path), "--reuse"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no 6_final.odb" in result.stderr
