@@ -25,9 +25,9 @@ SEARCH_SHARE = 3  # last inputs, converted by the search session where the corne
 # time at fast from 12.3 to 8.4 minutes, but three sessions at once took 6 CPU minutes more.
 SESSIONS_AWAY = 1
 
-# Input sessions start at the default reltol. Their first conversion, taken while the bias and
-# V_tr settle, is not read, and the search session keeps the tight start-up for its decisions.
-INPUTS_START_RELTOL = converterbench.RELTOL
+# Input sessions start at the tight reltol as the search does: their first read conversion, at the
+# guessed code, came out one LSB high at slow after a start at the default.
+INPUTS_START_RELTOL = converterbench.START_RELTOL
 
 
 def split_inputs(inputs, shared, search_share=SEARCH_SHARE, sessions_away=SESSIONS_AWAY):
