@@ -853,7 +853,7 @@ proc wavegen {} {
     size hvp13   sg13_hv_pmos w 1.3 l 0.45   ;# outer shifter loads, XML4P*
     size hvp26   sg13_hv_pmos w 2.6 l 0.45   ;# XMR1: two, 5.2 um
     size hvp2    sg13_hv_pmos w 2 l 0.45     ;# XMV2P, XMF1, XMH1, XMH2, XMS1, XMV5P, XMR3
-    size hvp4    sg13_hv_pmos w 4 l 0.45     ;# XMV1P, XMF5, XMT1, XMT2, XMV7P, XMC7, XMC8; XMT5, XMT6 as four
+    size hvp4    sg13_hv_pmos w 4 l 0.45     ;# XMV1P, XMF5, XMT1, XMT2, XMV7P, XMC7, XMC8; XMT5, XMT6 as three
     size degen   rppd w 4 l 2 bar 0          ;# XRR1
     size level   cap_cmim w 23 l 23          ;# XCR1, XCR2
 
@@ -912,7 +912,7 @@ proc wavegen {} {
     lappend hvp {hvp4 setp setb vdda} {hvp2 resp resb vdda} {hvp2 trkf setb vdda} {hvp4 rgnf resb vdda} \
         {keepp rgnf trkf vdda} {keepp trkf rgnf vdda} {hvp4 tu setb vdda} {hvp4 trk parkv tu} \
         {hvp2 hu rgnf vdda} {hvp2 trk parkv hu} {hvp1 hr trkf vdda} {hvp1 rgn parkv hr}
-    foreach i {1 2 3 4} {
+    foreach i {1 2 3} {
         lappend hvp {hvp4 ru parkv vdda} {hvp4 rgn resb ru}
     }
     lappend hvp {hvp2 sd rgn vdda} {hvp4 strobe sd vdda} {hvp2 pg rgnf vdda} {hvp1 ag trwb vdda} \
