@@ -838,7 +838,7 @@ proc wavegen {} {
     size lvp1    sg13_lv_pmos w 1 l 0.13     ;# XMI1P, XMN1P*, XML*IP
     size lvp2    sg13_lv_pmos w 2 l 0.13     ;# XMN2P*
     size starve  sg13_hv_nmos w 2 l 1        ;# XMD*S: two each, 4 um
-    size sink    sg13_hv_nmos w 4 l 1        ;# XMS3: six, 24 um; XMR2: three, 12 um
+    size sink    sg13_hv_nmos w 4 l 1        ;# XMS3: six, 24 um; XMR2: four, 16 um
     size rep     sg13_hv_nmos w 2.5 l 1      ;# XMR4: two, 5 um
     size keepn   sg13_hv_nmos w 0.3 l 1      ;# XMK1N, XMK2N
     size holdn   sg13_hv_nmos w 0.3 l 2      ;# XMH3, XMH6
@@ -851,7 +851,7 @@ proc wavegen {} {
     size hvp1    sg13_hv_pmos w 1 l 0.45     ;# XMH4, XMH5, XMV6P, XMV8P, XMV9P
     size hvp05   sg13_hv_pmos w 0.5 l 0.45   ;# XML1PA, XML2PA, XML3PB: inner shifter loads
     size hvp13   sg13_hv_pmos w 1.3 l 0.45   ;# outer shifter loads, XML4P*
-    size hvp26   sg13_hv_pmos w 2.6 l 0.45   ;# XMR1: two, 5.2 um
+    size hvp31   sg13_hv_pmos w 3.1 l 0.45   ;# XMR1: two, 6.2 um
     size hvp2    sg13_hv_pmos w 2 l 0.45     ;# XMV2P, XMF1, XMH1, XMH2, XMS1, XMV5P, XMR3
     size hvp4    sg13_hv_pmos w 4 l 0.45     ;# XMV1P, XMF5, XMT1, XMT2, XMV7P, XMC7, XMC8; XMT5, XMT6 as three
     size degen   rppd w 4 l 2 bar 0          ;# XRR1
@@ -906,7 +906,7 @@ proc wavegen {} {
     foreach i {1 2 3 4 5 6} {
         lappend phases {sink sn nbias vss}
     }
-    foreach i {1 2 3} {
+    foreach i {1 2 3 4} {
         lappend phases {sink vtr nbias vss}
     }
     lappend hvp {hvp4 setp setb vdda} {hvp2 resp resb vdda} {hvp2 trkf setb vdda} {hvp4 rgnf resb vdda} \
@@ -916,7 +916,7 @@ proc wavegen {} {
         lappend hvp {hvp4 ru parkv vdda} {hvp4 rgn resb ru}
     }
     lappend hvp {hvp2 sd rgn vdda} {hvp4 strobe sd vdda} {hvp2 pg rgnf vdda} {hvp1 ag trwb vdda} \
-        {hvp1 pgb pg vdda} {hvp1 dump nparkv vdda} {hvp26 vtrd vtr vdda} {hvp26 vtrd vtr vdda} \
+        {hvp1 pgb pg vdda} {hvp1 dump nparkv vdda} {hvp31 vtrd vtr vdda} {hvp31 vtrd vtr vdda} \
         {hvp2 vreg vreg vdda}
 
     set rows [list [list n vss $lvn] [list p vddd $lvp] [list n vss $starved] [list n vss $phases] \
