@@ -815,3 +815,176 @@ The figures stay within 1 ps, 0.1% and 0.01 mV of their values before, and the t
 settling times and every decision of the seven conversions are the same. The slow figures before
 come from the same deck run in ngspice directly. Repeated runs took 10 to 20% less CPU time as the
 machine's load fell.
+
+Power
+-----
+
+With the comparator at a 48 uA tail and 6 um loads, the power deck read 0.849 mW at tt (analog
+646 uW, logic 199 uW, references 3.6 uW) against the 0.8 mW limit. We aim for 0.78 mW, to leave
+room for mismatch.
+
+Where the current goes
+~~~~~~~~~~~~~~~~~~~~~~
+
+We ran a copy of the power deck at tt with a 0 V source in series with each block's supply pins,
+and one on each device of the waveform generator, averaged over the deck's three conversions
+(65 to 215 ns). The shares add up to the deck's own figures.
+
+.. list-table:: Converter power at tt by block, before the changes below
+   :header-rows: 1
+
+   * - block
+     - supply
+     - current (uA)
+     - power (uW)
+   * - waveform generator
+     - vdda
+     - 247.6
+     - 445.7
+   * - of which the four clock shifters
+     - vdda
+     - 111.5
+     - 200.7
+   * - of which the phase logic and drivers
+     - vdda
+     - 80.4
+     - 144.7
+   * - of which the V_tr replica
+     - vdda
+     - 38.5
+     - 69.3
+   * - of which the strobe delay and the V_reg replica
+     - vdda
+     - 17.1
+     - 30.9
+   * - comparator
+     - vdda
+     - 43.5
+     - 78.2
+   * - DAC switches
+     - vdda
+     - 20.6
+     - 37.2
+   * - trim DAC
+     - vdda
+     - 11.8
+     - 21.2
+   * - sampling switches
+     - vdda
+     - 11.5
+     - 20.8
+   * - ibias pin
+     - vdda
+     - 10.0
+     - 18.0
+   * - ff_sense and ff_level
+     - vdda
+     - 12.1
+     - 21.7
+   * - bias
+     - vdda
+     - 2.0
+     - 3.7
+   * - SAR logic
+     - vddd
+     - 130.9
+     - 157.0
+   * - waveform generator (delay line, pulse gates, shifter inputs)
+     - vddd
+     - 20.3
+     - 24.3
+   * - DAC switches, ff_level and sampling switches
+     - vddd
+     - 14.9
+     - 17.9
+
+- The waveform generator took 446 uW of vdda, three times its 150 uW budget, and most of it is
+  charge into hv gates and cascode drains at the full 1.8 V swing: resb alone carries about
+  90 fF and draws 33 uA through its 1.3 um pull-up.
+- The inner node of each pulse shifter (prv, pfv, trwv) drives one gate, yet drew 6 to 18 uA.
+  At the end of a pulse the loaded output rises through a 1.3 um pMOS for 1 to 2 ns, and all that
+  time the inner node's 1.3 um pMOS stays fully on against the pull-down.
+- The V_tr replica drew its own 24 uA plus about 14 uA of cl's charge.
+- The ru node between the rgn pull-up and the park device, 16 um of drain and source, was
+  charged and emptied every period, since the park device sat beside rgn.
+
+The attempts below were sized on a core deck (the core alone with the converter's park pattern,
+100 ns, the supply into the comparator, waveform generator and trim DAC, 302 uA at tt before),
+then checked with the recovery bench and the power deck.
+
+- Inner shifter loads of 0.5 um instead of 1.3 um and inner cascodes of 4 um instead of 12 um:
+  280 uA on the core deck. The pulses end earlier, so track starts at 1.21 ns at slow instead of
+  1.25 ns, and the other edges stay within 5 ps.
+- A 12 uA V_tr replica in place of 24 uA saves 12 uA. Halving the pMOS with it lowered V_tr by
+  52 mV, because cl's charge is then half the replica's current. A 5.2 um pMOS keeps V_tr within
+  6 mV (0.826 against 0.832 V at tt, 0.657 against 0.653 V at slow). The rppd drop is a few mV
+  and changed V_tr by less than 1 mV, so it stays as drawn.
+- With the 12 uA replica the V_tr step across park in the recovery bench grew from 0.36 to
+  1.17 mV at tt and from 0.79 to 1.90 mV at slow, since cl loads V_tr differently while parked and
+  a weaker replica moves further. On the core deck the step at slow follows the replica current:
+  0.36 mV with 24 uA, 0.84 mV with 16 uA and 1.29 mV with 12 uA. We took 16 uA with a 6.2 um pMOS
+  (V_tr 4 mV above the 24 uA replica's at tt, within 8 mV at slow), which costs 4 uA back.
+- Park on top of the rgn pull-up, so that ru stays at vdda outside park: about 258 uA with both
+  devices still 16 um. rgn then rose 64 ps earlier at slow while trk fell at the same time, 185 ps
+  before it instead of 135 ps, which most likely let the trim current into regeneration for
+  longer. The code-0 trip left the recovery staircase, and recovery at slow gave 8 errors with one
+  trip point found; the same with the 24 uA replica, so the replica was not the cause. With 12 um
+  devices rgn rises 0.29 ns after resb at slow, the overlap is 145 ps, and recovery passes (255 uA
+  at tt).
+- The same order on the trk pull-up saved 3 uA more but made trk rise 80 ps later at slow, so it
+  was not kept.
+
+Results
+~~~~~~~
+
+The power deck now reads 0.771 mW at tt (``signoff sim signoff/hipsar.toml power --corner tt``:
+analog 568.3 uW, logic 199.2 uW, references 3.6 uW), against 0.849 mW before and 0.764 mW with
+the 12 uA replica. On the core deck the supply into the comparator, waveform generator and trim
+DAC fell from 302 to 259 uA at tt: the shifters from 111.7 to 85.0 uA, the phase logic from 80.7
+to 72.2 uA (the rgn pull-up from 21.4 to 13.5 uA) and the V_tr replica from 38.5 to 30.4 uA.
+
+.. list-table:: Recovery, comparator and bias extracted (before, after)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - errors, trips_found
+     - 0 3, 0 3
+     - 0 3, 0 3
+     - 0 3, 0 3
+   * - setup_margin_ps
+     - 903.6, 927.6
+     - 534.8, 569.8
+     - 967.6, 1035.1
+   * - vce_max_v
+     - 0.869, 0.869
+     - 0.923, 0.923
+     - 0.815, 0.814
+   * - energy_pj
+     - 2.94, 2.55
+     - 2.46, 2.12
+     - 3.51, 3.03
+   * - trip0, trip16, trip31 (mV)
+     - 12 2 -8, 12 2 -8
+     - 16 2 -12, 16 2 -12
+     - 12 2 -8, 12 2 -8
+   * - vtr_settle_ns
+     - 30, 40
+     - 50, 50
+     - 20, 35
+   * - vtr_park_step_mv
+     - 0.36, 0.81
+     - 0.79, 1.48
+     - 0.34, 0.74
+
+- The slow margin now meets the 550 ps that the logic's input constraint assumes: decp comes
+  35 ps earlier there.
+- The V_tr step across park is still about twice what it was. It is no row, and the offset bench
+  on two samples did not move (below), but the first decision after park at slow and fast is still
+  to be read on 20 samples.
+- The offset bench on two samples at tt (``--samples 2``) reads the same before and after: trim
+  code 18 on both, 0.825 and 0.713 mV after trim. At slow, with the 12 uA replica, the two samples
+  read 0.525 mV on both against 0.525 and 0.412 mV before, one step of the bench's resolution on
+  the second sample.
