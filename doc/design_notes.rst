@@ -981,10 +981,10 @@ to 72.2 uA (the rgn pull-up from 21.4 to 13.5 uA) and the V_tr replica from 38.5
 
 - The slow margin now meets the 550 ps that the logic's input constraint assumes: decp comes
   35 ps earlier there.
-- The V_tr step across park is still about twice what it was. It is no row, and the offset bench
-  on two samples did not move (below), but the first decision after park at slow and fast is still
-  to be read on 20 samples.
+- The V_tr step across park is still about twice what it was. It is no row, but the first
+  decision after park at slow and fast is still to be read on 20 samples.
 - The offset bench on two samples at tt (``--samples 2``) reads the same before and after: trim
-  code 18 on both, 0.825 and 0.713 mV after trim. At slow, with the 12 uA replica, the two samples
-  read 0.525 mV on both against 0.525 and 0.412 mV before, one step of the bench's resolution on
-  the second sample.
+  code 18 on both, 0.825 and 0.713 mV after trim. At slow the two samples read 0.525 mV on both,
+  with the 12 uA and with the 16 uA replica, against 0.525 and 0.412 mV before: on the second
+  sample the settled and the first decisions at 1.25 V moved by 0.15 mV, one step of the bench's
+  resolution.
