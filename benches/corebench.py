@@ -220,7 +220,7 @@ class CoreSession:
     def _start(self, directory, name, text):
         session = spicerun.Session(directory, name, text)
         try:
-            session.ask(['stop when time = %gn' % (self.edge_ns(0) + STEP_NS), 'run'])
+            session.ask(['stop when time > %gn' % (self.edge_ns(0) + STEP_NS), 'run'])
         except spicerun.RunError:
             session.close()
             raise
@@ -252,14 +252,17 @@ class CoreSession:
         return ['alter vinp dc = %.7f' % (self.common_mode + input_v / 2),
                 'alter vinn dc = %.7f' % (self.common_mode - input_v / 2)]
 
+    # A stop on time = t was passed over now and then at reltol 2e-3, and the transient ran on to the
+    # session's time-out. A stop on time > t holds at the first time point after t, and the stops
+    # before it are deleted, since they would hold again at once.
     def _period(self, commands, changes=(), read=False):
         """Runs the period from the next edge with the commands at its start and the changes CHANGE_NS
         into it; returns decp at its end where read. The transient stops STEP_NS after every edge."""
         start = self.edge_ns(self.next)
         asked = list(commands)
         if changes:
-            asked += ['stop when time = %gn' % (start + CHANGE_NS), 'resume'] + list(changes)
-        asked += ['stop when time = %gn' % (start + PERIOD_NS + STEP_NS), 'resume']
+            asked += ['delete all', 'stop when time > %gn' % (start + CHANGE_NS), 'resume'] + list(changes)
+        asked += ['delete all', 'stop when time > %gn' % (start + PERIOD_NS + STEP_NS), 'resume']
         if read:
             asked.append('meas tran decision find v(decp) at=%gn' % (start + PERIOD_NS - READ_NS))
         figures = self._ask(asked)

@@ -214,7 +214,7 @@ class Session:
         """Runs the transient on to stop_ns; the first call starts it."""
         if stop_ns <= self.now_ns:
             raise RunError('%s: stop at %.3f ns is not after %.3f ns' % (self.name, stop_ns, self.now_ns))
-        lines = self.ask(['stop when time = %.4fn' % stop_ns, 'run' if first else 'resume'])
+        lines = self.ask(['delete all', 'stop when time > %.4fn' % stop_ns, 'run' if first else 'resume'])
         if not any('condition met' in line for line in lines):
             raise RunError('%s did not stop at %.3f ns' % (self.name, stop_ns))
         self.now_ns = stop_ns

@@ -850,18 +850,22 @@ jobs kept 3 to 7 of the 8 cores busy.
   trips, the 1.5 V reading and the ripple levels: the 1.5 V trip moved from 0.713 to 0.460 mV and
   the ripple bench's clean trip by 0.15 mV, so its shift read 0.2 mV against 0.05 mV. It went back,
   as in the second round.
-- In a session, a ``stop when`` issued right after the transient stopped at another one, with no
-  command between them, was passed over at tt, and the transient ran on to 750 ns. In the benches
-  only a frame's first period changes sources within the period, and it opens with the park
-  command, so the pattern does not occur.
+- In a session at reltol 2e-3, a ``stop when time = t`` was now and then passed over, and the
+  transient ran on until the session's time-out: once at tt (to 750 ns) and once on fast sample 15
+  of the whole CI run (to 4 us, "no answer from ngspice in 600 s"). The core and converter
+  sessions now stop on ``time > t``, at the first time point past t, and delete the stops before
+  each new one, since a stop on ``>`` would hold again at once. Twelve frames gave the same
+  periods and stops as before.
 - The nominal die trims to code 18 at every corner, so linearity's input sessions convert at 18
   from the start instead of the mid code, which they converted before and then again at 18.
 - The planted trim-bus fault cost three recovery runs (8 CPU minutes). A short bench now runs the
   trim DAC alone at each corner (19 s for three) and judges every step against the mean step, and
   its fault swaps the unit groups of bits 3 and 4, a slip in the schematic. The trim bus's order
   into the core stays guarded by the recovery bench's mid-code trip (row trim_mid_code).
-- The converter benches come first in ``signoff/hipsar.toml``, so that their long single runs
-  end with the many short core runs.
+- Listing the converter benches first in ``signoff/hipsar.toml`` did not change the order of the
+  runs: the sign-off starts them in the order of the locked rows that name them (recovery, offset
+  and ripple before converter_sine, linearity and power), so the long converter runs still start
+  last.
 
 Extracted waveform generator
 ----------------------------

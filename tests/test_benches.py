@@ -386,7 +386,7 @@ def test_ngspice_session_alters_and_reads_the_last_values(tmp_path):
         session.alter('vin', 1.0)
         session.run_to(20)
         out, source, now = session.last_values(['v(out)', 'v(in)', 'time'])
-    assert now == pytest.approx(20e-9, rel=1e-6)
+    assert 20e-9 <= now <= 20.1e-9  # the first time point past the stop
     assert source == pytest.approx(1.0)
     assert out == pytest.approx(1 - 2.718281828 ** -1, abs=0.01)
 

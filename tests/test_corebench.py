@@ -262,7 +262,7 @@ def test_session_trip_reads_the_offset(fake):
         settled, first = session.trip(-2e-3, 2e-3)
     assert settled == pytest.approx(-0.7e-3, abs=0.1e-3)
     assert first == pytest.approx(-0.2e-3, abs=0.1e-3)
-    assert made[0].commands[:2] == ['stop when time = %gn' % (corebench.START_NS + corebench.STEP_NS), 'run']
+    assert made[0].commands[:2] == ['stop when time > %gn' % (corebench.START_NS + corebench.STEP_NS), 'run']
 
 
 @pytest.mark.parametrize('first_extra_v, memory_v', [(0.0, 0.15e-3), (-1.4e-3, 0.0), (1.0e-3, 0.0)])
@@ -371,12 +371,12 @@ def test_park_lasts_two_periods_and_the_first_input_comes_inside_it(fake):
         start = session.next_edge_ns()
         session.frame(1e-3)
     commands = made[0].commands
-    high = commands.index('alter vpark dc = 1.2', commands.index('stop when time = %gn' % (start + corebench.STEP_NS)))
+    high = commands.index('alter vpark dc = 1.2', commands.index('stop when time > %gn' % (start + corebench.STEP_NS)))
     low = commands.index('alter vpark dc = 0', high)
     stops = [command for command in commands[high:low] if command.startswith('stop')]
-    assert stops == ['stop when time = %gn' % (start + corebench.CHANGE_NS),
-                     'stop when time = %gn' % (start + 5 + corebench.STEP_NS),
-                     'stop when time = %gn' % (start + 10 + corebench.STEP_NS)]
+    assert stops == ['stop when time > %gn' % (start + corebench.CHANGE_NS),
+                     'stop when time > %gn' % (start + 5 + corebench.STEP_NS),
+                     'stop when time > %gn' % (start + 10 + corebench.STEP_NS)]
     assert commands.index('alter vinp dc = %.7f' % (1.25 + 0.5e-3)) == commands.index(stops[0]) + 2
 
 
