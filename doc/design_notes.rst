@@ -1032,7 +1032,7 @@ then checked with the recovery bench and the power deck.
 Results
 ~~~~~~~
 
-The power deck now reads 0.771 mW at tt (``signoff sim signoff/hipsar.toml power --corner tt``:
+With these changes the power deck read 0.771 mW at tt (``signoff sim signoff/hipsar.toml power --corner tt``:
 analog 568.3 uW, logic 199.2 uW, references 3.6 uW), against 0.849 mW before and 0.764 mW with
 the 12 uA replica. On the core deck the supply into the comparator, waveform generator and trim
 DAC fell from 302 to 259 uA at tt: the shifters from 111.7 to 85.0 uA, the phase logic from 80.7
@@ -1074,7 +1074,7 @@ to 72.2 uA (the rgn pull-up from 21.4 to 13.5 uA) and the V_tr replica from 38.5
      - 0.79, 1.48
      - 0.34, 0.74
 
-- The slow margin now meets the 550 ps that the logic's input constraint assumes: decp comes
+- The slow margin then met the 550 ps that the logic's input constraint assumes: decp comes
   35 ps earlier there.
 - The V_tr step across park is still about twice what it was. It is no row, but the first
   decision after park at slow and fast is still to be read on 20 samples.
@@ -1083,3 +1083,11 @@ to 72.2 uA (the rgn pull-up from 21.4 to 13.5 uA) and the V_tr replica from 38.5
   with the 12 uA and with the 16 uA replica, against 0.525 and 0.412 mV before: on the second
   sample the settled and the first decisions at 1.25 V moved by 0.15 mV, one step of the bench's
   resolution.
+
+- The whole CI run with these changes (commit 2f1de0e) read 1.14 LSB on the sine bench at tt
+  against 0.468 before (limit 1.0): its first code, taken while V_tr still settles, came out one
+  LSB high (235 for 234). The same deck on the commit before the change read 0.468 LSB, and with
+  the change but without xtrtol 1.14 LSB, so the slower settling of the 16 uA replica (40 ns
+  against 30 ns at tt) is the cause. The waveform generator went back to its previous sizes, and
+  the converter to 0.849 mW; the replica needs its current back, or the savings must come from the
+  shifters alone.

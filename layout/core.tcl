@@ -838,7 +838,7 @@ proc wavegen {} {
     size lvp1    sg13_lv_pmos w 1 l 0.13     ;# XMI1P, XMN1P*, XML*IP
     size lvp2    sg13_lv_pmos w 2 l 0.13     ;# XMN2P*
     size starve  sg13_hv_nmos w 2 l 1        ;# XMD*S: two each, 4 um
-    size sink    sg13_hv_nmos w 4 l 1        ;# XMS3: six, 24 um; XMR2: four, 16 um
+    size sink    sg13_hv_nmos w 4 l 1        ;# XMS3, XMR2: six each, 24 um
     size rep     sg13_hv_nmos w 2.5 l 1      ;# XMR4: two, 5 um
     size keepn   sg13_hv_nmos w 0.3 l 1      ;# XMK1N, XMK2N
     size holdn   sg13_hv_nmos w 0.3 l 2      ;# XMH3, XMH6
@@ -849,11 +849,9 @@ proc wavegen {} {
     size hvn4    sg13_hv_nmos w 4 l 0.45     ;# XMC10, XMC5, XMC6, shifter cascodes in 4 um fingers
     size keepp   sg13_hv_pmos w 0.3 l 1      ;# XMK1P, XMK2P
     size hvp1    sg13_hv_pmos w 1 l 0.45     ;# XMH4, XMH5, XMV6P, XMV8P, XMV9P
-    size hvp05   sg13_hv_pmos w 0.5 l 0.45   ;# XML1PA, XML2PA, XML3PB: inner shifter loads
-    size hvp13   sg13_hv_pmos w 1.3 l 0.45   ;# outer shifter loads, XML4P*
-    size hvp31   sg13_hv_pmos w 3.1 l 0.45   ;# XMR1: two, 6.2 um
+    size hvp13   sg13_hv_pmos w 1.3 l 0.45   ;# shifter loads
     size hvp2    sg13_hv_pmos w 2 l 0.45     ;# XMV2P, XMF1, XMH1, XMH2, XMS1, XMV5P, XMR3
-    size hvp4    sg13_hv_pmos w 4 l 0.45     ;# XMV1P, XMF5, XMT1, XMT2, XMV7P, XMC7, XMC8; XMT5, XMT6 as three
+    size hvp4    sg13_hv_pmos w 4 l 0.45     ;# XMV1P, XMF5, XMT1, XMT2, XMV7P, XMC7, XMC8; XMT5, XMT6 as four, XMR1 as two
     size degen   rppd w 4 l 2 bar 0          ;# XRR1
     size level   cap_cmim w 23 l 23          ;# XCR1, XCR2
 
@@ -871,12 +869,12 @@ proc wavegen {} {
     lappend lvp {lvp1 clkb clk vddd} {lvp1 N1_x clkb vddd} {lvp1 prise dl4 N1_x} \
         {lvp2 N2_x clk vddd} {lvp2 pfall dl5 N2_x} {lvp05 trwn dl6 vddd}
 
-    # shifter k: input, out a, out b, cascode fingers of a and b, pull-down of b, loads of a and b
+    # shifter k: input, out a, out b, cascode fingers of a and b, pull-down of b
     set shifters {
-        1 {prise prv setb 1 3 {lvn3} hvp05 hvp13}
-        2 {pfall pfv resb 1 5 {lvn25 lvn25} hvp05 hvp13}
-        3 {trwn trwb trwv 3 1 {lvn3} hvp13 hvp05}
-        4 {park parkv nparkv 3 2 {lvn2} hvp13 hvp13}
+        1 {prise prv setb 3 3 {lvn3}}
+        2 {pfall pfv resb 3 5 {lvn25 lvn25}}
+        3 {trwn trwb trwv 3 3 {lvn3}}
+        4 {park parkv nparkv 3 2 {lvn2}}
     }
     set starved {}
     foreach stage {1 2 3 4 5 6} {
@@ -884,13 +882,13 @@ proc wavegen {} {
     }
     set hvp {}
     foreach {k spec} $shifters {
-        lassign $spec in a b fingers_a fingers_b pulldown load_a load_b
+        lassign $spec in a b fingers_a fingers_b pulldown
         lappend lvn [list lvn05 L${k}_inb $in vss] [list lvn3 L${k}_na L${k}_inb vss]
         foreach key $pulldown {lappend lvn [list $key L${k}_nb $in vss]}
         lappend lvp [list lvp1 L${k}_inb $in vddd]
         for {set i 0} {$i < $fingers_a} {incr i} {lappend starved [list hvn4 $a vddd L${k}_na]}
         for {set i 0} {$i < $fingers_b} {incr i} {lappend starved [list hvn4 $b vddd L${k}_nb]}
-        lappend hvp [list $load_b $b $a vdda] [list $load_a $a $b vdda]
+        lappend hvp [list hvp13 $b $a vdda] [list hvp13 $a $b vdda]
     }
 
     set phases {
@@ -906,17 +904,17 @@ proc wavegen {} {
     foreach i {1 2 3 4 5 6} {
         lappend phases {sink sn nbias vss}
     }
-    foreach i {1 2 3 4} {
+    foreach i {1 2 3 4 5 6} {
         lappend phases {sink vtr nbias vss}
     }
     lappend hvp {hvp4 setp setb vdda} {hvp2 resp resb vdda} {hvp2 trkf setb vdda} {hvp4 rgnf resb vdda} \
         {keepp rgnf trkf vdda} {keepp trkf rgnf vdda} {hvp4 tu setb vdda} {hvp4 trk parkv tu} \
         {hvp2 hu rgnf vdda} {hvp2 trk parkv hu} {hvp1 hr trkf vdda} {hvp1 rgn parkv hr}
-    foreach i {1 2 3} {
-        lappend hvp {hvp4 ru parkv vdda} {hvp4 rgn resb ru}
+    foreach i {1 2 3 4} {
+        lappend hvp {hvp4 ru resb vdda} {hvp4 rgn parkv ru}
     }
     lappend hvp {hvp2 sd rgn vdda} {hvp4 strobe sd vdda} {hvp2 pg rgnf vdda} {hvp1 ag trwb vdda} \
-        {hvp1 pgb pg vdda} {hvp1 dump nparkv vdda} {hvp31 vtrd vtr vdda} {hvp31 vtrd vtr vdda} \
+        {hvp1 pgb pg vdda} {hvp1 dump nparkv vdda} {hvp4 vtrd vtr vdda} {hvp4 vtrd vtr vdda} \
         {hvp2 vreg vreg vdda}
 
     set rows [list [list n vss $lvn] [list p vddd $lvp] [list n vss $starved] [list n vss $phases] \
