@@ -188,14 +188,16 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
        the search takes a majority of settled decisions and checks the neighbouring code.
      - ``make trim-steps`` (20 samples at tt); tests/test_trim.py
      - open: steps 0.555 to 1.04 mV on the 18 samples that ran (limit 0.5 to 0.9 mV), two samples
-       stopped on an ngspice time-step failure; nominal die 0.673 to 0.755 mV
+       stopped on an ngspice time-step failure; on the nominal die every step lies within 0.94 to
+       1.09 of the mean at tt, slow and fast (trim_dac bench, rows trim_step_low and
+       trim_step_high, CI run)
    * - RV5
      - The offset moved by up to 1.25 mV between 1.25 and 1.5 V common mode.
      - serious
      - The offset bench reads the trimmed offset at both common modes and reports the larger.
      - offset
-     - open: in the CI run the trimmed offset is met at tt (1.35 mV) and misses at slow and fast
-       (2.84 and 3.37 mV), on the temperature drift from the trim conditions and the first
+     - open: in the CI run the trimmed offset is met at tt (1.30 mV) and misses at slow and fast
+       (2.84 and 3.38 mV), on the temperature drift from the trim conditions and the first
        decision after park at 85 C; the common-mode line of 0.25 mV is not met on every sample
        (settled offsets up to 1.2, 1.2 and 1.65 mV apart between 1.25 and 1.5 V at tt, slow
        and fast)
@@ -259,14 +261,16 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - serious
      - Icarus logic checks, one ngspice session a search, shorter decks.
      - CI wall and CPU minutes in the README
-     - open: 49 minutes and 312 CPU minutes in the last whole CI run (was 53 and 341)
+     - open: 38 minutes and 218 CPU minutes in the last whole CI run (was 49 and 312); the long
+       converter runs start last, in the order of the locked rows
    * - PR1
      - The converter benches alone cost about 195 CPU minutes.
      - serious
      - The converter runs twice as fast by iterations (1.79 times by CPU time), sessions for the
        searches, parallel input sessions, a 215 ns power deck.
      - CI wall and CPU minutes in the README
-     - converter_sine 17 CPU minutes (was 30), power 10 (was 28); whole CI open (RV13)
+     - converter_sine 10 to 16 CPU minutes with xtrtol 7 (was 30), power 10 (was 28); whole CI
+       open (RV13)
    * - PR2
      - With cl idle in park, the replica error returned on b7.
      - serious
@@ -279,7 +283,7 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - serious
      - Track gain 1.6 to 1.8, a 0.7 mV step within 0.5 to 0.9 mV, a 0.25 mV common-mode line.
      - offset over 20 samples at every corner; trim step sweep
-     - open: offset 1.35, 2.84 and 3.37 mV at tt, slow and fast (CI run); steps open (RV4)
+     - open: offset 1.30, 2.84 and 3.38 mV at tt, slow and fast (CI run); steps open (RV4)
    * - PR4
      - The wavegen line contradicted the energy split, and the figure counted the flip-flops.
      - minor

@@ -22,7 +22,7 @@ d_cosim with Verilator.
 ## Results
 
 The figures below come from the last whole `.ci/run` on a clean clone with an empty HOME (commit
-103a6bb), which ran `signoff run` on `signoff/hipsar.toml` and `signoff/hipsar_core.toml`. In
+f1044bd), which ran `signoff run` on `signoff/hipsar.toml` and `signoff/hipsar_core.toml`. In
 `hipsar.toml` the comparator and the bias are extracted from their layouts (Magic, capacitance
 only) and every other cell is simulated from its schematic (xschem netlists with the kit's
 pre-layout junction estimates and estimated wire loads). `hipsar_core.toml` runs the recovery
@@ -34,41 +34,38 @@ ripple rows the worst of 5.
 | recovery.errors | 0 | comparator and bias extracted | 0 | 0 | 0 | met |
 | recovery.setup_margin_ps | >= 400 | comparator and bias extracted | 904 | 535 | 968 | met |
 | recovery.vce_max_v | <= 1.5 | comparator and bias extracted | 0.87 | 0.92 | 0.81 | met |
-| recovery.energy_pj (stretch; whole core beside) | <= 0.6 | comparator and bias extracted | 2.94 (3.08) | 2.46 (2.58) | 3.51 (3.69) | unmet, stretch |
+| recovery.energy_pj (stretch) | <= 0.6 | comparator and bias extracted | 2.94 | 2.46 | 3.51 | unmet, stretch |
 | recovery.trips_found (own row) | >= 3 | comparator and bias extracted | 3 | 3 | 3 | met |
 | recovery.errors, hipsar_core.toml | 0 | whole core extracted | 12 | 12 | 12 | open |
-| offset.after_trim_mv | <= 1.95 | comparator and bias extracted | 1.35 | 2.84 (19 of 20 ran) | 3.37 | open |
-| offset.before_trim_mv (reported) | | comparator and bias extracted | 5.6 | 7.1 | 5.6 | |
-| ripple.shift_mv | <= 1.0 | comparator and bias extracted | 0.05 | 0.10 | 0.05 | met |
+| offset.after_trim_mv | <= 1.95 | comparator and bias extracted | 1.30 | 2.84 (19 of 20 ran) | 3.38 | open |
+| offset.before_trim_mv (reported) | | comparator and bias extracted | 5.7 | 7.7 | 5.9 | |
+| ripple.shift_mv | <= 1.0 | comparator and bias extracted | 0.05 | 0.05 | 0.05 | met |
 | converter_sine.max_error_lsb | <= 1.0 | comparator and bias extracted | 0.47 | | | met |
 | linearity.max_error_lsb | <= 1.0 | comparator and bias extracted | 0.84 | 0.57 | 0.69 | met |
-| power.total_mw | <= 0.8 | comparator and bias extracted | 0.849 | | | open |
+| power.total_mw | <= 0.8 | comparator and bias extracted | 0.867 | | | open |
+| trim_dac.min_step_ratio, max_step_ratio (own rows) | >= 0.71, <= 1.29 | schematic | 0.96, 1.07 | 0.94, 1.09 | 0.98, 1.03 | met |
 | logic.failures, logic.unknown_outputs (once) | 0, 0 | RTL and gate netlist in Icarus | 0, 0 | | | met |
 | flow.route_violations (once) | 0 | OpenROAD flow | 0 | | | met |
 | flow.setup_slack_ns, flow.hold_slack_ns (once) | >= 0 | OpenROAD flow, routed | | 0.017, 0.343 | 0.347, 0.211 | met |
 | model rows | | | | | | not built |
 
-The comparator's latch keep-alive now stops while the core is parked, so the first decision after
-park starts like every other one, and with it the drawn comparator keeps recovery at every corner
-and runs extracted in `hipsar.toml`. Its tail is 48 uA and its loads 6 um, so that it resets and
-tracks with the 26 fF that its drawn outputs carry, and the converter's power rose from 0.796 to
-0.849 mW, over the limit. The trimmed offset is met at tt; at fast four samples miss on the first
-decision after park, which moves away from the settled ones again at 85 C, and at slow four miss
-because the settled offset moves by up to 2.9 mV between the trim conditions (27 C, 1.8 V) and the
-corner. One slow sample stopped on first decisions that crossed by 0.55 mV. The flip-flops, the
-waveform generator and the trim DAC are drawn and pass DRC and LVS, but miss recovery when
-extracted (see `doc/layout.rst`). The trim steps over 20 samples (0.555 to 1.04 mV on the
-schematic before the comparator was resized, `make trim-steps`) and the crossings (schematic,
-`doc/crossings.rst`) are recorded outside CI. Every open item stands in `signoff/pending` with its
-reason.
+The drawn comparator keeps recovery at every corner and runs extracted in `hipsar.toml`. The
+trimmed offset is met at tt; at fast three samples miss on the first decision after park, which
+moves away from the settled ones at 85 C, and at slow three miss because the settled offset moves
+by up to 2.9 mV between the trim conditions (27 C, 1.8 V) and the corner; slow sample 9 stopped on
+first decisions that crossed by 0.48 mV. The power is 0.867 mW: the comparator's 48 uA tail and
+6 um loads, which its drawn outputs need, and the repaired SAR logic (217 uW). The flip-flops, the
+waveform generator and the trim DAC are drawn and pass DRC and LVS, but the extracted waveform
+generator stops, because its spine wiring loads the starved delay taps (see
+`doc/design_notes.rst`). The trim steps over 20 samples (`make trim-steps`) and the crossings
+(`doc/crossings.rst`) are recorded outside CI. Every open item stands in `signoff/pending` with
+its reason.
 
-The whole `.ci/run` took 49 minutes (2925 s) on 8 cores and 312 CPU minutes (user 18632 s plus
-sys 75 s), against 53 and 341 in the run before, so it still misses both the 30-minute aim and the
-200 CPU-minute ceiling. The 60 offset runs took about 2 CPU minutes each under the run's load
-(1 to 1.6 alone: this machine spends up to twice the CPU time on one ngspice run when eight run at
-once); the linearity runs, the 15 ripple runs, the sine bench (16 conversions) and the power deck
-follow. Both configurations ended SIGNOFF OPEN, with the planted trim-bus fault and the planted
-layout fault caught, and the 272 unit tests and the own layout rules passed.
+The whole `.ci/run` took 38 minutes (2278 s for `make test`) on 8 cores and 218 CPU minutes (user
+12975 s plus sys 79 s), against 49 and 312 in the run before, so it still misses the 30-minute aim
+and the 200 CPU-minute ceiling. The sign-off runs at most six benches at once. Both
+configurations ended SIGNOFF OPEN, with the planted trim DAC, SAR logic and layout faults caught,
+and the 311 unit tests and the own layout rules passed.
 
 ## Blocks
 
@@ -109,7 +106,7 @@ Two commands do all the set-up on a fresh machine:
 
 - `make converter` builds every netlist, the cosimulation library and the gate netlist, and runs
   the whole converter at typical on the sine bench. It prints each step; the sine bench takes
-  about 17 minutes on one core and prints its figures only when ngspice has finished.
+  about 10 to 16 minutes on one core and prints its figures only when ngspice has finished.
 - `make test` runs the unit tests, the own layout rule script and `signoff run` on each
   configuration in `signoff/`.
 
