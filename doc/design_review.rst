@@ -199,7 +199,7 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - open: in the CI run the trimmed offset is met at tt (1.30 mV) and misses at slow and fast
        (2.84 and 3.38 mV), on the temperature drift from the trim conditions and the first
        decision after park at 85 C; the common-mode line of 0.25 mV is not met on every sample
-       (settled offsets up to 1.2, 1.2 and 1.65 mV apart between 1.25 and 1.5 V at tt, slow
+       (settled offsets up to 1.12, 1.33 and 1.49 mV apart between 1.25 and 1.5 V at tt, slow
        and fast)
    * - RV6
      - The recovery bench drove the core from 100 Ohm with no capacitance.
