@@ -374,7 +374,7 @@ class CoreSession:
         """
         self.set(code, common_mode)
         start = len(self.frames)
-        settled = trim.bisect(self.settled, low_v, high_v, resolution_v, 'trim code %d' % self.code)
+        settled = self.settled_trip(low_v, high_v, resolution_v)
 
         earlier = [frame for frame in self.frames[:start]
                    if frame.code == self.code and frame.common_mode == self.common_mode]
