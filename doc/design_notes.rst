@@ -858,6 +858,11 @@ jobs kept 3 to 7 of the 8 cores busy.
   periods and stops as before.
 - The nominal die trims to code 18 at every corner, so linearity's input sessions convert at 18
   from the start instead of the mid code, which they converted before and then again at 18.
+  Their first read conversion then follows the start-up directly, and at slow it read code 12 for
+  the -115.5 LSB input (0.641 LSB), with xtrtol and without, against 11 when read after a whole
+  round of inputs. The input sessions now start at reltol 1e-4 for 30 ns, as the search does, and
+  read 11 again (0.567 LSB, ``signoff sim signoff/hipsar.toml linearity --corner slow``, schematic
+  with the comparator and bias extracted).
 - The planted trim-bus fault cost three recovery runs (8 CPU minutes). A short bench now runs the
   trim DAC alone at each corner (19 s for three) and judges every step against the mean step, and
   its fault swaps the unit groups of bits 3 and 4, a slip in the schematic. The trim bus's order
