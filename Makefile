@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(wildcard cells/*.sch))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells test converter trim-steps crossings clean
+.PHONY: all setup cells test converter trim-steps crossings unresolved-window clean
 
 all: setup cells cosim gates layout
 
@@ -69,6 +69,12 @@ crossings: all
 		echo "== $$bench at $$corner"; \
 		signoff sim -j $(JOBS) benches/sweeps.toml $$bench --corner $$corner --out build/sweeps/$$bench-$$corner || echo "== $$bench at $$corner failed"; \
 	done; done
+
+# Staircase of 1/256 LSB across the 71/72 b3 trip at fast, which places the unresolved bench's
+# inputs in the window where the core leaves that decision unresolved at its capture edge
+WINDOW_STAIRCASE ?= -53.53125 0.00390625 17
+unresolved-window: all
+	HIPSAR_STAIRCASE="$(WINDOW_STAIRCASE)" signoff sim signoff/hipsar.toml unresolved --corner fast --out build/sweeps/unresolved_window
 
 clean:
 	rm -rf build

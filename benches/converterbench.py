@@ -25,6 +25,8 @@ SESSION_TIMEOUT = 1800
 INCLUDES = ['spice/hipsar_cdac.spice', 'spice/hipsar_core.spice', 'spice/hipsar.spice',
             'benches/hipsar_sar_cosim.spice', 'benches/converter_fixture.spice']
 DATA = ['v(valid)'] + ['v(data%d)' % bit for bit in range(7, -1, -1)]
+DECISIONS = ['v(decp)', 'v(decn)']
+PERIOD_NS = 5.0
 TRIMS = ['vtrim%d' % bit for bit in (4, 3, 2, 1, 0)]
 
 # d_cosim delay a corner, so that clk to up_p, up_n and sample at the macro's pins takes the SAR
@@ -51,6 +53,13 @@ def read_ns(conversion):
     return valid_ns(conversion) + READ_AFTER_VALID_NS
 
 
+def capture_ns(conversion, bit):
+    """Clock edge at which the logic registers a bit's decision (bit 0 at the edge that registers the code)."""
+    if not 0 <= bit < 8:
+        raise spicerun.RunError('bit %d outside 0..7' % bit)
+    return valid_ns(conversion) - PERIOD_NS * bit
+
+
 def word(levels, vddd):
     """Output code from the levels of valid and data[7:0], MSB first; valid must be high."""
     if len(levels) != len(DATA):
@@ -71,7 +80,7 @@ def word(levels, vddd):
     return code
 
 
-def session_deck(header, netlist, input_v, code, delay_ns, vrefp=VREFP):
+def session_deck(header, netlist, input_v, code, delay_ns, vrefp=VREFP, saves=DATA):
     """Converter deck for ngspice -p: DC input and trim sources that a session alters between conversions."""
     lines = ['Hipsar converter session', header, netlist, '.include %s' % STDCELLS]
     for path in INCLUDES:
@@ -89,7 +98,7 @@ def session_deck(header, netlist, input_v, code, delay_ns, vrefp=VREFP):
         'xlogic clk rst_n decp decn sample up_p[6] up_p[5] up_p[4] up_p[3] up_p[2] up_p[1] up_p[0]',
         '+ up_n[6] up_n[5] up_n[4] up_n[3] up_n[2] up_n[1] up_n[0]',
         '+ data7 data6 data5 data4 data3 data2 data1 data0 valid vddd 0 hipsar_sar_cosim',
-        '.save %s' % ' '.join(DATA),
+        '.save %s' % ' '.join(saves),
         SESSION_TRAN,
         '.end',
     ]
@@ -103,8 +112,9 @@ class ConverterSession:
     next trial are set right then, while the comparator is parked and the switches track.
     """
 
-    def __init__(self, directory, name, header, netlist, vddd, delay_ns, start_reltol=START_RELTOL):
+    def __init__(self, directory, name, header, netlist, vddd, delay_ns, start_reltol=START_RELTOL, saves=DATA):
         self.directory = os.path.join(directory, name)
+        self.saves = saves
         self.name = name
         self.header = header
         self.netlist = netlist
@@ -133,7 +143,7 @@ class ConverterSession:
     def convert(self, code, input_v):
         """Output code of one conversion with this trim code and differential input."""
         if self.session is None:
-            deck_text = session_deck(self.header, self.netlist, input_v, code, self.delay_ns)
+            deck_text = session_deck(self.header, self.netlist, input_v, code, self.delay_ns, saves=self.saves)
             self.session = spicerun.Session(self.directory, self.name, deck_text, SESSION_TIMEOUT)
             self._read()
         else:
@@ -146,6 +156,10 @@ class ConverterSession:
         self.code = code
         self.input_v = input_v
         return self._read()
+
+    def decisions_at(self, bit):
+        """decp and decn at the edge that registered this bit of the last code read."""
+        return self.session.values_at(DECISIONS, capture_ns(self.conversion - 1, bit))
 
     def close(self):
         if self.session is not None:

@@ -16,8 +16,8 @@ SOURCES = {
     "gates": [GATES / "hipsar_sar_gates.v", GATES / "sg13g2_stdcell_functional.v", KIT_MODELS / "sg13g2_udp.v"],
 }
 
-# The bench's sweep, random and after-reset conversions, less the one that the reset breaks
-CODES = 256 + 96 + 24 - 1
+# The bench's sweep, random, unresolved and after-reset conversions, less the one that the reset breaks
+CODES = 256 + 96 + 32 + 24 - 1
 RESETS = 3
 
 

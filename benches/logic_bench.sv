@@ -10,6 +10,9 @@ module logic_bench;
   localparam int AFTER_RESET  = 24;
   localparam int SEED         = 7;
   localparam int RESET_PERIOD = 5;     // of the conversion that the reset breaks
+  localparam int STEPS        = 256;   // input and DAC steps in one LSB (15 uV)
+  localparam int WINDOW       = 20;    // unresolved within 0.3 mV of a trip
+  localparam int NEAR         = 3;     // unresolved inputs lie 46 uV from their trip
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -50,21 +53,48 @@ module logic_bench;
   end
 
   // INPUTS
-  // Inputs and DAC levels are counted in half LSBs, and every input lies halfway between two
-  // levels, so that the ideal code is the input's whole LSBs.
+  // Inputs and DAC levels are counted in steps of 1/256 LSB, and the ideal code is the input's
+  // whole LSBs. Sweep and random inputs lie halfway between two levels, where every decision
+  // resolves, and must convert to exactly their ideal code. Unresolved inputs lie just either side
+  // of a trip of each decision, where the comparator leaves decp and decn equal, and may convert
+  // to the code on either side of that trip.
   int inputs [$];
+  bit near_trip [$];
+  logic unresolved_levels [$];
   int expected [$];
+  int tolerance [$];
   logic in_reset = 1'b1;
   int seed = SEED;
   int next_input = 0;
-  int input_half_lsb = 1;
-  int held_half_lsb;
+  int input_steps = STEPS / 2;
+  logic input_level = 1'b0;
+  bit input_near = 1'b0;
+  int held_steps;
+  logic unresolved_level;
+
+  // One trip of each decision, b7 first
+  localparam int TRIPS = 8;
+  localparam int UNRESOLVED = 4 * TRIPS;
+  int trip_codes [TRIPS] = '{128, 64, 160, 208, 72, 100, 42, 19};
+
+  task automatic add_input(int steps, bit near, logic level);
+    inputs.push_back(steps);
+    near_trip.push_back(near);
+    unresolved_levels.push_back(level);
+  endtask
 
   initial begin
     for (int code = 0; code < SWEEP; code++)
-      inputs.push_back(2 * code + 1);
-    for (int n = 0; n < RANDOM + AFTER_RESET; n++)
-      inputs.push_back(2 * ($unsigned($random(seed)) % 256) + 1);
+      add_input(STEPS * code + STEPS / 2, 1'b0, 1'b0);
+    for (int n = 0; n < RANDOM; n++)
+      add_input(STEPS * ($unsigned($random(seed)) % 256) + STEPS / 2, 1'b0, 1'b0);
+    // Either side of each trip, with decp and decn both high and both low
+    for (int trip = 0; trip < TRIPS; trip++)
+      for (int side = 0; side < 2; side++)
+        for (int level = 0; level < 2; level++)
+          add_input(STEPS * trip_codes[trip] + (side ? NEAR : -NEAR), 1'b1, level[0]);
+    for (int n = 0; n < AFTER_RESET; n++)
+      add_input(STEPS * ($unsigned($random(seed)) % 256) + STEPS / 2, 1'b0, 1'b0);
   end
 
   // Icarus 13 finds unknown bits in some known concatenations with $isunknown, so a reduction
@@ -75,29 +105,42 @@ module logic_bench;
 
   // COMPARATOR AND DAC
   // decp high raises the N side, so the trial level climbs by the group's weight.
-  function automatic int trial_half_lsb(logic [6:0] raised_p, logic [6:0] raised_n);
-    int level = 256;
+  function automatic int trial_steps(logic [6:0] raised_p, logic [6:0] raised_n);
+    int level = STEPS * 128;
     for (int i = 0; i < 7; i++)
-      level += (raised_n[i] - raised_p[i]) * 2 * (1 << i);
+      level += (raised_n[i] - raised_p[i]) * STEPS * (1 << i);
     return level;
   endfunction
 
   always @(negedge sample) begin
-    held_half_lsb = input_half_lsb;
-    if (!in_reset)
-      expected.push_back(held_half_lsb / 2);
-    if (next_input < inputs.size())
-      input_half_lsb = inputs[next_input];
+    held_steps = input_steps;
+    unresolved_level = input_level;
+    if (!in_reset) begin
+      expected.push_back(held_steps / STEPS);
+      tolerance.push_back(input_near);
+    end
+    if (next_input < inputs.size()) begin
+      input_steps = inputs[next_input];
+      input_level = unresolved_levels[next_input];
+      input_near = near_trip[next_input];
+    end
     next_input++;
   end
 
-  // The comparator decides at the falling clock edge, half a period before the edge that registers it.
+  // The comparator decides at the falling clock edge, half a period before the edge that registers
+  // it. Within the window about its trip it has not resolved by then, and the flip-flops leave decp
+  // and decn at the same level.
   always @(negedge clk) begin
+    int residue;
+    residue = held_steps - trial_steps(up_p, up_n);
     if (unknown({10'd0, up_p, up_n})) begin
       decp = 1'bx;
       decn = 1'bx;
+    end else if (residue > -WINDOW && residue < WINDOW) begin
+      decp = unresolved_level;
+      decn = unresolved_level;
     end else begin
-      decp = held_half_lsb > trial_half_lsb(up_p, up_n);
+      decp = residue > 0;
       decn = !decp;
     end
   end
@@ -133,9 +176,10 @@ module logic_bench;
           if (expected.size() == 0)
             fail($sformatf("valid with no conversion pending, data %0d", data));
           else begin
-            if (data !== expected[0])
-              fail($sformatf("code %0d, %0d expected", data, expected[0]));
+            if (data > expected[0] + tolerance[0] || data + tolerance[0] < expected[0])
+              fail($sformatf("code %0d, %0d expected within %0d", data, expected[0], tolerance[0]));
             void'(expected.pop_front());
+            void'(tolerance.pop_front());
             codes_checked++;
           end
         end
@@ -178,8 +222,8 @@ module logic_bench;
     check_reset("reset after a clock edge");
     release_reset();
 
-    // Full sweep and random inputs
-    wait (codes_checked == SWEEP + RANDOM);
+    // Full sweep, random and unresolved inputs
+    wait (codes_checked == SWEEP + RANDOM + UNRESOLVED);
 
     // Reset in the middle of a conversion
     repeat (RESET_PERIOD) @(posedge clk);
@@ -189,9 +233,10 @@ module logic_bench;
     #200;
     check_reset("reset in a conversion");
     expected.delete();
+    tolerance.delete();
     release_reset();
 
-    wait (codes_checked == SWEEP + RANDOM + AFTER_RESET - 1);
+    wait (codes_checked == SWEEP + RANDOM + UNRESOLVED + AFTER_RESET - 1);
     repeat (2) @(posedge clk);
     $display("checks codes %0d resets %0d", codes_checked, resets_checked);
     $display("result failures %0d unknown_outputs %0d", failures, unknown_outputs);
@@ -200,7 +245,7 @@ module logic_bench;
 
   // A stalled sequence ends the run as a failure
   initial begin
-    #(FIRST_EDGE + PERIOD * 12 * (SWEEP + RANDOM + AFTER_RESET + 4));
+    #(FIRST_EDGE + PERIOD * 12 * (SWEEP + RANDOM + UNRESOLVED + AFTER_RESET + 4));
     $display("fail %0t the bench timed out with %0d codes checked", $time, codes_checked);
     $display("result failures %0d unknown_outputs %0d", failures + 1, unknown_outputs);
     $finish;

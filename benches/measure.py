@@ -100,6 +100,19 @@ def endpoint_error(inputs, codes):
     return float(np.max(np.abs(codes - line)))
 
 
+# UNRESOLVED DECISION
+def unresolved(decp, decn, vddd):
+    """Whether decp and decn stand on the same side of the logic threshold, as when a decision is not resolved."""
+    if not vddd > 0:
+        raise MeasureError('supply must be positive')
+    levels = (decp, decn)
+    if not all(math.isfinite(level) for level in levels):
+        raise MeasureError('decision levels must be finite numbers')
+    if any(level < -0.1 * vddd or level > 1.1 * vddd for level in levels):
+        raise MeasureError('decision levels %.3f and %.3f V lie outside the supply' % levels)
+    return (decp > vddd / 2) == (decn > vddd / 2)
+
+
 # TRIP POINT
 def trip_point(inputs, decisions):
     """Input at which decisions turn from 0 to 1, by counting: n zeros put the trip between the n-th and n+1-th input."""

@@ -232,6 +232,17 @@ class Session:
         except KeyError:
             raise RunError('%s printed no value for %s' % (self.name, ', '.join(vectors))) from None
 
+    def values_at(self, vectors, time_ns):
+        """Values of the vectors at an earlier time of the running transient, in order."""
+        if not 0 < time_ns <= self.now_ns:
+            raise RunError('%s: %.3f ns is not inside the run to %.3f ns' % (self.name, time_ns, self.now_ns))
+        commands = ['meas tran at%d find %s at=%.4fn' % (index, vector, time_ns) for index, vector in enumerate(vectors)]
+        figures = self.figures(commands)
+        try:
+            return [figures['at%d' % index] for index in range(len(vectors))]
+        except KeyError:
+            raise RunError('%s measured no value for %s at %.3f ns' % (self.name, ', '.join(vectors), time_ns)) from None
+
     def close(self):
         if self.process.poll() is None:
             try:

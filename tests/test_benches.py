@@ -1,5 +1,6 @@
 import os
 import re
+import subprocess
 import sys
 
 import pytest
@@ -8,6 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'benches'))
 import corebench  # noqa: E402
 import converterbench  # noqa: E402
 import linearity  # noqa: E402
+import unresolved  # noqa: E402
 import spicerun  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'model'))
@@ -318,6 +320,33 @@ def test_session_at_the_default_start_reltol_sets_none(monkeypatch):
     assert sessions[0].log == [('ask', ('set xtrtol=7',), 0.0), ('run', 62.0), ('resume', 112.0)]
 
 
+def test_capture_edges_of_a_conversion():
+    assert converterbench.capture_ns(0, 0) == converterbench.valid_ns(0) == 60.0
+    assert converterbench.capture_ns(1, 3) == 95.0
+    assert converterbench.capture_ns(1, 7) == 75.0
+    with pytest.raises(spicerun.RunError):
+        converterbench.capture_ns(1, 8)
+
+
+def test_session_reads_decisions_at_the_capture_edge_of_the_last_code(converter_session):
+    converter, sessions = converter_session
+    asked = []
+    sessions_values = lambda vectors, moment: asked.append((vectors, moment)) or [1.2, 0.0]
+    converter.convert(16, 0.0)
+    sessions[0].values_at = sessions_values
+    converter.convert(16, 0.1)
+    assert converter.decisions_at(3) == [1.2, 0.0]
+    assert asked == [(converterbench.DECISIONS, 145.0)]
+
+
+def test_session_saves_what_it_is_given():
+    text = converterbench.session_deck('* header', '* cells', 0.0, 16, 0.15,
+                                       saves=converterbench.DATA + converterbench.DECISIONS)
+    assert '.save v(valid) v(data7)' in text and text.split('.save')[1].split('\n')[0].endswith('v(decp) v(decn)')
+    assert '.save v(valid)' in converterbench.session_deck('* header', '* cells', 0.0, 16, 0.15)
+    assert 'v(decp)' not in converterbench.session_deck('* header', '* cells', 0.0, 16, 0.15)
+
+
 def test_session_same_setting_alters_nothing(converter_session):
     converter, sessions = converter_session
     converter.convert(16, 0.0)
@@ -389,6 +418,26 @@ def test_ngspice_session_alters_and_reads_the_last_values(tmp_path):
     assert 20e-9 <= now <= 20.1e-9  # the first time point past the stop
     assert source == pytest.approx(1.0)
     assert out == pytest.approx(1 - 2.718281828 ** -1, abs=0.01)
+
+
+def test_ngspice_session_reads_values_at_an_earlier_time(tmp_path):
+    with spicerun.Session(str(tmp_path), 'rc', RC_DECK) as session:
+        session.run_to(10, first=True)
+        session.alter('vin', 1.0)
+        session.run_to(40)
+        early, late = session.values_at(['v(out)'], 20)[0], session.values_at(['v(out)'], 40)[0]
+        source, out = session.values_at(['v(in)', 'v(out)'], 30)
+    assert early == pytest.approx(1 - 2.718281828 ** -1, abs=0.01)
+    assert late == pytest.approx(1 - 2.718281828 ** -3, abs=0.01)
+    assert (source, out) == pytest.approx((1.0, 1 - 2.718281828 ** -2), abs=0.01)
+
+
+@pytest.mark.parametrize('vectors, moment', [(['v(nothing)'], 5), (['v(out)'], 20), (['v(out)'], 0)])
+def test_ngspice_session_values_outside_the_run_fail(tmp_path, vectors, moment):
+    with spicerun.Session(str(tmp_path), 'rc', RC_DECK) as session:
+        session.run_to(10, first=True)
+        with pytest.raises(spicerun.RunError):
+            session.values_at(vectors, moment)
 
 
 def test_ngspice_session_missing_vector_fails(tmp_path):
@@ -482,3 +531,31 @@ def test_search_header_is_nominal(tmp_path):
 ])
 def test_problem_lines_give_their_error_class(lines, kind):
     assert spicerun._problem(lines) is kind
+
+
+# UNRESOLVED DECISIONS BENCH
+def test_staircase_inputs():
+    inputs = unresolved.staircase('-53.5 0.0625 3')
+    assert [value * 256 for value in inputs] == pytest.approx([-53.5, -53.4375, -53.375])
+
+
+@pytest.mark.parametrize('setting', ['', '-53.5 0.0625', '-53.5 x 3', '-53.5 0.0625 0', '-53.5 -0.0625 3',
+                                     '-53.5 0.0625 3 1'])
+def test_staircase_garbled_fails(setting):
+    with pytest.raises(spicerun.RunError):
+        unresolved.staircase(setting)
+
+
+def test_window_inputs_rise_between_the_ends_about_the_b3_trip():
+    inputs = [value * 256 for value in unresolved.WINDOW]
+    assert inputs == sorted(inputs) and len(set(inputs)) == len(inputs)
+    assert all(-54 < value < -53 for value in inputs)
+    assert unresolved.ENDS[0] < unresolved.WINDOW[0] and unresolved.WINDOW[-1] < unresolved.ENDS[1]
+
+
+def test_unresolved_bench_without_signoff_fails(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith('SIGNOFF_')}
+    result = subprocess.run([sys.executable, os.path.join(spicerun.ROOT, 'benches', 'unresolved.py')],
+                            cwd=str(tmp_path), env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert 'max_error_lsb' not in result.stdout

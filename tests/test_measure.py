@@ -158,3 +158,26 @@ def test_wrdata_garbled_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(str(path), 2)
+
+
+# UNRESOLVED DECISIONS
+@pytest.mark.parametrize('decp, decn, expected', [
+    (1.32, 0.0, False), (0.0, 1.32, False),
+    (1.32, 1.30, True), (0.01, 0.0, True),
+    (0.7, 0.0, False), (0.68, 0.7, True),
+])
+def test_unresolved_when_both_sides_agree(decp, decn, expected):
+    assert measure.unresolved(decp, decn, 1.32) is expected
+
+
+def test_unresolved_threshold_follows_the_supply():
+    assert measure.unresolved(0.7, 0.0, 1.08) is False
+    assert measure.unresolved(0.7, 0.0, 1.6) is True
+
+
+@pytest.mark.parametrize('decp, decn, vddd', [
+    (float('nan'), 0.0, 1.32), (1.32, float('inf'), 1.32), (1.32, 0.0, 0.0), (1.32, 0.0, -1.2), (1.32, 2.5, 1.32),
+])
+def test_unresolved_bad_input_fails(decp, decn, vddd):
+    with pytest.raises(measure.MeasureError):
+        measure.unresolved(decp, decn, vddd)
