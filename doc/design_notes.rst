@@ -912,9 +912,53 @@ SAR logic and its flow
 - Icarus 13 reports unknown bits with ``$isunknown`` in some concatenations of known signals, so
   the first logic bench counted every period as a failure and fed the comparator model an unknown
   decision. The bench tests for unknowns with a reduction xor instead.
-- For one mux2 between a decision and its register, up_p takes decn and up_n takes decp, where
-  both came from decp through an inverter before. Should the core ever leave decp and decn equal
-  at an edge, a group now raises both sides or neither, instead of following decp alone.
+- To keep one mux2 between a decision and its register, up_p took decn and up_n took decp, with
+  the code bit from up_n. When a residue falls in the core's unresolved window, decp and decn are
+  still equal at the capture edge, so the group raised both sides or neither while the code
+  recorded decp. The same residue then met the next decisions, which put codes 7.8 LSB off the
+  line at a b3 trip and would cost 128 LSB at the MSB (see Unresolved decisions). Both sides and the code bit now
+  follow decp, up_p through one inverter, and decn is not read. The decision paths had 0.29 ns of
+  setup slack at slow, so the inverter needed no other change. The worst path stays clk to up_n.
+- With the inverter the flow's repair left two or three DAC registers as dfrbpq_1, whose clk to
+  up_n then met the 0.6 ns budget by 3 ps, or missed it by 2 ps with a 0.03 to 0.1 ns repair
+  margin. The fourteen DAC registers are now sg13g2_dfrbpq_2 cells in the RTL, which the repair
+  had chosen for all of them before.
+
+Unresolved decisions
+--------------------
+
+Near a trip the comparator core may not have resolved by the capture edge, and the flip-flops
+then leave decp and decn at the same level. We found the window with the converter at fast
+(``make unresolved-window``, with ``WINDOW_STAIRCASE`` set for the coarser steps: comparator and
+bias extracted, the rest schematic, trim code 18, the logic before the fix above). Staircases of 1/4, 1/32 and 1/256 LSB about the 71/72 transition,
+whose decision is b3, gave:
+
+.. list-table:: Codes about the b3 trip at fast, logic with up_p from decn
+   :header-rows: 1
+
+   * - input (LSB)
+     - codes
+   * - -53.75 and below
+     - 71 and lower, in order
+   * - -53.5273
+     - 71
+   * - -53.5234 to -53.5039
+     - 79, 78, 78, 78, 78, 78
+   * - -53.5 to -53.4766
+     - 76
+   * - -53.4727 and above
+     - 72
+   * - -53.5312, first after the -115.5 LSB end
+     - 79 (71 after a near input)
+
+- The window is 0.05 LSB (0.2 mV) wide. A conversion that follows the -115.5 LSB end samples its
+  input a few hundredths of an LSB higher, so the bench's window inputs follow one near them.
+- ``signoff sim signoff/hipsar.toml unresolved --corner fast`` with the old logic read 78, 76 and
+  76 for the three window inputs, with decp and decn both at 1.32 V at the b3 edge: 6.80 LSB from
+  the endpoint-fit line. With the fix the same run reads 72 for each, 0.796 LSB, with both still
+  high at that edge. The row holds at fast only, because the window moves with the corner.
+- The window moves with anything that changes the core's offset or timing, so the bench's inputs
+  must be placed again after such a change. The bench prints how many of them left b3 unresolved.
 
 Power
 -----

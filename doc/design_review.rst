@@ -229,12 +229,12 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - Three gates between decp and the D pin, and a 0.3 ns clock-to-output budget that no tree
        could meet.
      - serious
-     - One kit mux2 between decp or decn and each D pin; a 0.6 ns clock-to-output budget with the
+     - One kit mux2 between decp and each D pin, after an inverter for up_p; a 0.6 ns clock-to-output budget with the
        tree; converter benches use the logic delay of their corner (tt 0.35, slow 0.6, fast
        0.25 ns at the pins).
      - flow setup slack (``signoff sim signoff/hipsar.toml flow``); tests/test_logic.py
        (cosimulation delay at each corner); linearity at slow
-     - met: setup slack 0.017 ns at slow and 0.347 ns at fast; cosimulation delays met; linearity
+     - met: setup slack 0.017 ns at slow and 0.350 ns at fast; cosimulation delays met; linearity
        at slow open
    * - RV10
      - A clock-gated data register with 0.03 ns of hold slack and !rst_n in the gate's enable.
@@ -242,7 +242,7 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - An enable mux on the free clock; the bench drives rst_n from unknown to low at time zero.
      - logic bench and reset test (``signoff sim signoff/hipsar.toml logic``); flow hold slack
      - met: 0 failed checks and 0 unknown outputs on the RTL and the gate netlist; hold slack
-       0.211 ns at fast
+       0.213 ns at fast
    * - RV11
      - Parked outputs 20 to 50 mV apart when the switches opened.
      - minor
@@ -263,6 +263,12 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - CI wall and CPU minutes in the README
      - open: 38 minutes and 218 CPU minutes in the last whole CI run (was 49 and 312); the long
        converter runs start last, in the order of the locked rows
+   * - RV14
+     - Unresolved decisions left decp equal to decn; up_p from decn put codes 6.8 LSB off at fast.
+     - serious
+     - Every side and code bit follow decp.
+     - logic bench; unresolved row
+     - met: 0 failures; 0.796 LSB
    * - PR1
      - The converter benches alone cost about 195 CPU minutes.
      - serious
@@ -296,4 +302,4 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - Unbuffered ports (DONT_BUFFER_PORTS = 1), with the DAC switch's input as output load and
        ff_level's output inverter as input driver.
      - flow setup and hold slack (``signoff sim signoff/hipsar.toml flow``)
-     - met: setup 0.017 ns, hold 0.211 ns, worst of slow and fast; 0 route violations
+     - met: setup 0.017 ns, hold 0.213 ns, worst of slow and fast; 0 route violations

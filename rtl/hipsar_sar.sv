@@ -43,8 +43,15 @@ module hipsar_sar (
   // DAC CONTROLS
   // These registers run on the free clock with an enable, because a clock gate
   // would add its delay to the clk-to-DAC path that the settling budget counts.
-  // A decision reaches each D pin through one kit mux2 alone, whose select is
-  // decoded from the sequencer, and up_p takes decn so that no inverter is added.
+  // A decision reaches each D pin through one kit mux2, whose select is decoded
+  // from the sequencer. Both sides of a group and its code bit follow decp alone,
+  // up_p through one inverter, so that a decision the core leaves unresolved at
+  // the edge, with decp and decn at the same level, still raises exactly one side.
+  // decn is not read.
+  logic decision_inverse;
+
+  assign decision_inverse = !decp;
+
   for (genvar i = 0; i < 7; i++) begin : group
     logic select;
     logic raise_p;
@@ -58,7 +65,7 @@ module hipsar_sar (
 
     hipsar_sar_decision_mux mux_p (
       .select   (select),
-      .decision (decn),
+      .decision (decision_inverse),
       .held     (raise_p && !last),
       .next     (next_p)
     );
@@ -70,14 +77,19 @@ module hipsar_sar (
       .next     (next_n)
     );
 
-    always_ff @(posedge clk or negedge rst_n)
-      if (!rst_n) begin
-        raise_p <= 1'b0;
-        raise_n <= 1'b0;
-      end else begin
-        raise_p <= next_p;
-        raise_n <= next_n;
-      end
+    hipsar_sar_dac_register register_p (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .d     (next_p),
+      .q     (raise_p)
+    );
+
+    hipsar_sar_dac_register register_n (
+      .clk   (clk),
+      .rst_n (rst_n),
+      .d     (next_n),
+      .q     (raise_n)
+    );
   end
 
   // OUTPUT REGISTER
@@ -148,6 +160,33 @@ module hipsar_sar_preset_register (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       q <= 1'b1;
+    else
+      q <= d;
+`endif
+
+endmodule
+
+module hipsar_sar_dac_register (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic d,
+  output logic q
+);
+
+  // Each DAC control drives its switch from Q inside the 0.6 ns clk-to-pin budget,
+  // which dfrbpq_1 misses at slow by a few ps. The flow's repair did not always
+  // upsize every one, so the stronger cell is placed here.
+`ifdef SYNTHESIS
+  sg13g2_dfrbpq_2 cell (
+    .Q       (q),
+    .CLK     (clk),
+    .D       (d),
+    .RESET_B (rst_n)
+  );
+`else
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      q <= 1'b0;
     else
       q <= d;
 `endif

@@ -51,9 +51,20 @@ def test_bench_passes_the_rtl(tmp_path):
 
 
 def test_bench_catches_swapped_decisions(tmp_path):
-    path = broken_copy(tmp_path, ".decision (decn)", ".decision (decp)")
+    path = broken_copy(tmp_path, "assign decision_inverse = !decp;", "assign decision_inverse = decp;")
     failures, _ = logic.run_bench("rtl", [path], tmp_path)
     assert failures > 100
+
+
+def test_bench_catches_sides_taken_from_both_decisions(tmp_path):
+    # Complementary decisions convert every code right; the 32 unresolved ones raise both sides or
+    # neither, and all but the 4 at the b0 trip put the code more than 1 LSB off.
+    path = broken_copy(tmp_path, ".decision (decision_inverse)", ".decision (decn)")
+    failures, unknown = logic.run_bench("rtl", [path], tmp_path)
+    assert failures >= 28
+    assert unknown == 0
+    log = (tmp_path / "rtl.log").read_text()
+    assert "expected within 1" in log
 
 
 def test_bench_catches_a_missing_valid(tmp_path):

@@ -42,11 +42,12 @@ ripple rows the worst of 5.
 | ripple.shift_mv | <= 1.0 | comparator and bias extracted | 0.05 | 0.05 | 0.05 | met |
 | converter_sine.max_error_lsb | <= 1.0 | comparator and bias extracted | 0.47 | | | met |
 | linearity.max_error_lsb | <= 1.0 | comparator and bias extracted | 0.84 | 0.57 | 0.69 | met |
+| unresolved.max_error_lsb (own row) | <= 1.0 | comparator and bias extracted | | | 0.796 | met |
 | power.total_mw | <= 0.8 | comparator and bias extracted | 0.867 | | | open |
 | trim_dac.min_step_ratio, max_step_ratio (own rows) | >= 0.71, <= 1.29 | schematic | 0.96, 1.07 | 0.94, 1.09 | 0.98, 1.03 | met |
 | logic.failures, logic.unknown_outputs (once) | 0, 0 | RTL and gate netlist in Icarus | 0, 0 | | | met |
 | flow.route_violations (once) | 0 | OpenROAD flow | 0 | | | met |
-| flow.setup_slack_ns, flow.hold_slack_ns (once) | >= 0 | OpenROAD flow, routed | | 0.017, 0.343 | 0.347, 0.211 | met |
+| flow.setup_slack_ns, flow.hold_slack_ns (once) | >= 0 | OpenROAD flow, routed | | 0.017, 0.294 | 0.350, 0.213 | met |
 | model rows | | | | | | not built |
 
 The drawn comparator keeps recovery at every corner and runs extracted in `hipsar.toml`. The
@@ -112,8 +113,10 @@ Two commands do all the set-up on a fresh machine:
 
 `signoff` is the project's sign-off tool and is needed for both commands. Sweeps too long for CI
 are make targets whose results are recorded: `make trim-steps` (every trim step on 20 mismatch
-samples at tt, in `doc/design_notes.rst`) and `make crossings` (each block's shortest bench at the
-crossings of the specification's ranges, in `doc/crossings.rst`). `make layout` draws the core's
+samples at tt, in `doc/design_notes.rst`), `make crossings` (each block's shortest bench at the
+crossings of the specification's ranges, in `doc/crossings.rst`) and `make unresolved-window` (a
+staircase of 1/256 LSB at fast that places the unresolved bench's inputs where the core leaves the
+b3 decision unresolved, in `doc/design_notes.rst`). `make layout` draws the core's
 leaf cells into `build/layout/`, and `make layout-plot` renders `doc/core_layout.png`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that
