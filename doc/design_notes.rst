@@ -886,6 +886,26 @@ to 1.45 V, above vddd. The drawing routes every net of the cell on long spines; 
 shifters need local wiring, or taps sized for the wire they drive, before the generator can run
 extracted. Until then it stays schematic in ``signoff/hipsar.toml``.
 
+Extracted flip-flops and trim DAC
+---------------------------------
+
+The waveform generator is not the drawn core's only failure. We ran the converter's core benches
+on a copy of ``signoff/hipsar.toml`` that extracts every drawn cell but the waveform generator
+(comparator, bias, flip-flops and trim DAC from their layouts):
+
+- The extracted flip-flops make their decisions too late for the logic's capture edge. At slow
+  each decision comes a whole period late.
+- The extracted trim DAC moves the comparator's trip by far less per code than its schematic. At
+  tt over 20 samples, with the trim code from ``model/trim.py``, its whole range no longer covers
+  the untrimmed offset: two samples end at code 31 and miss the 1.95 mV offset row.
+- With the 50 mVpp, 37 MHz square ripple (1 ns edges) on vdda, wrong decisions were held 1 mV
+  beyond their clean trips at tt and at fast, so the ripple row fails there. The same run without
+  the ripple decided each of them right.
+
+The offset row at tt and the ripple row are therefore met only with the flip-flops and the trim
+DAC from their schematics, as CI runs them. Both cells need sizes that carry their drawn wiring,
+or a tighter drawing, before they can run extracted.
+
 Converter bench time, second round
 ----------------------------------
 

@@ -269,6 +269,13 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - Every side and code bit follow decp.
      - logic bench; unresolved row
      - met: 0 failures; 0.796 LSB
+   * - RV15
+     - The documents blamed the drawn core's failure on the waveform generator alone and called
+       offset at tt and ripple met, which fail with the drawn flip-flops and trim DAC.
+     - minor
+     - README and pending say so.
+     - extracted-core row
+     - open
    * - PR1
      - The converter benches alone cost about 195 CPU minutes.
      - serious

@@ -37,9 +37,9 @@ ripple rows the worst of 5.
 | recovery.energy_pj (stretch) | <= 0.6 | comparator and bias extracted | 2.94 | 2.46 | 3.51 | unmet, stretch |
 | recovery.trips_found (own row) | >= 3 | comparator and bias extracted | 3 | 3 | 3 | met |
 | recovery.errors, hipsar_core.toml | 0 | whole core extracted | 12 | 12 | 12 | open |
-| offset.after_trim_mv | <= 1.95 | comparator and bias extracted | 1.30 | 2.84 (19 of 20 ran) | 3.38 | open |
+| offset.after_trim_mv | <= 1.95 | comparator and bias extracted | 1.30 (fails with the drawn trim DAC extracted) | 2.84 (19 of 20 ran) | 3.38 | open |
 | offset.before_trim_mv (reported) | | comparator and bias extracted | 5.7 | 7.7 | 5.9 | |
-| ripple.shift_mv | <= 1.0 | comparator and bias extracted | 0.05 | 0.05 | 0.05 | met |
+| ripple.shift_mv | <= 1.0 | comparator and bias extracted | 0.05 | 0.05 | 0.05 | met; fails with the drawn flip-flops and trim DAC extracted |
 | converter_sine.max_error_lsb | <= 1.0 | comparator and bias extracted | 0.47 | | | met |
 | linearity.max_error_lsb | <= 1.0 | comparator and bias extracted | 0.84 | 0.57 | 0.69 | met |
 | unresolved.max_error_lsb (own row) | <= 1.0 | comparator and bias extracted | | | 0.796 | met |
@@ -50,17 +50,20 @@ ripple rows the worst of 5.
 | flow.setup_slack_ns, flow.hold_slack_ns (once) | >= 0 | OpenROAD flow, routed | | 0.017, 0.294 | 0.350, 0.213 | met |
 | model rows | | | | | | not built |
 
-The drawn comparator keeps recovery at every corner and runs extracted in `hipsar.toml`. The
-trimmed offset is met at tt; at fast three samples miss on the first decision after park, which
-moves away from the settled ones at 85 C, and at slow three miss because the settled offset moves
-by up to 2.9 mV between the trim conditions (27 C, 1.8 V) and the corner; slow sample 9 stopped on
-first decisions that crossed by 0.48 mV. The power is 0.867 mW: the comparator's 48 uA tail and
-6 um loads, which its drawn outputs need, and the repaired SAR logic (217 uW). The flip-flops, the
-waveform generator and the trim DAC are drawn and pass DRC and LVS, but the extracted waveform
-generator stops, because its spine wiring loads the starved delay taps (see
-`doc/design_notes.rst`). The trim steps over 20 samples (`make trim-steps`) and the crossings
-(`doc/crossings.rst`) are recorded outside CI. Every open item stands in `signoff/pending` with
-its reason.
+The drawn comparator keeps recovery at every corner and runs extracted in `hipsar.toml`. The trimmed
+offset is met at tt with the trim DAC's schematic. It fails at tt as well with the drawn trim DAC
+extracted, whose step through the comparator is far smaller than the schematic's. At fast three
+samples miss on the first decision after park, which moves away from the settled ones at 85 C, and
+at slow three miss because the settled offset moves by up to 2.9 mV between the trim conditions
+(27 C, 1.8 V) and the corner; slow sample 9 stopped on first decisions that crossed by 0.48 mV. The
+power is 0.867 mW: the comparator's 48 uA tail and 6 um loads, which its drawn outputs need, and the
+repaired SAR logic (217 uW). The flip-flops, the waveform generator and the trim DAC are drawn and
+pass DRC and LVS, but stay schematic in `hipsar.toml`, because each fails when extracted: the
+waveform generator stops, the flip-flops decide too late for the capture edge, and the trim DAC
+moves the trip by far less per code than its schematic does (see `doc/design_notes.rst`, Core
+layout). The ripple row, met here, fails with the drawn flip-flops and trim DAC extracted. The trim
+steps over 20 samples (`make trim-steps`) and the crossings (`doc/crossings.rst`) are recorded
+outside CI. Every open item stands in `signoff/pending` with its reason.
 
 The whole `.ci/run` took 38 minutes (2278 s for `make test`) on 8 cores and 218 CPU minutes (user
 12975 s plus sys 79 s), against 49 and 312 in the run before, so it still misses the 30-minute aim
