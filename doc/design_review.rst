@@ -261,7 +261,7 @@ runs of the bench named, "CI" from the whole ``.ci/run`` listed in the README.
      - serious
      - Icarus logic checks, one ngspice session a search, shorter decks.
      - CI wall and CPU minutes in the README
-     - open: 38 minutes and 218 CPU minutes in the last whole CI run (was 49 and 312); the long
+     - open: 43 minutes and 254 CPU minutes in the last whole CI run (38 and 218 before); the long
        converter runs start last, in the order of the locked rows
    * - RV14
      - Unresolved decisions left decp equal to decn; up_p from decn put codes 6.8 LSB off at fast.

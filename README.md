@@ -22,7 +22,7 @@ d_cosim with Verilator.
 ## Results
 
 The figures below come from the last whole `.ci/run` on a clean clone with an empty HOME (commit
-f1044bd), which ran `signoff run` on `signoff/hipsar.toml` and `signoff/hipsar_core.toml`. In
+df8e6ab), which ran `signoff run` on `signoff/hipsar.toml` and `signoff/hipsar_core.toml`. In
 `hipsar.toml` the comparator and the bias are extracted from their layouts (Magic, capacitance
 only) and every other cell is simulated from its schematic (xschem netlists with the kit's
 pre-layout junction estimates and estimated wire loads). `hipsar_core.toml` runs the recovery
@@ -65,11 +65,11 @@ layout). The ripple row, met here, fails with the drawn flip-flops and trim DAC 
 steps over 20 samples (`make trim-steps`) and the crossings (`doc/crossings.rst`) are recorded
 outside CI. Every open item stands in `signoff/pending` with its reason.
 
-The whole `.ci/run` took 38 minutes (2278 s for `make test`) on 8 cores and 218 CPU minutes (user
-12975 s plus sys 79 s), against 49 and 312 in the run before, so it still misses the 30-minute aim
+The whole `.ci/run` took 43 minutes (2569 s for `make test`) on 8 cores and 254 CPU minutes (user
+15160 s plus sys 95 s), against 38 and 218 in the run before, so it still misses the 30-minute aim
 and the 200 CPU-minute ceiling. The sign-off runs at most six benches at once. Both
 configurations ended SIGNOFF OPEN, with the planted trim DAC, SAR logic and layout faults caught,
-and the 311 unit tests and the own layout rules passed.
+and the 340 unit tests and the own layout rules passed.
 
 ## Blocks
 
