@@ -80,8 +80,8 @@ def sine_fit(codes, cycles_per_sample):
 
 
 # ENDPOINT FIT
-def endpoint_error(inputs, codes):
-    """Largest distance of the codes from the straight line through the two end inputs."""
+def endpoint_distances(inputs, codes):
+    """Signed distance of each code from the straight line through the two end inputs, in input order."""
     inputs = np.asarray(inputs, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if len(inputs) != len(codes):
@@ -89,15 +89,18 @@ def endpoint_error(inputs, codes):
     if len(inputs) < 3:
         raise MeasureError('an endpoint fit needs at least 3 points')
 
-    order = np.argsort(inputs)
-    inputs, codes = inputs[order], codes[order]
-    if inputs[-1] == inputs[0]:
+    low, high = np.argmin(inputs), np.argmax(inputs)
+    if inputs[high] == inputs[low]:
         raise MeasureError('end inputs are equal')
-    slope = (codes[-1] - codes[0]) / (inputs[-1] - inputs[0])
+    slope = (codes[high] - codes[low]) / (inputs[high] - inputs[low])
     if slope <= 0:
         raise MeasureError('codes do not rise with the input')
-    line = codes[0] + slope * (inputs - inputs[0])
-    return float(np.max(np.abs(codes - line)))
+    return codes - (codes[low] + slope * (inputs - inputs[low]))
+
+
+def endpoint_error(inputs, codes):
+    """Largest distance of the codes from the straight line through the two end inputs."""
+    return float(np.max(np.abs(endpoint_distances(inputs, codes))))
 
 
 # UNRESOLVED DECISION

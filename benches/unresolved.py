@@ -66,12 +66,6 @@ def convert(corner, inputs, sessions, delay_ns):
         return [result for future in futures for result in future.result()]
 
 
-def distances(inputs, codes):
-    """Distance of each code from the endpoint-fit line, in LSB."""
-    slope = (codes[-1] - codes[0]) / (inputs[-1] - inputs[0])
-    return [code - (codes[0] + slope * (value - inputs[0])) for value, code in zip(inputs, codes)]
-
-
 def main():
     try:
         corner = spicerun.Corner()
@@ -83,18 +77,18 @@ def main():
         sessions = STAIRCASE_SESSIONS if setting else 1
         results = convert(corner, inputs, sessions, converterbench.logic_delay_ns(corner.name))
         codes = [code for code, _ in results]
-        error = measure.endpoint_error(inputs, codes)
+        distances = measure.endpoint_distances(inputs, codes)
         left = [measure.unresolved(decp, decn, corner.vddd) for _, (decp, decn) in results[1:-1]]
     except (spicerun.RunError, measure.MeasureError) as problem:
         print('unresolved: %s' % problem, file=sys.stderr)
         return 1
 
     print('# trim code %d; decp and decn at the b%d capture edge' % (TRIM_CODE, BIT))
-    for value, (code, levels), distance in zip(inputs, results, distances(inputs, codes)):
+    for value, (code, levels), distance in zip(inputs, results, distances):
         print('# input %+.4f LSB (%+.6f V): code %d, %+.2f LSB from the line, decp %.2f V, decn %.2f V'
               % (value / LSB, value, code, distance, levels[0], levels[1]))
     print('# b%d left unresolved at its capture edge for %d of %d inputs between the ends' % (BIT, sum(left), len(left)))
-    print('max_error_lsb = %.3f' % error)
+    print('max_error_lsb = %.3f' % max(abs(distance) for distance in distances))
     return 0
 
 

@@ -181,3 +181,9 @@ def test_unresolved_threshold_follows_the_supply():
 def test_unresolved_bad_input_fails(decp, decn, vddd):
     with pytest.raises(measure.MeasureError):
         measure.unresolved(decp, decn, vddd)
+
+
+def test_endpoint_distances_keep_sign_and_input_order():
+    distances = measure.endpoint_distances([2.0, 0.0, 1.0, 3.0], [22, 10, 14, 25])
+    assert list(distances) == pytest.approx([2.0, 0.0, -1.0, 0.0])
+    assert measure.endpoint_error([2.0, 0.0, 1.0, 3.0], [22, 10, 14, 25]) == pytest.approx(2.0)
